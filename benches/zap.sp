@@ -1,0 +1,194 @@
+lisca zap: 1 kV HBM on each I/O pad in turn, unpowered bank
+
+* includes
+.include ../cells/io_slice.spice
+.include ../cells/power_clamp.spice
+.include ../cells/lisca_bank.spice
+.include env.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* options
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13
+
+* parameters
+.param zap_pad=1
+
+* the bank, unpowered, with the VSS pad as ground
+Xbank vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9
++ 0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8 vss9
++ pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad8
++ pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8
++ ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 lisca_bank
+Xenv vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9
++ 0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8 vss9
++ pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8
++ ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 bank_env
+
+* HBM tester on the pad that zap_pad selects
+Xhbm hbm 0 hbm_tester
+RSEL1 hbm pad1 {zap_pad==1 ? 1m : 1G}
+RSEL2 hbm pad2 {zap_pad==2 ? 1m : 1G}
+RSEL3 hbm pad3 {zap_pad==3 ? 1m : 1G}
+RSEL4 hbm pad4 {zap_pad==4 ? 1m : 1G}
+RSEL5 hbm pad5 {zap_pad==5 ? 1m : 1G}
+RSEL6 hbm pad6 {zap_pad==6 ? 1m : 1G}
+RSEL7 hbm pad7 {zap_pad==7 ? 1m : 1G}
+RSEL8 hbm pad8 {zap_pad==8 ? 1m : 1G}
+
+* clamp current replicas
+* Each replica copies its clamp's drain, gate and source voltages and
+* senses its own drain current, so the probe survives extraction.
+ERD0 rd0 0 vdd0 0 1
+ERG0 rg0 0 xbank.xp0.gate 0 1
+ERS0 rs0 0 0 0 1
+VRI0 rd0 ri0 0
+XREP0 ri0 rg0 rs0 rs0 sg13_hv_nmos w=1200u l=0.6u ng=120
+ERD1 rd1 0 xbank.vdds1 0 1
+ERG1 rg1 0 xbank.xs1.gate 0 1
+ERS1 rs1 0 xbank.vsss1 0 1
+VRI1 rd1 ri1 0
+XREP1 ri1 rg1 rs1 rs1 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD2 rd2 0 xbank.vdds2 0 1
+ERG2 rg2 0 xbank.xs2.gate 0 1
+ERS2 rs2 0 xbank.vsss2 0 1
+VRI2 rd2 ri2 0
+XREP2 ri2 rg2 rs2 rs2 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD3 rd3 0 xbank.vdds3 0 1
+ERG3 rg3 0 xbank.xs3.gate 0 1
+ERS3 rs3 0 xbank.vsss3 0 1
+VRI3 rd3 ri3 0
+XREP3 ri3 rg3 rs3 rs3 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD4 rd4 0 xbank.vdds4 0 1
+ERG4 rg4 0 xbank.xs4.gate 0 1
+ERS4 rs4 0 xbank.vsss4 0 1
+VRI4 rd4 ri4 0
+XREP4 ri4 rg4 rs4 rs4 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD5 rd5 0 xbank.vdds5 0 1
+ERG5 rg5 0 xbank.xs5.gate 0 1
+ERS5 rs5 0 xbank.vsss5 0 1
+VRI5 rd5 ri5 0
+XREP5 ri5 rg5 rs5 rs5 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD6 rd6 0 xbank.vdds6 0 1
+ERG6 rg6 0 xbank.xs6.gate 0 1
+ERS6 rs6 0 xbank.vsss6 0 1
+VRI6 rd6 ri6 0
+XREP6 ri6 rg6 rs6 rs6 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD7 rd7 0 xbank.vdds7 0 1
+ERG7 rg7 0 xbank.xs7.gate 0 1
+ERS7 rs7 0 xbank.vsss7 0 1
+VRI7 rd7 ri7 0
+XREP7 ri7 rg7 rs7 rs7 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD8 rd8 0 xbank.vdds8 0 1
+ERG8 rg8 0 xbank.xs8.gate 0 1
+ERS8 rs8 0 xbank.vsss8 0 1
+VRI8 rd8 ri8 0
+XREP8 ri8 rg8 rs8 rs8 sg13_hv_nmos w=10u l=0.6u ng=1 m=24
+ERD9 rd9 0 vdd9 0 1
+ERG9 rg9 0 xbank.xp9.gate 0 1
+ERS9 rs9 0 vss9 0 1
+VRI9 rd9 ri9 0
+XREP9 ri9 rg9 rs9 rs9 sg13_hv_nmos w=1200u l=0.6u ng=120
+
+* control
+.control
+set num_threads=1
+save v(pad1) v(pad2) v(pad3) v(pad4) v(pad5) v(pad6) v(pad7) v(pad8)
++ v(vss1) v(vss2) v(vss3) v(vss4) v(vss5) v(vss6) v(vss7) v(vss8)
++ i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
++ v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(xhbm.lhbm)
+set wr_singlescale
+set wr_vecnames
+
+* sentinels: a pad whose zap finds nothing keeps -1
+let peak = vector(8) * 0 - 1
+let density = vector(8) * 0 - 1
+
+let k = 1
+while k <= 8
+  alterparam zap_pad = $&k
+  reset
+  tran 0.2n 2u 0 2n uic
+  let tend = time[length(time) - 1]
+  if k = 1
+    wrdata zap_pad1.dat v(pad1) v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(xhbm.lhbm)
+  end
+  if tend > 1.999e-6
+    let vb = v(pad$&k) - v(vss$&k)
+    let peak[k - 1] = vecmax(vb)
+    let jp = vecmax(i(vri0)) / 1200
+    let js = vecmax(i(vri1)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri2)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri3)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri4)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri5)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri6)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri7)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri8)) / 240
+    if js > jp
+      let jp = js
+    end
+    let js = vecmax(i(vri9)) / 1200
+    if js > jp
+      let jp = js
+    end
+    let density[k - 1] = jp * 1e3
+  end
+  let shown = peak[k - 1]
+  echo "vbuf_pad$&k = $&shown"
+  let shown = density[k - 1]
+  echo "jd_pad$&k = $&shown"
+  destroy all
+  let k = k + 1
+end
+
+* figures, failed if any pad kept its sentinel
+let missing = 0
+let k = 0
+while k < 8
+  if peak[k] < 0
+    let missing = missing + 1
+  end
+  if density[k] < 0
+    let missing = missing + 1
+  end
+  let k = k + 1
+end
+if missing > 0
+  echo "zap_missing = $&missing"
+  echo "vbuf_max = failed"
+  echo "vbuf_spread_pct = failed"
+  echo "clamp_jd_max = failed"
+else
+  let vmax = vecmax(peak)
+  let spread = 100 * (vmax - vecmin(peak)) / vmax
+  let jmax = vecmax(density)
+  echo "vbuf_max = $&vmax"
+  echo "vbuf_spread_pct = $&spread"
+  echo "clamp_jd_max = $&jmax"
+end
+.endc
+
+.end

@@ -1,0 +1,111 @@
+* lisca I/O slice
+* One instance per drawn finger (ng=1), so the schematic sees the same
+* well and bulk resistance in the up-path as the extracted slice.
+
+.subckt io_slice PAD VDD VSS ESD_RC PGATE NGATE
+
+* slice clamp, 24 x 10u/0.6u
+* 240 um carries its share of the zap well under 0.5 mA/um; L 0.6 um is the
+* shortest length for which the kit rates VGS at 3.3 V.
+XMC1 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC2 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC3 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC4 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC5 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC6 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC7 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC8 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC9 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC10 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC11 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC12 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC13 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC14 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC15 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC16 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC17 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC18 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC19 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC20 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC21 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC22 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC23 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC24 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+
+* local inverter
+* Sized to pull the 0.8 pF clamp gate up in under 1 ns, with its threshold
+* near half the rail.
+XMIP gate ESD_RC VDD VDD sg13_hv_pmos w=12u l=0.5u ng=1
+XMIN gate ESD_RC VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+
+* gate pull-down, rhigh about 200k
+* Holds the clamp gate low while the inverter has no gain early in a supply
+* ramp. 0.5 um wide, 68 um long at 1360 ohm/sq.
+XRPD gate VSS VSS rhigh w=0.5u l=68u
+
+* local trigger capacitor, cap_cmim 18 x 18 um, about 0.49 pF
+* Holds ESD_RC low at this slice during a zap, so the slice clamp turns on
+* from its own capacitor with no delay through the bus.
+XCT ESD_RC VSS cap_cmim w=18u l=18u
+
+* output NMOS, 4 x 10u/0.6u
+XMN1 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMN2 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMN3 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMN4 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+
+* output PMOS, 48 x 25u/0.5u
+* The drain junctions are the zap's up-path into VDD. Written finger by
+* finger the kit's well and bulk resistance drops 2.3 V at 0.6 A over
+* 1200 um; 100 um would drop 12.5 V. Only 4 fingers (100 um) are driven;
+* the other 44 are held off with their gates on VDD.
+XMPD1 PAD PGATE VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPD2 PAD PGATE VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPD3 PAD PGATE VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPD4 PAD PGATE VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO1 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO2 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO3 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO4 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO5 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO6 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO7 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO8 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO9 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO10 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO11 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO12 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO13 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO14 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO15 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO16 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO17 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO18 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO19 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO20 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO21 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO22 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO23 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO24 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO25 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO26 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO27 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO28 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO29 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO30 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO31 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO32 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO33 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO34 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO35 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO36 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO37 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO38 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO39 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO40 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO41 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO42 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO43 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+XMPO44 PAD VDD VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
+
+.ends io_slice

@@ -1,0 +1,33 @@
+* lisca power-pad clamp
+
+.subckt power_clamp VDD VSS ESD_RC
+
+* trigger resistor, rppd about 250k
+* 1 um wide and 960 um long at 260 ohm/sq. The two power pads in parallel
+* give 125k against about 12 pF on ESD_RC, a 1.5 us time-out.
+XR1 VDD ESD_RC VSS rppd w=1u l=960u
+
+* trigger capacitor, cap_cmim 52 x 52 um, about 4 pF
+XC1 ESD_RC VSS cap_cmim w=52u l=52u
+
+* three-inverter buffer
+* Tapered 4/2, 8/16, 120/20 um and skewed towards a fast rise of the clamp
+* gate: the middle stage pulls down hard, the last one pulls up hard.
+XMP1 n1 ESD_RC VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMN1 n1 ESD_RC VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMP2 n2 n1 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1
+XMN2 n2 n1 VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2
+XMP3 gate n2 VDD VDD sg13_hv_pmos w=120u l=0.5u ng=6
+XMN3 gate n2 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2
+
+* gate pull-down, rhigh about 50k
+* Holds the clamp gate low while the buffer has no gain early in a supply
+* ramp. 0.5 um wide, 17 um long at 1360 ohm/sq.
+XRPD gate VSS VSS rhigh w=0.5u l=17u
+
+* clamp NMOS, 1200u/0.6u as 120 fingers of 10 um
+* Terminates the bank ends. This block is never drawn, so ng stands for the
+* fingers.
+XMC VDD gate VSS VSS sg13_hv_nmos w=1200u l=0.6u ng=120
+
+.ends power_clamp
