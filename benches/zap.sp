@@ -97,7 +97,7 @@ set num_threads=1
 save v(pad1) v(pad2) v(pad3) v(pad4) v(pad5) v(pad6) v(pad7) v(pad8)
 + v(vss1) v(vss2) v(vss3) v(vss4) v(vss5) v(vss6) v(vss7) v(vss8)
 + i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
-+ v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(xhbm.lhbm)
++ v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(l.xhbm.lhbm)
 set wr_singlescale
 set wr_vecnames
 
@@ -112,7 +112,7 @@ while k <= 8
   tran 0.2n 2u 0 2n uic
   let tend = time[length(time) - 1]
   if k = 1
-    wrdata zap_pad1.dat v(pad1) v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(xhbm.lhbm)
+    wrdata zap_pad1.dat v(pad1) v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(l.xhbm.lhbm)
   end
   if tend > 1.999e-6
     let vb = v(pad$&k) - v(vss$&k)

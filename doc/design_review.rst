@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below gives the
+failing case, its severity, the fix taken and the test or run that covers it
+now. Where a test is still to come, the table says which part of the work
+brings it, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 100 um output PMOS forces the zap current through the kit's well
+       and bulk resistance of its drain junctions: 12.5 V at 0.6 A, so the
+       buffer voltage fails by far.
+     - serious
+     - Output PMOS of 48 single-finger instances of 25 um / 0.5 um, 4 on
+       PGATE and 44 held off on VDD. Every slice device is written one
+       instance per finger, as extraction writes it.
+     - ``make upath`` (``runs/upath.md``, 0 to 0.7 A at -20, 27 and 85 C);
+       the zap bench at every corner. The comparison of schematic and
+       extracted slice within 0.2 V comes with the drawn slice.
+   * - R2
+     - Taken literally, the hold time ends at the first fall below half the
+       rail, which happens in the first nanoseconds of the supply edge.
+     - serious
+     - A gate's hold time ends at its first fall below half its local rail
+       after it has risen above 0.9 of that rail. A gate that never rises or
+       never falls gives no figure.
+     - Known-answer cases ``tests/cases/hold_*`` on PWL waveforms; the hold
+       bench at every corner.
+   * - R3
+     - A lumped single-rail model reads the hold time about 12% long,
+       because the bus drop lowers the far rails.
+     - serious
+     - The model integrates the ten rail nodes with the bus resistances.
+     - Not built yet: the model and its bench come in a later part of the
+       work (``lisca:spec:model_hold`` is pending).
+   * - R4
+     - At fast transistors and 85 C the slow supply ramp leaves ESD_RC
+       behind the rail while the inverters have no gain, and the gates float
+       up on 4320 um of clamps.
+     - serious
+     - An rhigh pull-down from every clamp gate to its local VSS (about
+       200k in a slice, 50k in a power pad).
+     - The ramp bench at every corner in CI. The crossing runs (ff at 85 C
+       with wcs passives and 3.0 V) come with the corner work.
+   * - R5
+     - Eight zaps in one ngspice run: a pad whose transient stops early or
+       whose measure finds nothing would keep the previous pad's value.
+     - moderate
+     - Every pad starts from a failing sentinel, a zap that ends before
+       2 us keeps it, and the deck then prints failed figures. The decks use
+       gear with reltol=1e-4.
+     - ``tests/cases/zap_broken.sh``: a copy of the zap deck with the zap on
+       pad 5 cut short must print failed figures.
+   * - R6
+     - Tiny figures such as 3e-4 mA look like a missing unit prefix to the
+       sign-off tool and are refused.
+     - moderate
+     - ``clamp_ipeak_ma``, ``bank_na`` and ``gate_late_max`` are listed in
+       their bench's ``as_printed``.
+     - The ramp, leak and hold benches at slow_cold in the sign-off run.
+   * - R7
+     - Finger-by-finger netlists make a slow sign-off run.
+     - moderate
+     - The run-time budget is restated; the sign-off run uses every core.
+     - The closing record of each landing gives the zap deck's time and the
+       whole CI time.
+   * - S1
+     - The up-path relies on each output PMOS finger having its own well
+       contact, as 48 single-finger instances model it. A single n-well with
+       only a surrounding ring shares the well's lateral resistance among
+       the inner fingers. A capacitance-only extraction writes 48 independent
+       devices, so schematic and extraction agree on the same optimistic
+       path.
+     - serious
+     - Rule for the slice layout: an ntap strip tied to VDD beside every
+       output PMOS finger, with its area reserved in the slice.
+     - Not built yet: the slice layout (``io_slice_layout`` is pending).
+   * - S2
+     - No check sees the resistance of the drawn buses and straps. A 20 um
+       Metal2 bus over 80 um is 0.4 ohm, twice the VDD bus value, and a
+       Metal2 strap of 70 by 5 um from the pad to the PMOS adds 1.4 ohm
+       (0.85 V at 0.61 A).
+     - serious
+     - Bus and strap layers and widths are set in the bank from the kit's
+       highest sheet resistance at 85 C: VDD bus TopMetal1 12 um wide
+       (0.17 ohm a pitch), VSS bus TopMetal2 30 um wide (0.05 ohm a pitch),
+       and straps of 0.05 ohm (pad and VDD) and 0.02 ohm (VSS) in series
+       with every slice.
+     - The zap bench, which now carries the straps. A check of the drawn
+       widths comes with the slice layout (``io_slice_bus_resistance`` is
+       pending).
