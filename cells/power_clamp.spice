@@ -20,6 +20,12 @@ XMN2 n2 n1 VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2
 XMP3 gate n2 VDD VDD sg13_hv_pmos w=120u l=0.5u ng=6
 XMN3 gate n2 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2
 
+* first-stage pull-down, rhigh about 200k
+* While the first stage has no gain early in a slow ramp, n1 floats near
+* mid-rail, the skewed later stages read it as high and the 120 um PMOS
+* drives the clamp on. This holds n1 low there; at rest n1 is low anyway.
+XRN1 n1 VSS VSS rhigh w=0.5u l=68u
+
 * gate pull-down, rhigh about 50k
 * Holds the clamp gate low while the buffer has no gain early in a supply
 * ramp. 0.5 um wide, 17 um long at 1360 ohm/sq.

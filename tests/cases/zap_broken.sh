@@ -14,4 +14,4 @@ mkdir "$work/run"
 cp "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/run/"
 echo "zap_broken: running the patched zap deck in $work"
 (cd "$work/run" && PDK=ihp-sg13g2 ngspice -b ../benches/zap.sp > zap.log 2>&1) || true
-grep -E "^(vbuf_pad|zap_missing|vbuf_max|vbuf_spread_pct|clamp_jd_max) = " "$work/run/zap.log"
+grep -E "^(vbuf_pad[1-8]|zap_missing|vbuf_max|vbuf_spread_pct|clamp_jd_max) = " "$work/run/zap.log"

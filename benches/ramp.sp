@@ -1,0 +1,75 @@
+lisca ramp: supply ramp at 3.6 V per 20 us
+
+* includes
+.include ../cells/io_slice.spice
+.include ../cells/power_clamp.spice
+.include ../cells/lisca_bank.spice
+.include env.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* options
+.options method=gear reltol=1e-4
+
+* parameters
+.param vdd=3.3
+.param tedge={vdd/3.6*20u}
+.param tstop={tedge+10u}
+.csparam tstop={tstop}
+
+* supply ramp on the VDD pad
+VSUP vsup 0 pwl(0 0 {tedge} {vdd} {tstop} {vdd})
+RSUP vsup vdd9 1
+
+* the bank, powered, with the VSS pad as ground
+Xbank vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9
++ 0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8 vss9
++ pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad8
++ pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8
++ ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 lisca_bank
+Xenv vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9
++ 0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8 vss9
++ pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8
++ ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 bank_env
+
+* pad loads, 1k to the VSS pad
+RPAD1 pad1 0 1k
+RPAD2 pad2 0 1k
+RPAD3 pad3 0 1k
+RPAD4 pad4 0 1k
+RPAD5 pad5 0 1k
+RPAD6 pad6 0 1k
+RPAD7 pad7 0 1k
+RPAD8 pad8 0 1k
+
+* clamp current replicas
+* Each replica copies its clamp's drain, gate and source voltages and
+* senses its own drain current, so the probe survives extraction.
+.include replicas.spice
+
+* control
+.control
+set num_threads=1
+save i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
+
+* sentinel: a run that stops short keeps -1
+let ipeak = -1
+
+tran 10n $&tstop 0 10n
+let tend = time[length(time) - 1]
+if tend > 0.999 * tstop
+  let isum = i(vri0) + i(vri1) + i(vri2) + i(vri3) + i(vri4)
+  let isum = isum + i(vri5) + i(vri6) + i(vri7) + i(vri8) + i(vri9)
+  let ipeak = vecmax(isum) * 1e3
+end
+
+* figure, failed if the sentinel survived
+if ipeak < 0
+  echo "clamp_ipeak_ma = failed"
+else
+  echo "clamp_ipeak_ma = $&ipeak"
+end
+.endc
+
+.end

@@ -1,0 +1,136 @@
+lisca step: 300 mV supply step, 1 ns edge
+
+* includes
+.include ../cells/io_slice.spice
+.include ../cells/power_clamp.spice
+.include ../cells/lisca_bank.spice
+.include env.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+* options
+.options method=gear reltol=1e-4
+
+* parameters
+.param vdd=3.3
+.param vlow={vdd-0.3}
+.param tstep=12u
+.param tfall={tstep+5u}
+.param tstop={tfall+10u}
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+
+* supply step on the VDD pad
+* The transient starts from the operating point at vlow and settles for
+* eight trigger time constants before the step.
+VSUP vsup 0 pwl(0 {vlow} {tstep} {vlow} {tstep+1n} {vdd} {tfall} {vdd} {tfall+1n} {vlow})
+RSUP vsup vdd9 1
+
+* the bank, powered, with the VSS pad as ground
+Xbank vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9
++ 0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8 vss9
++ pad1 pad2 pad3 pad4 pad5 pad6 pad7 pad8
++ pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8
++ ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 lisca_bank
+Xenv vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9
++ 0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8 vss9
++ pg1 pg2 pg3 pg4 pg5 pg6 pg7 pg8
++ ng1 ng2 ng3 ng4 ng5 ng6 ng7 ng8 bank_env
+
+* pad loads, 1k to the VSS pad
+RPAD1 pad1 0 1k
+RPAD2 pad2 0 1k
+RPAD3 pad3 0 1k
+RPAD4 pad4 0 1k
+RPAD5 pad5 0 1k
+RPAD6 pad6 0 1k
+RPAD7 pad7 0 1k
+RPAD8 pad8 0 1k
+
+* control
+.control
+set num_threads=1
+save v(vdd0) v(vdd9) v(vss9) v(xbank.rc0) v(xbank.rc9)
++ v(xbank.xp0.gate) v(xbank.xp9.gate)
++ v(xbank.xs1.gate) v(xbank.xs2.gate) v(xbank.xs3.gate) v(xbank.xs4.gate)
++ v(xbank.xs5.gate) v(xbank.xs6.gate) v(xbank.xs7.gate) v(xbank.xs8.gate)
++ v(xbank.vsss1) v(xbank.vsss2) v(xbank.vsss3) v(xbank.vsss4)
++ v(xbank.vsss5) v(xbank.vsss6) v(xbank.vsss7) v(xbank.vsss8)
+
+* sentinel: a run that stops short keeps 0
+let done = 0
+
+tran 1n $&tstop 0 20n
+let tend = time[length(time) - 1]
+if tend > 0.999 * tstop
+  let done = 1
+
+  * window from just before the step
+  let tw = tstep - 100n
+  let inwin = time ge tw
+  let pre = inwin * (time le tstep)
+  let off = (inwin - 1) * 10
+
+  * settling check on both trigger ends
+  let drift = vecmax(abs(v(vdd0) - v(xbank.rc0)) * pre)
+  let d9 = vecmax(abs(v(vdd9) - v(xbank.rc9)) * pre)
+  if d9 > drift
+    let drift = d9
+  end
+  let drift_mv = drift * 1e3
+
+  * highest gate to its local VSS
+  let gmax = vecmax(v(xbank.xp0.gate) * inwin + off)
+  let g = vecmax((v(xbank.xp9.gate) - v(vss9)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs1.gate) - v(xbank.vsss1)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs2.gate) - v(xbank.vsss2)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs3.gate) - v(xbank.vsss3)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs4.gate) - v(xbank.vsss4)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs5.gate) - v(xbank.vsss5)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs6.gate) - v(xbank.vsss6)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs7.gate) - v(xbank.vsss7)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+  let g = vecmax((v(xbank.xs8.gate) - v(xbank.vsss8)) * inwin + off)
+  if g > gmax
+    let gmax = g
+  end
+end
+
+* figure, failed if the run stopped short or had not settled
+if done = 0
+  echo "gate_max = failed"
+else
+  echo "trigger_settle_mv = $&drift_mv"
+  if drift_mv > 10
+    echo "gate_max = failed"
+  else
+    echo "gate_max = $&gmax"
+  end
+end
+.endc
+
+.end
