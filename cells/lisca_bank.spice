@@ -27,9 +27,9 @@ XS8 padi8 vdds8 vsss8 rc8 PGATE8 NGATE8 io_slice
 * slice straps, estimated until the slice is drawn
 * Pad to PMOS drains: TopMetal2, 20 um wide and 40 um long, 2 squares at
 * the kit's highest 14.5 mohm/sq and +22% at 85 C, with its via stack.
-* PMOS sources and clamp drains to the VDD bus: TopMetal1, 20 um by 40 um,
-* 2 squares at 21 mohm/sq and +21% at 85 C. Clamp sources to the VSS bus:
-* TopMetal2, 30 um by 20 um.
+* PMOS sources and clamp drains to the VDD bus: TopMetal1, 22 um wide and
+* 40 um long, 1.8 squares at 21 mohm/sq and +21% at 85 C. Clamp sources to
+* the VSS bus: TopMetal2, 30 um wide and 20 um long.
 RPS1 PAD1 padi1 0.05
 RVS1 VDD1 vdds1 0.05
 RGS1 VSS1 vsss1 0.02

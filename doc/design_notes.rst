@@ -13,3 +13,63 @@ to lower case, so both ends of every strap were one node and the straps
 carried nothing. This was seen on reading the netlist before its first run.
 The slice-side nodes are now ``padi1`` to ``padi8``, ``vdds1`` to ``vdds8``
 and ``vsss1`` to ``vsss8``, which differ from every port name.
+
+Power clamp on during a slow ramp at fast, hot corners
+------------------------------------------------------
+
+A hand run of the ramp bench at fast transistors, 85 C, wcs passives and
+3.0 V gave a peak clamp current of 4.85 mA against the 1 mA limit, while
+the three sign-off corners all read about 0.44 uA. Below a rail of about
+0.7 V, ESD_RC lags the rail by 0.27 to 0.41 V and the power clamp's first
+inverter has no gain, so its output ``n1`` sat near 0.39 V. The skewed
+second stage read that as high, and the 120 um last-stage PMOS drove both
+power clamp gates to 0.63 to 0.69 V, which the 50 kohm gate pull-down
+cannot hold. The slice gates stayed at 9 mV, because their single inverter
+is not skewed this way. A 200 kohm rhigh from ``n1`` to VSS now holds the
+first stage's output low there, and the same run reads 0.44 uA. It draws
+nothing at rest, where ``n1`` is low. Weakening the second stage's NMOS
+instead made it worse (5.43 mA). The cost is about 8% of hold time at tt
+(923.9 ns to 849.7 ns at 27 C, from hand runs of the hold deck).
+
+HBM current probe that wrote no waveform
+----------------------------------------
+
+The zap deck first saved the tester's current as ``i(xhbm.lhbm)``. ngspice
+names an inductor inside a subcircuit ``l.xhbm.lhbm``, so the ``wrdata``
+line failed and no waveform file was written, while the figures printed
+normally and ngspice exited 0. The probe is now ``i(l.xhbm.lhbm)``, and the
+plot script fails when its input file is missing.
+
+Power clamps chatter at time-out
+--------------------------------
+
+This failure is open. In the hold bench the clamps hold the rails at about
+1.5 to 1.7 V until the trigger times out. Then the power clamps go into a
+relaxation oscillation from about 0.9 to 2.5 us at a period of 15 to 20 ns,
+with the rail swinging between about 1.4 and 3.5 V before it settles at
+5 V. Each time a power clamp lets go, the slices cannot carry the 0.3 A at
+the same rail, so the rail jumps within a few nanoseconds (10 ohm against
+the 200 pF chip capacitance), ESD_RC lags it, and the high gain of the
+three-inverter buffer fires the clamp again. Every row still holds: the
+gates are off long before the last 2 us, where ``gate_late_max`` is read.
+The chatter costs time, though: about 20,000 of a hold run's 22,000 time
+points fall in it, so one hold run takes 6 to 7 CPU minutes.
+
+Hand runs of the bank with other power-clamp buffers gave these results:
+
+- A weaker last-stage NMOS (1u/4u) only shortened the chatter, because the
+  120 um PMOS still fired in bursts.
+- A weaker slice inverter NMOS moved the slice trip point and slowed the
+  release, which puts ``gate_late_max`` at risk.
+- A 0.3 pF capacitor from ``n2`` to the clamp gate left it oscillating.
+- One inverter in place of the three, built from five of the slice's
+  inverter fingers in parallel (12u/0.5u and 5u/0.6u each), removed the
+  chatter (no rail reversal above 50 mV). The hold time rose from 850 ns to
+  1102 ns at tt and 27 C and from 724 ns to 940 ns at fast transistors,
+  bcs passives and 85 C. The zap, ramp, step and leakage figures moved by
+  under 2%, and one hold run fell from 395 s to 24 s.
+
+The specification calls for a three-inverter buffer in each power pad, so
+the landed circuit keeps it. The single-stage trigger is an architecture
+change that needs its own review before it replaces the buffer. It stands
+in ``signoff/pending`` as ``power_clamp_release``.
