@@ -72,12 +72,12 @@ if tend > 0.999 * tstop
   let drift = 100 * (iprev - inow) / inow
 end
 
-* figure, failed if the run stopped short or was still falling
+* figure, failed if the run stopped short or had not settled
 if done = 0
   echo "bank_na = failed"
 else
   echo "bank_drift_pct = $&drift"
-  if drift > 1
+  if abs(drift) > 1
     echo "bank_na = failed"
   else
     echo "bank_na = $&bank"

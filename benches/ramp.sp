@@ -59,9 +59,22 @@ let ipeak = -1
 tran 10n $&tstop 0 10n
 let tend = time[length(time) - 1]
 if tend > 0.999 * tstop
-  let isum = i(vri0) + i(vri1) + i(vri2) + i(vri3) + i(vri4)
-  let isum = isum + i(vri5) + i(vri6) + i(vri7) + i(vri8) + i(vri9)
-  let ipeak = vecmax(isum) * 1e3
+  let lost = 0
+
+  * sum of the ten clamps; a trace that a let cannot read stays a scalar
+  let isum = 0 * time
+  foreach clamp 0 1 2 3 4 5 6 7 8 9
+    let trace = 0
+    let trace = i(vri$clamp)
+    if length(trace) < 2
+      let lost = lost + 1
+    else
+      let isum = isum + trace
+    end
+  end
+  if lost = 0
+    let ipeak = vecmax(isum) * 1e3
+  end
 end
 
 * figure, failed if the sentinel survived

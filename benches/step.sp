@@ -73,54 +73,64 @@ if tend > 0.999 * tstop
   let off = (inwin - 1) * 10
 
   * settling check on both trigger ends
-  let drift = vecmax(abs(v(vdd0) - v(xbank.rc0)) * pre)
-  let d9 = vecmax(abs(v(vdd9) - v(xbank.rc9)) * pre)
-  if d9 > drift
-    let drift = d9
+  let lost = 0
+  let drift = 0
+  let rail = 0
+  let rail = v(vdd0) - v(xbank.rc0)
+  if length(rail) < 2
+    let lost = lost + 1
+  else
+    let drift = vecmax(abs(rail) * pre)
+  end
+  let rail = 0
+  let rail = v(vdd9) - v(xbank.rc9)
+  if length(rail) < 2
+    let lost = lost + 1
+  else
+    let d9 = vecmax(abs(rail) * pre)
+    if d9 > drift
+      let drift = d9
+    end
   end
   let drift_mv = drift * 1e3
 
-  * highest gate to its local VSS
-  let gmax = vecmax(v(xbank.xp0.gate) * inwin + off)
-  let g = vecmax((v(xbank.xp9.gate) - v(vss9)) * inwin + off)
-  if g > gmax
-    let gmax = g
+  * highest gate to its local VSS; a trace that a let cannot read stays a scalar
+  let gmax = -1
+  let trace = 0
+  let trace = v(xbank.xp0.gate)
+  if length(trace) < 2
+    let lost = lost + 1
+  else
+    let gmax = vecmax(trace * inwin + off)
   end
-  let g = vecmax((v(xbank.xs1.gate) - v(xbank.vsss1)) * inwin + off)
-  if g > gmax
-    let gmax = g
+  let trace = 0
+  let trace = v(xbank.xp9.gate) - v(vss9)
+  if length(trace) < 2
+    let lost = lost + 1
+  else
+    let g = vecmax(trace * inwin + off)
+    if g > gmax
+      let gmax = g
+    end
   end
-  let g = vecmax((v(xbank.xs2.gate) - v(xbank.vsss2)) * inwin + off)
-  if g > gmax
-    let gmax = g
+  foreach slice 1 2 3 4 5 6 7 8
+    let trace = 0
+    let trace = v(xbank.xs{$slice}.gate) - v(xbank.vsss{$slice})
+    if length(trace) < 2
+      let lost = lost + 1
+    else
+      let g = vecmax(trace * inwin + off)
+      if g > gmax
+        let gmax = g
+      end
+    end
   end
-  let g = vecmax((v(xbank.xs3.gate) - v(xbank.vsss3)) * inwin + off)
-  if g > gmax
-    let gmax = g
-  end
-  let g = vecmax((v(xbank.xs4.gate) - v(xbank.vsss4)) * inwin + off)
-  if g > gmax
-    let gmax = g
-  end
-  let g = vecmax((v(xbank.xs5.gate) - v(xbank.vsss5)) * inwin + off)
-  if g > gmax
-    let gmax = g
-  end
-  let g = vecmax((v(xbank.xs6.gate) - v(xbank.vsss6)) * inwin + off)
-  if g > gmax
-    let gmax = g
-  end
-  let g = vecmax((v(xbank.xs7.gate) - v(xbank.vsss7)) * inwin + off)
-  if g > gmax
-    let gmax = g
-  end
-  let g = vecmax((v(xbank.xs8.gate) - v(xbank.vsss8)) * inwin + off)
-  if g > gmax
-    let gmax = g
+  if lost > 0
+    let done = 0
   end
 end
 
-* figure, failed if the run stopped short or had not settled
+* figure, failed if the run stopped short, lost a trace or had not settled
 if done = 0
   echo "gate_max = failed"
 else

@@ -56,6 +56,11 @@ set wr_vecnames
 let peak = vector(8) * 0 - 1
 let density = vector(8) * 0 - 1
 
+* clamp widths by position, um
+let width = vector(10) * 0 + 240
+let width[0] = 1200
+let width[9] = 1200
+
 let k = 1
 while k <= 8
   alterparam zap_pad = $&k
@@ -66,46 +71,34 @@ while k <= 8
     wrdata zap_pad1.dat v(pad1) v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(l.xhbm.lhbm)
   end
   if tend > 1.999e-6
+    let lost = 0
+
+    * buffer voltage of the zapped pad
+    let vb = 0
     let vb = v(pad$&k) - v(vss$&k)
-    let peak[k - 1] = vecmax(vb)
-    let jp = vecmax(i(vri0)) / 1200
-    let js = vecmax(i(vri1)) / 240
-    if js > jp
-      let jp = js
+    if length(vb) < 2
+      let lost = lost + 1
     end
-    let js = vecmax(i(vri2)) / 240
-    if js > jp
-      let jp = js
+
+    * densest clamp; a trace that a let cannot read stays a scalar
+    let jp = -1
+    foreach clamp 0 1 2 3 4 5 6 7 8 9
+      let trace = 0
+      let trace = i(vri$clamp)
+      if length(trace) < 2
+        let lost = lost + 1
+      else
+        let js = vecmax(trace) / width[$clamp]
+        if js > jp
+          let jp = js
+        end
+      end
     end
-    let js = vecmax(i(vri3)) / 240
-    if js > jp
-      let jp = js
+
+    if lost = 0
+      let peak[k - 1] = vecmax(vb)
+      let density[k - 1] = jp * 1e3
     end
-    let js = vecmax(i(vri4)) / 240
-    if js > jp
-      let jp = js
-    end
-    let js = vecmax(i(vri5)) / 240
-    if js > jp
-      let jp = js
-    end
-    let js = vecmax(i(vri6)) / 240
-    if js > jp
-      let jp = js
-    end
-    let js = vecmax(i(vri7)) / 240
-    if js > jp
-      let jp = js
-    end
-    let js = vecmax(i(vri8)) / 240
-    if js > jp
-      let jp = js
-    end
-    let js = vecmax(i(vri9)) / 1200
-    if js > jp
-      let jp = js
-    end
-    let density[k - 1] = jp * 1e3
   end
   let shown = peak[k - 1]
   echo "vbuf_pad$&k = $&shown"

@@ -1,0 +1,76 @@
+lisca ramp case: the run stops at 10 us
+
+* parameters
+.param tstop=20u
+.csparam tstop={tstop}
+
+* stand-in replica currents
+* Clamp 0 peaks at 40 mA at 6 us and falls 5 mA/us. Clamp 9 rises
+* 7.5 mA/us to 30 mA at 8 us, then 1.25 mA/us to its own peak of
+* 40 mA at 16 us. Their sum peaks at 8 us, at 30 + 30 = 60 mA, when
+* neither current peaks. Slices 1 to 8 add 1, 2, 3, 4, -5, 6, 7 and
+* 8 mA, so the sum peaks at 86 mA. Slice 8 pulses to 50 mA at 1 us.
+IRI0 0 ri0 PWL(0 0 2u 0 6u 40m 14u 0)
+VRI0 ri0 0 0
+IRI1 0 ri1 1m
+VRI1 ri1 0 0
+IRI2 0 ri2 2m
+VRI2 ri2 0 0
+IRI3 0 ri3 3m
+VRI3 ri3 0 0
+IRI4 0 ri4 4m
+VRI4 ri4 0 0
+IRI5 0 ri5 -5m
+VRI5 ri5 0 0
+IRI6 0 ri6 6m
+VRI6 ri6 0 0
+IRI7 0 ri7 7m
+VRI7 ri7 0 0
+IRI8 0 ri8 PWL(0 8m 0.5u 8m 1u 50m 1.5u 8m)
+VRI8 ri8 0 0
+IRI9 0 ri9 PWL(0 0 4u 0 8u 30m 16u 40m 18u 0)
+VRI9 ri9 0 0
+
+* a node with no solution from 10 us
+* The transient stops there, after the 86 mA peak at 8 us.
+BSTOP stop 0 V = time < 10u ? 0 : v(stop) + 1
+RSTOP stop 0 1
+
+* control
+.control
+set num_threads=1
+save i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
+
+* sentinel: a run that stops short keeps -1
+let ipeak = -1
+
+tran 10n $&tstop 0 10n
+let tend = time[length(time) - 1]
+if tend > 0.999 * tstop
+  let lost = 0
+
+  * sum of the ten clamps; a trace that a let cannot read stays a scalar
+  let isum = 0 * time
+  foreach clamp 0 1 2 3 4 5 6 7 8 9
+    let trace = 0
+    let trace = i(vri$clamp)
+    if length(trace) < 2
+      let lost = lost + 1
+    else
+      let isum = isum + trace
+    end
+  end
+  if lost = 0
+    let ipeak = vecmax(isum) * 1e3
+  end
+end
+
+* figure, failed if the sentinel survived
+if ipeak < 0
+  echo "clamp_ipeak_ma = failed"
+else
+  echo "clamp_ipeak_ma = $&ipeak"
+end
+.endc
+
+.end
