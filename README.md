@@ -32,7 +32,53 @@ clamps into the VSS bus.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+one run of `signoff run signoff/lisca.toml` in a clean clone of commit
+6069d61 under `CI=true bash .ci/run` on 2026-12-23. Zap and hold rows run
+unpowered at -20 and 85 C at each process corner, and each cell gives the
+worse of the two with its temperature. The corners are tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C,
+bcs passives). No row is missed.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| Buffer voltage at tt, 27 C (`vbuf_tt`) | at most 6.0 V | 4.48 V | | |
+| Buffer voltage, eight zaps (`vbuf`) | at most 6.0 V | 4.60 V (85 C) | 4.76 V (85 C) | 4.45 V (85 C) |
+| Spread of the eight peaks (`vbuf_spread`) | at most 10% | 2.17% (85 C) | 2.21% (85 C) | 2.17% (85 C) |
+| Clamp current density (`clamp_density`) | at most 1.0 mA/um | 0.199 (-20 C) | 0.195 (-20 C) | 0.202 (-20 C) |
+| Buffer voltage, stretch (`vbuf_stretch`) | at most 5.0 V | 4.60 V (85 C) | 4.76 V (85 C) | 4.45 V (85 C) |
+| Trigger hold time (`hold_time`) | at least 600 ns | 815 ns (-20 C) | 984 ns (-20 C) | 654 ns (-20 C) |
+| Hold time, 20 mismatch samples (`hold_mismatch`) | at least 600 ns | 831 ns (27 C) | | |
+| Gate after time-out (`hold_release`) | at most 0.3 V | 0.5 uV (85 C) | 1.2 uV (85 C) | 0.6 uV (85 C) |
+| Clamp current, supply ramp (`ramp_current`) | at most 1 mA | 0.44 uA | 0.44 uA | 0.44 uA |
+| Clamp gate, 300 mV step (`step_gate`) | at most 0.3 V | 8.1 mV | 7.7 mV | 8.5 mV |
+| Bank leakage at 3.3 V, 27 C (`leakage`) | at most 200 nA | 2.2 nA | | |
+| Bank leakage, stretch (`leakage_hot`) | at most 2000 nA | | | 201 nA |
+| Model hold time against transistors (`model_hold`) | within 10% | not built | not built | not built |
+
+The worst buffer voltage leaves 1.24 V to the limit and also meets the 5.0 V
+stretch goal. The up-path of one slice's output PMOS drops 2.30 V at 0.6 A
+from -20 to 85 C (`runs/upath.md`). In hand runs of the zap deck at tt and
+27 C on pads 1, 4 and 8 (schematic), every clamp gate passes 1 V within 2.5
+to 2.8 ns, the slice next to the zapped pad carries the most current of the
+eight slices (46, 42 and 43 mA, against 220 and 195 mA in the nearer
+1200 um power clamp), and the buffer voltage peaks at 17 to 19 ns, with the
+tester current (0.61 A).
+
+![Zap on pad 1](doc/zap_pad1.png)
+
+*Zap on pad 1 at tt and 27 C, schematic, from `make plot` (the main job's
+run of `benches/zap.sp`): PAD 1, VDD at slice 1, the slice 1 clamp gate and
+ESD_RC at slice 1, with the tester current below.*
+
+What is not met or not built yet is listed in `signoff/pending`: the
+real-number model, the drawn and extracted slice with its analog
+configuration, the three planted faults, and the chatter of the power
+clamps after time-out (see `doc/design_notes.rst`).
+
+That run took 35 minutes on 8 cores, of which the sign-off's benches took
+33 minutes. One zap deck (eight pads) took 2.0 to 3.0 minutes and one hold
+run 7 to 10 minutes, most of it spent in the chatter after time-out.
 
 ## Running it
 
