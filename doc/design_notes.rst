@@ -73,3 +73,24 @@ The specification calls for a three-inverter buffer in each power pad, so
 the landed circuit keeps it. The single-stage trigger is an architecture
 change that needs its own review before it replaces the buffer. It stands
 in ``signoff/pending`` as ``power_clamp_release``.
+
+Figures printed from a missing trace
+------------------------------------
+
+The first zap, ramp and step decks read each clamp replica and gate in its
+own ``let`` line. Known-answer cases with one trace left out showed that
+ngspice only prints ``RHS invalid`` there and keeps the variable's previous
+value, so the figure came out as a plausible number (a ramp sum of five
+clamps, a density taken from the previous clamp). Each trace is now first set
+to a scalar and then read; a trace that is still a scalar counts as lost,
+and any lost trace makes the figure print ``failed``. The cases
+``zap_no_replica``, ``ramp_no_replica``, ``step_no_gate`` and
+``step_no_trigger`` cover it.
+
+Hold runs near the bench time-out
+---------------------------------
+
+The hold bench was first given 10 minutes a run. In the sign-off run on the
+schematic, the run at slow_cold and -20 C took 595 s, because of the chatter
+after time-out, and would have failed on any slower machine. Every bench now
+has 30 minutes.
