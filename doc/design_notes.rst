@@ -17,8 +17,8 @@ and ``vsss1`` to ``vsss8``, which differ from every port name.
 Power clamp on during a slow ramp at fast, hot corners
 ------------------------------------------------------
 
-A hand run of the ramp bench at fast transistors, 85 C, wcs passives and
-3.0 V gave a peak clamp current of 4.85 mA against the 1 mA limit, while
+A hand run of the ramp bench on the schematic at fast transistors, 85 C,
+wcs passives and 3.0 V gave a peak clamp current of 4.85 mA against the 1 mA limit, while
 the three sign-off corners all read about 0.44 uA. Below a rail of about
 0.7 V, ESD_RC lags the rail by 0.27 to 0.41 V and the power clamp's first
 inverter has no gain, so its output ``n1`` sat near 0.39 V. The skewed
@@ -29,7 +29,8 @@ is not skewed this way. A 200 kohm rhigh from ``n1`` to VSS now holds the
 first stage's output low there, and the same run reads 0.44 uA. It draws
 nothing at rest, where ``n1`` is low. Weakening the second stage's NMOS
 instead made it worse (5.43 mA). The cost is about 8% of hold time at tt
-(923.9 ns to 849.7 ns at 27 C, from hand runs of the hold deck).
+(923.9 ns to 849.7 ns at 27 C, from hand runs of the hold deck on the
+schematic).
 
 HBM current probe that wrote no waveform
 ----------------------------------------
@@ -43,7 +44,8 @@ plot script fails when its input file is missing.
 Power clamps chatter at time-out
 --------------------------------
 
-This failure is open. In the hold bench the clamps hold the rails at about
+This failure is open. In the hold bench (hand runs on the schematic at tt
+and 27 C) the clamps hold the rails at about
 1.5 to 1.7 V until the trigger times out. Then the power clamps go into a
 relaxation oscillation from about 0.9 to 2.5 us at a period of 15 to 20 ns,
 with the rail swinging between about 1.4 and 3.5 V before it settles at
@@ -55,7 +57,8 @@ gates are off long before the last 2 us, where ``gate_late_max`` is read.
 The chatter costs time, though: about 20,000 of a hold run's 22,000 time
 points fall in it, so one hold run takes 6 to 7 CPU minutes.
 
-Hand runs of the bank with other power-clamp buffers gave these results:
+Hand runs of the bank's schematic with other power-clamp buffers gave these
+results:
 
 - A weaker last-stage NMOS (1u/4u) only shortened the chatter, because the
   120 um PMOS still fired in bursts.
@@ -91,6 +94,6 @@ Hold runs near the bench time-out
 ---------------------------------
 
 The hold bench was first given 10 minutes a run. In the sign-off run on the
-schematic, the run at slow_cold and -20 C took 595 s, because of the chatter
+schematic (commit 6069d61), the run at slow_cold and -20 C took 595 s, because of the chatter
 after time-out, and would have failed on any slower machine. Every bench now
 has 30 minutes.

@@ -59,7 +59,7 @@ bcs passives). No row is missed.
 The worst buffer voltage leaves 1.24 V to the limit and also meets the 5.0 V
 stretch goal. The up-path of one slice's output PMOS drops 2.30 V at 0.6 A
 from -20 to 85 C (`runs/upath.md`). In hand runs of the zap deck at tt and
-27 C on pads 1, 4 and 8 (schematic), every clamp gate passes 1 V within 2.5
+27 C on pads 1, 4 and 8 (schematic, the circuits of commit 6069d61), every clamp gate passes 1 V within 2.5
 to 2.8 ns, the slice next to the zapped pad carries the most current of the
 eight slices (46, 42 and 43 mA, against 220 and 195 mA in the nearer
 1200 um power clamp), and the buffer voltage peaks at 17 to 19 ns, with the
