@@ -48,11 +48,59 @@ XRPD gate VSS VSS rhigh w=0.5u l=68u
 * from its own capacitor with no delay through the bus.
 XCT ESD_RC VSS cap_cmim w=18u l=18u
 
-* output NMOS, 4 x 10u/0.6u
+* output NMOS, 48 x 10u/0.6u
+* The drain junctions are the only path of a negative zap. Written finger
+* by finger, -0.6 A drops 4.0 V through 48 fingers and 24.5 V through 4.
+* Only 4 fingers (40 um) are driven; the other 44 are held off with their
+* gates on VSS.
 XMN1 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMN2 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMN3 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMN4 PAD NGATE VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO1 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO2 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO3 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO4 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO5 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO6 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO7 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO8 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO9 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO10 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO11 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO12 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO13 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO14 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO15 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO16 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO17 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO18 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO19 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO20 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO21 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO22 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO23 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO24 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO25 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO26 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO27 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO28 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO29 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO30 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO31 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO32 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO33 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO34 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO35 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO36 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO37 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO38 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO39 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO40 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO41 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO42 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO43 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMNO44 PAD VSS VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 * output PMOS, 48 x 25u/0.5u
 * The drain junctions are the zap's up-path into VDD. Written finger by
