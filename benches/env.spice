@@ -2,11 +2,11 @@
 * Not part of the IP: ideal elements stand for the tester and the rest of
 * the chip.
 
-* HBM tester, 100 pF charged to 1 kV through 1.5k and 7.5 uH
+* HBM tester, 100 pF charged to vzap through 1.5k and 7.5 uH
 * OUT touches the zapped pad, RET returns to the VSS pad. The charge is an
 * initial condition, so decks that use it run their transient with uic.
-.subckt hbm_tester OUT RET
-CHBM hv RET 100p ic=1k
+.subckt hbm_tester OUT RET vzap=1k
+CHBM hv RET 100p ic={vzap}
 RHBM hv hl 1.5k
 LHBM hl OUT 7.5u
 .ends hbm_tester

@@ -51,19 +51,36 @@ def crossing(times, before, after, index):
     return times[index - 1] + fraction * (times[index] - times[index - 1])
 
 
-def hold_time(times, gate, rail):
-    """hold time in s, or why none"""
+def first_fall(times, gate, rail):
+    """index of the first fall below FALLEN after rising above RISEN, or why none"""
     risen = False
     for index in range(len(times)):
         if not risen:
             risen = gate[index] > RISEN * rail[index]
         elif gate[index] < FALLEN * rail[index]:
-            before = gate[index - 1] - FALLEN * rail[index - 1]
-            after = gate[index] - FALLEN * rail[index]
-            return crossing(times, before, after, index) - EDGE_START, None
+            return index, None
     if not risen:
         return None, f"never rises above {RISEN} of its rail"
     return None, f"never falls below {FALLEN} of its rail after rising"
+
+
+def hold_time(times, gate, rail, fall):
+    """hold time in s, from the first fall's index"""
+    before = gate[fall - 1] - FALLEN * rail[fall - 1]
+    after = gate[fall] - FALLEN * rail[fall]
+    return crossing(times, before, after, fall) - EDGE_START
+
+
+def refires(gate, rail, fall):
+    """rises back above FALLEN of the rail after the first fall"""
+    count = 0
+    above = False
+    for index in range(fall, len(gate)):
+        now = gate[index] > FALLEN * rail[index]
+        if now and not above:
+            count += 1
+        above = now
+    return count
 
 
 def late_maximum(times, gate):
@@ -85,18 +102,26 @@ def main():
     columns = read_columns(os.path.join(folder, "hold.dat"))
     times = columns["time"]
     holds = []
+    rises = []
     for k in range(GATES):
-        hold, reason = hold_time(times, columns[f"gate{k}"], columns[f"rail{k}"])
-        if hold is None:
+        gate, rail = columns[f"gate{k}"], columns[f"rail{k}"]
+        fall, reason = first_fall(times, gate, rail)
+        if fall is None:
             print(f"hold_measure: gate {k} {reason}", file=sys.stderr)
             print(f"hold_ns_g{k} = failed")
-        else:
-            print(f"hold_ns_g{k} = {hold * 1e9:.4f}")
+            holds.append(None)
+            continue
+        hold = hold_time(times, gate, rail, fall)
+        print(f"hold_ns_g{k} = {hold * 1e9:.4f}")
         holds.append(hold)
+        rises.append(refires(gate, rail, fall))
+        print(f"gate_refires_g{k} = {rises[-1]}")
     if None in holds:
         print("hold_ns = failed")
+        print("gate_refires = failed")
     else:
         print(f"hold_ns = {min(holds) * 1e9:.4f}")
+        print(f"gate_refires = {sum(rises)}")
     late = max(late_maximum(times, columns[f"gate{k}"]) for k in range(GATES))
     print(f"gate_late_max = {late:.6g}")
 

@@ -33,10 +33,12 @@ XMC23 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMC24 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 * local inverter
-* Sized to pull the 0.8 pF clamp gate up in under 1 ns, with its threshold
-* near half the rail.
+* The PMOS pulls the 0.8 pF clamp gate up in under 1 ns. The NMOS is weak
+* and long, so the slice trips later than the power pads: both power-pad
+* clamps must have let go, and latched, before any slice gate falls, or
+* their release lifts the slice gates again.
 XMIP gate ESD_RC VDD VDD sg13_hv_pmos w=12u l=0.5u ng=1
-XMIN gate ESD_RC VSS VSS sg13_hv_nmos w=5u l=0.6u ng=1
+XMIN gate ESD_RC VSS VSS sg13_hv_nmos w=2u l=1.2u ng=1
 
 * gate pull-down, rhigh about 200k
 * Holds the clamp gate low while the inverter has no gain early in a supply

@@ -2,10 +2,12 @@
 
 .subckt power_clamp VDD VSS ESD_RC
 
-* trigger resistor, rppd about 250k
-* 1 um wide and 960 um long at 260 ohm/sq. The two power pads in parallel
-* give 125k against about 12 pF on ESD_RC, a 1.5 us time-out.
-XR1 VDD ESD_RC VSS rppd w=1u l=960u
+* trigger resistor, rppd about 300k
+* 1 um wide and 1200 um long at 260 ohm/sq. The two power pads in parallel
+* give 150k against about 12 pF on ESD_RC, a 1.8 us time-out. The length
+* keeps the hold time over 660 ns at fast transistors, bcs passives and
+* -20 C, where it is least.
+XR1 VDD ESD_RC VSS rppd w=1u l=1200u
 
 * trigger capacitor, cap_cmim 52 x 52 um, about 4 pF
 XC1 ESD_RC VSS cap_cmim w=52u l=52u
@@ -19,6 +21,13 @@ XMP2 n2 n1 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1
 XMN2 n2 n1 VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2
 XMP3 gate n2 VDD VDD sg13_hv_pmos w=120u l=0.5u ng=6
 XMN3 gate n2 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2
+
+* release latch
+* Once the buffer has released, n2 is high and this device holds n1 low, so
+* the rail's jump as the clamp lets go cannot fire it again. A falling
+* ESD_RC overpowers it through the 4 um first-stage PMOS. It is off at an
+* unpowered start, where n2 starts low.
+XMNL n1 n2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 
 * first-stage pull-down, rhigh about 200k
 * While the first stage has no gain early in a slow ramp, n1 floats near
