@@ -44,38 +44,110 @@ plot script fails when its input file is missing.
 Power clamps chatter at time-out
 --------------------------------
 
-This failure is open. In the hold bench (hand runs on the schematic at tt
-and 27 C) the clamps hold the rails at about
-1.5 to 1.7 V until the trigger times out. Then the power clamps go into a
-relaxation oscillation from about 0.9 to 2.5 us at a period of 15 to 20 ns,
-with the rail swinging between about 1.4 and 3.5 V before it settles at
-5 V. Each time a power clamp lets go, the slices cannot carry the 0.3 A at
-the same rail, so the rail jumps within a few nanoseconds (10 ohm against
-the 200 pF chip capacitance), ESD_RC lags it, and the high gain of the
-three-inverter buffer fires the clamp again. Every row still holds: the
-gates are off long before the last 2 us, where ``gate_late_max`` is read.
-The chatter costs time, though: about 20,000 of a hold run's 22,000 time
-points fall in it, so one hold run takes 6 to 7 CPU minutes.
+In the hold bench (hand runs on the schematic at tt and 27 C, commit
+4fdd445) the clamps held the rails at about 1.5 to 1.7 V until the trigger
+timed out. Then the power clamps went into a relaxation oscillation from
+about 0.9 to 2.5 us at a period of 15 to 20 ns, with the rail swinging
+between about 1.4 and 3.5 V, and every one of the ten gates rose back above
+half its rail 47 to 211 times. Each time a power clamp let go, the rail
+jumped within a few nanoseconds (10 ohm against the 200 pF chip
+capacitance), ESD_RC lagged it, and the high gain of the three-inverter
+buffer fired the clamp again. About 20,000 of a hold run's 22,000 time
+points fell in the chatter, so one hold run took 6 to 10 CPU minutes.
 
-Hand runs of the bank's schematic with other power-clamp buffers gave these
-results:
+Earlier hand runs with other power-clamp buffers (a weaker last-stage NMOS
+of 1u/4u, a weaker slice inverter NMOS, 0.3 pF from ``n2`` to the clamp
+gate) only shortened the chatter or left it oscillating. One inverter in
+place of the three removed it, but the power pads keep their three-inverter
+buffer.
 
-- A weaker last-stage NMOS (1u/4u) only shortened the chatter, because the
-  120 um PMOS still fired in bursts.
-- A weaker slice inverter NMOS moved the slice trip point and slowed the
-  release, which puts ``gate_late_max`` at risk.
-- A 0.3 pF capacitor from ``n2`` to the clamp gate left it oscillating.
-- One inverter in place of the three, built from five of the slice's
-  inverter fingers in parallel (12u/0.5u and 5u/0.6u each), removed the
-  chatter (no rail reversal above 50 mV). The hold time rose from 850 ns to
-  1102 ns at tt and 27 C and from 724 ns to 940 ns at fast transistors,
-  bcs passives and 85 C. The zap, ramp, step and leakage figures moved by
-  under 2%, and one hold run fell from 395 s to 24 s.
+The fix is a release latch in each power pad: an NMOS (2u/0.6u) from ``n1``
+to VSS, gated by ``n2``. Once the buffer has released, ``n2`` is high and
+the latch holds ``n1`` low against the rail's jump. A falling ESD_RC
+overpowers it through the first-stage PMOS, and at an unpowered start
+``n2`` is low, so the latch is off. Hand runs of the hold deck on the
+schematic at tt and 27 C, with the output NMOS of commit 9e050e0, gave
+these figures (``gate_refires`` counts every rise above half the rail after
+a gate's first fall):
 
-The specification calls for a three-inverter buffer in each power pad, so
-the landed circuit keeps it. The single-stage trigger is an architecture
-change that needs its own review before it replaces the buffer. It stands
-in ``signoff/pending`` as ``power_clamp_release``.
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - ``hold_ns``
+     - ``gate_refires``
+     - Run time
+   * - no latch (commit 9e050e0)
+     - 849.7
+     - 985
+     - about 10 min
+   * - latch 2u/0.6u
+     - 827.8
+     - 4
+     - 34 s
+   * - latch 8u/0.6u
+     - 828.8
+     - 4
+     - 32 s
+   * - latch 2u/0.6u, slice inverter NMOS 2u/0.6u
+     - 825.4
+     - 1
+     - 37 s
+   * - latch 2u/0.6u, slice inverter PMOS 24u/0.5u
+     - 816.1
+     - 1
+     - 36 s
+   * - latch 2u/0.6u, slice inverter NMOS 1u/0.6u
+     - 824.1
+     - 0
+     - 36 s
+   * - latch 2u/0.6u, slice inverter NMOS 2u/1.2u
+     - 825.4
+     - 0
+     - 33 s
+
+The latch alone left four re-fires. The VSS pad's clamp released at
+828 ns, but the VDD pad's clamp, whose rail is the highest because the
+supply enters there, released only at 1383 ns, after the slice gates next
+to the VSS pad had fallen below half their rails. Its release lifted four of
+them back above half. The power pads must therefore release before any
+slice gate falls. The slice inverter's NMOS is now 2u/1.2u, which moves the
+slice's trip point up and leaves the VDD pad's clamp about 700 ns ahead of
+the first slice gate at tt and 27 C. It has four times the gate area of the
+1u/0.6u device, and so half its threshold mismatch. With these two changes
+``signoff sim signoff/lisca.toml hold --samples 0`` on the schematic gave no
+re-fire at any of the three corners at -20 and 85 C.
+
+The 20 mismatch samples at tt then stopped twice with 'timestep too
+small' at 1.51 us, on node ``vdd9``, as the VDD pad's 1200 um clamp
+snapped off through its 20 um last-stage NMOS. With that NMOS at 4u/0.6u
+the clamp lets go over a few nanoseconds, and the same sample (seed 4)
+ran to the end with no re-fire (1025.1 ns, hand run of the sign-off's own
+deck).
+
+Hold time margin
+----------------
+
+With the release latch the least hold time was 630.6 ns at fast_hot and
+-20 C (``signoff sim``, schematic), 5% over the 600 ns limit before
+mismatch. The VSS pad's clamp releases first, so its trigger sets the
+figure. Lengthening R1 in each power pad from 960 um to 1100 um and
+1200 um gave 719.9 and 783.7 ns at that point (hand runs, schematic). R1 is
+now 1200 um, about 300 kohm. The longer time constant makes ESD_RC lag a
+supply ramp by about 25% more; the ramp at fast transistors, 85 C, wcs
+passives and 3.0 V still read 0.44 uA (hand run, schematic), and the step
+bench at fast_hot 28 mV.
+
+Negative zap through four NMOS fingers
+--------------------------------------
+
+A -1 kV zap of pad 1 or pad 8 to the VSS pad read -24.5 V at the pad,
+because the drain junctions of the four output NMOS fingers were its only
+path and their well and bulk resistance scales as ng/W. The output NMOS is
+now 48 single-finger instances of 10 um, 44 of them held off by VSS.
+``benches/zap_negative.sp`` reads 4.10 V from the local VSS to pad 1 at tt
+and 27 C (hand run, schematic), and at most 4.45 V at slow_cold and 85 C
+(``signoff sim``, schematic).
 
 Figures printed from a missing trace
 ------------------------------------

@@ -98,3 +98,83 @@ brings it, and the item stands in ``signoff/pending``.
      - The zap bench, which now carries the straps. A check of the drawn
        widths comes with the slice layout (``io_slice_bus_resistance`` is
        pending).
+
+Review of the first landing and of the changed plan
+---------------------------------------------------
+
+The landed bank was read as netlists and waveforms and run at tt and 27 C
+on the schematic, and the changed plan was reviewed again. Findings V1 to
+V4 come from the first, W1 to W4 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Hold bench, tt, 27 C: after time-out every clamp gate rose back
+       above half its rail 47 to 211 times, the first dip of the VSS pad's
+       clamp set the hold time, and each hold run took 6 to 10 minutes.
+     - serious
+     - A release latch in each power pad's buffer (an NMOS gated by the
+       second stage's output holds the first stage's output low), and a
+       weaker slice inverter NMOS, so both power pads release before any
+       slice gate falls.
+     - ``gate_refires`` from ``benches/hold_measure.py`` (known-answer cases
+       ``tests/cases/hold_refire_*``), the project's row ``gate_refires`` at
+       every corner and at -20 and 85 C, and ``make mismatch``.
+   * - V2
+     - A -1 kV zap of pad 1 or pad 8 read -24.5 V at the pad, because four
+       output NMOS fingers were its only path.
+     - serious
+     - 48 single-finger output NMOS instances of 10 um, 44 held off by VSS.
+     - ``benches/zap_negative.sp`` and the project's row ``vneg_max`` at
+       every corner and at -20 and 85 C.
+   * - V3
+     - The least hold time was 654 ns at fast_hot and -20 C, 9% over the
+       limit before mismatch.
+     - moderate
+     - R1 lengthened from 960 to 1200 um (about 300 kohm).
+     - The hold rows in the sign-off run, ``make crossings``
+       (``runs/crossings.md``) and ``make mismatch`` (``runs/mismatch.md``).
+   * - V4
+     - Only one crossing had been run, and it had failed before a repair.
+     - moderate
+     - ``make crossings`` runs every bench at each crossing.
+     - ``runs/crossings.md``, failures included.
+   * - W1
+     - A command bench that ran the plain hold deck would load the tt
+       libraries and the schematic cells, so the model would be compared
+       with the wrong corner and view.
+     - serious
+     - The hold stimulus and probes move to one include file that the model
+       bench's own deck shares.
+     - Not built yet: comes with the real-number model and its bench
+       (``lisca:spec:model_hold`` is pending).
+   * - W2
+     - With 48 output NMOS fingers, zap decks at 13 points and about 38
+       chattering hold runs would take CI over an hour.
+     - moderate
+     - The negative zap runs on pads 1 and 8 only, and the release was
+       repaired before hold runs were added.
+     - The closing record of each landing gives the times of one zap deck,
+       one hold run and the whole CI.
+   * - W3
+     - A slice whose output fingers share one well or region, contacted
+       only by a ring, passes DRC, LVS and a capacitance-only extraction
+       unchanged while its up-path is worse.
+     - moderate
+     - ``make layout`` ends with a KLayout check that every output PMOS
+       gate has a VDD ntap and every output NMOS gate a VSS ptap nearby.
+     - The tap check on the drawn slice and its known-bad cases in
+       ``tests/cases/``.
+   * - W4
+     - 20 pF rails joined by 0.25 ohm are too stiff for a forward Euler step
+       near 1 ns.
+     - moderate
+     - The model solves the resistive bus algebraically at each step.
+     - Not built yet: comes with the real-number model.
