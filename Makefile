@@ -4,8 +4,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 PYTHON ?= python3
+# a Python with the klayout module, for the layout scripts
+KPYTHON ?= $(or $(PYTHON_EXE),python3)
+SLICE_GDS := build/gds/io_slice.gds
 
-.PHONY: all zap test upath plot clean
+.PHONY: all zap test upath plot clean layout busres slice layout-png
 
 all: zap
 
@@ -37,6 +40,24 @@ upath:
 plot:
 	@test -s build/zap-tt/zap_pad1.dat || $(MAKE) zap
 	$(PYTHON) scripts/plot_zap.py build/zap-tt/zap_pad1.dat -o doc/zap_pad1.png --command "make plot"
+
+# the drawn I/O slice, then its check of the output buffer's ties
+layout:
+	@mkdir -p build/gds
+	$(KPYTHON) layout/io_slice.py $(SLICE_GDS)
+	$(KPYTHON) layout/tapcheck.py $(SLICE_GDS)
+
+# drawn bus and strap resistance of the slice
+busres: layout
+	$(KPYTHON) layout/busres.py $(SLICE_GDS)
+
+# the slice's sign-off: DRC, LVS, extraction, the pulse and the bus rows
+slice: layout
+	signoff run signoff/io_slice.toml
+
+# picture of the drawn slice
+layout-png: layout
+	$(KPYTHON) layout/plot_layout.py $(SLICE_GDS) -o doc/io_slice_layout.png --command "make layout-png"
 
 clean:
 	rm -rf build
