@@ -1,0 +1,43 @@
+# lisca layout picture
+#
+#   python3 layout/plot_layout.py GDS -o PNG [--command TEXT]
+#
+# Draws the slice with the kit's layer colours (sg13g2.lyp), showing the
+# active, poly, Metal1, TopMetal1 and TopMetal2 layers and the labels, and
+# writes a PNG. The command named with --command is written into the PNG's
+# description, so the picture says which run made it.
+
+import argparse
+import os
+
+import klayout.db as db
+import klayout.lay as lay
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+SHOWN = {(1, 0), (5, 0), (8, 0), (31, 0), (36, 0), (126, 0), (134, 0), (126, 2), (134, 2), (10, 2), (10, 25), (189, 0)}
+
+parser = argparse.ArgumentParser()
+parser.add_argument("gds")
+parser.add_argument("-o", "--output", required=True)
+parser.add_argument("--command", default="")
+args = parser.parse_args()
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.set_config("default-text-size", "3")
+view.load_layout(args.gds, True)
+view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+view.max_hier()
+it = view.begin_layers()
+while not it.at_end():
+    node = it.current()
+    node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    if (node.source_layer, node.source_datatype) in {(126, 0), (134, 0)}:
+        node.dither_pattern = 1 if node.source_layer == 134 else 5
+        node.transparent = True
+    it.next()
+view.zoom_box(db.DBox(-2, -2, 82, 170))
+view.save_image_with_options(args.output, 420, 840, 0, 0, 0, db.DBox(-2, -2, 82, 170), False)
+print(f"plot_layout: wrote {args.output} ({args.command or 'no command given'})")
