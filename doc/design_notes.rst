@@ -97,3 +97,38 @@ The hold bench was first given 10 minutes a run. In the sign-off run on the
 schematic (commit 6069d61), the run at slow_cold and -20 C took 595 s, because of the chatter
 after time-out, and would have failed on any slower machine. Every bench now
 has 30 minutes.
+
+Slice layout: plates wider than 30 um
+-------------------------------------
+
+The first drawn slice had a 54 um TopMetal1 VDD bus over the PMOS, a 75 by
+85 um TopMetal2 PAD plate and a 61 um TopMetal2 VSS bus, and the kit's
+deck refused all three (Slt.c: no metal wider than 30 um without a slit).
+The plates now have rows of 3 by 10 um holes, placed clear of the top
+vias, and the VSS bus ends above the NMOS (40.8 um with one row of slits)
+with a narrow TopMetal2 tab to the capacitor. The bus measurement counts
+the holes: the VDD bus rose from 0.025 to 0.040 ohm a pitch, still far
+under 0.2.
+
+Slice layout: pSD notch between PMOS pairs
+-------------------------------------------
+
+Each pmosHV PCell draws its own pSD 0.18 um beyond its active area, so the
+0.4 um gap between the drains of two PMOS pairs left a 0.04 um pSD notch
+(pSD.b, 0.31 um). One pSD rectangle now covers each drain gap.
+
+Slice pulse at slow transistors and 85 C
+----------------------------------------
+
+``benches/slice_pulse.sp`` drives 150 mA for 100 ns into one unpowered
+slice, from a 50 ohm source of 13.5 V open circuit (150 mA at the 6.0 V
+limit). On the extracted slice (commit fc927a9) the pad peaked at 6.035 V
+at slow_cold and 85 C (ss, wcs passives), and at 5.05 to 5.74 V at the
+other five points. The schematic gives 6.037 V there, and an ideal 150 mA
+source 6.046 V, so the miss belongs to the circuit, not to the layout or
+to the source's form: the 240 um slice clamp alone at 150 mA lets VDD rise
+to 4.87 V, and the output PMOS up-path adds 1.2 V. Not fixed: a wider
+slice clamp, a stronger up-path or a lower pulse current are design
+choices for the circuit's owner. The row fails in
+``signoff/io_slice.toml`` until one is made or the row is listed as
+pending.
