@@ -107,8 +107,8 @@ deck refused all three (Slt.c: no metal wider than 30 um without a slit).
 The plates now have rows of 3 by 10 um holes, placed clear of the top
 vias, and the VSS bus ends above the NMOS (40.8 um with one row of slits)
 with a narrow TopMetal2 tab to the capacitor. The bus measurement counts
-the holes: the VDD bus rose from 0.025 to 0.040 ohm a pitch, still far
-under 0.2.
+the holes: the VDD bus is 0.040 ohm a pitch against 0.038 for the same bus
+without them (by hand), still far under 0.2.
 
 Slice layout: pSD notch between PMOS pairs
 -------------------------------------------
