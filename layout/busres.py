@@ -1,30 +1,14 @@
-# lisca bus and strap resistance of a drawn slice
-#
-#   python3 layout/busres.py GDS [CELL] [--netlist SPICE]   (CELL defaults to io_slice)
-#
-# Prints, in ohm at the kit's highest sheet resistance at 85 C:
-#   vdd_bus_ohm    TopMetal1 VDD bus over one pitch
-#   vss_bus_ohm    TopMetal2 VSS bus over one pitch
-#   pad_strap_ohm  TopMetal2 PAD plate from the pad edge to its farthest TopVia2
-#   vdd_strap_ohm  TopMetal1 VDD from the bus's core-side edge to its farthest TopVia1 beyond it
-#   vss_strap_ohm  TopMetal2 VSS from the bus's pad-side edge to its farthest TopVia2 beyond it
-# Each resistance is the sheet resistance times the integral of length over
-# width along the current, the width at each place being the sum of the metal
-# pieces across it, each narrowed by the kit's largest line width loss. The
-# bus is the part of the net between its extents at the two slice edges (the
-# boundary layer, 189/0); slits and notches count. With --netlist (signoff's
-# extracted netlist) it also requires that netlist to define CELL with the
-# ports it measures, so the figures belong to the circuit being judged.
-# Exits non-zero, printing no figure, when the file, cell, a layer, a label,
-# a via or the netlist's cell or port is missing.
+"""lisca bus and strap resistance of a drawn slice"""
 
 import sys
 
 import klayout.db as db
 
-# SG13G2 process specification, section 2.13 (resistances, line width deltas,
-# temperature coefficients): maximum sheet resistance at 27 C, TC1, and the
-# most negative line width delta.
+# SG13G2 process specification, section 2.13: maximum sheet resistance at
+# 27 C, TC1 and the most negative line width delta. A resistance is the
+# sheet times the integral of length over width, each piece across the
+# current narrowed by that delta; the bus is the net between its extents at
+# the two slice edges (boundary 189/0), a strap runs to its farthest via.
 T_MEASURED, T_HOT = 27.0, 85.0
 METALS = {
     "TopMetal1": {"layer": (126, 0), "labels": [(126, 2), (126, 25)], "via": (125, 0),

@@ -1,10 +1,4 @@
-# lisca I/O slice layout
-#
-#   python3 layout/io_slice.py [OUT.gds]      (default build/gds/io_slice.gds)
-#
-# Pad edge at y = 0, core edge at the top. From the pad up: output PMOS in an
-# ntap ring, slice clamp with its inverter in a ptap ring, output NMOS in a
-# ptap ring, then the gate pull-down, the trigger capacitor and ESD_RC.
+"""lisca I/O slice layout"""
 
 import os
 import sys
@@ -103,9 +97,8 @@ def finger(dev, x, y, mirror=False):
 
 
 def row(dev, taps, pairs, x0, y0, gap, drain_gap):
-    """Pairs of fingers, sources inward (with a tap strip between them where taps
-    is given) and drains outward. Returns the source and drain column boxes in x
-    and each finger's gate x range."""
+    """Pairs of fingers, sources inward around a tap strip (if taps), drains
+    outward; returns source and drain column x ranges and gate x ranges."""
     name, params, wa, length, h = dev
     inner = 2 * gap + 1.0 if taps else gap
     pitch = 2 * wa + inner + drain_gap
@@ -159,8 +152,7 @@ def via_up(x, y, low, high, half=0.2):
 
 
 def slits(level, x1, x2, y1, y2, count, length=10.0):
-    """Holes of count x length um across x1..x2 over y1..y2, so that no top
-    metal plate is wider than 30 um (Slt.c)."""
+    """Holes of count x length um spread over x1..x2, at y1..y2."""
     step = (x2 - x1) / count
     for k in range(count):
         xc = x1 + (k + 0.5) * step
@@ -174,12 +166,8 @@ def wire(level, points, width=0.3):
              max(xa, xb) + width / 2, max(ya, yb) + width / 2)
 
 
-# ---------------------------------------------------------------- output PMOS
-# Two rows of 12 pairs. Each pair has an ntap strip (VDD) between its
-# sources, so every finger has a well tie beside it; the sources and the taps
-# share one column. Row 1 sends its drains down to the pad-edge bar, row 2 up
-# to its own bar; both rows send their sources to the middle bar under the
-# VDD bus. Fingers 1 to 4 of row 2 are the driven ones (PGATE).
+# draw the output PMOS: two rows of 12 pairs around ntap strips, sources to
+# the middle bar under the VDD bus; fingers 1 to 4 of row 2 are on PGATE
 P_X0 = 14.04
 p_ring = (P_X0 - 3.0, 1.5, P_X0 + 51.92 + 3.0, 70.5)
 P_D1 = (3.3, 7.3)
@@ -208,11 +196,8 @@ contact(P_X0 - 0.7, P_ROW2 - 0.5)
 via_up(P_X0 - 0.7, P_ROW2 - 0.5, 1, 2)
 wire(2, [(P_X0 - 0.7, P_ROW2 - 0.5), (2.5, P_ROW2 - 0.5)])
 
-# ---------------------------------------------------------------- slice clamp
-# One row of 12 pairs, drains down to the bar under the VDD strap, sources up
-# to the bar under the VSS strap. Both straps cover the whole row, so every
-# finger reaches its bus through the same stack. The gate strap is poly,
-# contacted at both ends.
+# draw the slice clamp: one row of 12 pairs; both straps cover the whole row,
+# so every finger reaches its bus through the same stack
 C_X0, C_Y0 = 15.0, 72.5
 c_ring = (C_X0 - 2.5, C_Y0, C_X0 + 39.92 + 9.5, C_Y0 + 23.0)
 C_D = (C_Y0 + 1.6, C_Y0 + 5.6)
@@ -233,7 +218,7 @@ C_GL, C_GR = (C_X0 - 0.7, C_ROW + 10.5), (cd[-1][1] + 0.5, C_ROW + 10.5)
 contact(*C_GL)
 contact(*C_GR)
 
-# local inverter, right of the clamp row
+# draw the local inverter, right of the clamp row
 XR = cd[-1][1]
 IN_X, IP_X = XR + 1.0, XR + 3.9
 pcell(NMOS[0], {"w": "5u", "l": "0.6u", "ng": "1"}, IN_X, C_ROW + 5.0)
@@ -258,10 +243,8 @@ via_up(IP_X + 0.59, C_ROW + 12.5, 1, 3)
 wire(3, [(IN_X + 0.64, C_ROW + 4.45), (IN_X + 0.64, C_ROW + 12.5), (IP_X + 0.59, C_ROW + 12.5)])
 label(1, "gate", IN_X + 0.2, C_ROW + 6.0, port=False)
 
-# ---------------------------------------------------------------- output NMOS
-# Two rows of 12 pairs with a ptap strip (VSS) between each pair's sources.
-# Drains meet at the middle bar under the PAD crossbar, sources go out to the
-# bars under the VSS island. Fingers 21 to 24 of row B are the driven ones.
+# draw the output NMOS: two rows of 12 pairs around ptap strips, drains to
+# the middle bar under the PAD crossbar; fingers 21 to 24 of row B are on NGATE
 N_X0, N_Y0 = 12.84, 97.0
 n_ring = (N_X0 - 3.0, N_Y0, N_X0 + 54.32 + 3.0, N_Y0 + 38.8)
 N_SA = (N_Y0 + 1.6, N_Y0 + 5.6)
@@ -290,15 +273,12 @@ contact(N_XE + 0.7, N_ROWB + 10.5)
 via_up(N_XE + 0.7, N_ROWB + 10.5, 1, 2)
 wire(2, [(N_XE + 0.7, N_ROWB + 10.5), (77.5, N_ROWB + 10.5)])
 
-# ---------------------------------------------------------------- pull-down, capacitor, ESD_RC
-# rhigh 0.5 x 68 um along the slice above the NMOS ring; its left end is the
-# clamp gate and its right end drops to the NMOS ring (VSS).
+# draw the pull-down along the slice: left end gate, right end to the NMOS ring
 R_Y = 138.5
 pcell("rhigh", {"w": "0.5u", "l": "68u", "b": "0"}, 74.0, R_Y - 0.25, rot=1)
 R_L, R_R = (74.0 - 68.28, R_Y), (74.0 + 0.28, R_Y)
 wire(1, [R_R, (R_R[0], R_Y - 1.5), (n_ring[2] - 1.5, R_Y - 1.5), (n_ring[2] - 1.5, n_ring[3] - 0.5)], width=0.46)
-# cap_cmim 18 x 18 um; the top plate (TopMetal1) is ESD_RC, the bottom plate
-# (Metal5) reaches the VSS bus through a tab on its left.
+# draw the capacitor: top plate (TopMetal1) ESD_RC, bottom plate to VSS by a tab
 M_X, M_Y = 31.0, 141.5
 pcell("cmim", {"w": "18u", "l": "18u"}, M_X, M_Y)
 rect(METAL[5], M_X - 7.0, M_Y + 4.0, M_X - 0.6, M_Y + 14.0)
@@ -310,9 +290,8 @@ stack(M_X + 7.5, M_Y + 19.6, M_X + 10.5, E_Y + 0.5, 2, 5)
 rect(METAL[2], 0, E_Y - 0.5, W, E_Y + 0.5)                               # ESD_RC bus
 label(2, "ESD_RC", 40.0, E_Y)
 
-# ---------------------------------------------------------------- margin routes
-# Left: PGATE on Metal3, the clamp gate on Metal4 to the pull-down.
-# Right: NGATE on Metal3, ESD_RC on Metal4 down to the inverter.
+# route the margins: PGATE (Metal3) and gate (Metal4) on the left, NGATE
+# (Metal3) and ESD_RC (Metal4) on the right
 H = E_Y + 3.0
 via_up(2.5, P_ROW2 - 0.5, 2, 3)
 wire(3, [(2.5, P_ROW2 - 0.5), (2.5, H - 1.0)])
@@ -335,11 +314,8 @@ via_up(75.5, E_Y, 2, 4)
 wire(4, [(75.5, E_Y), (75.5, C_ROW + 12.5), (IP_X + 0.59, C_ROW + 12.5)])
 via_up(IP_X + 0.59, C_ROW + 12.5, 3, 4)
 
-# ---------------------------------------------------------------- top metals
-# TopMetal1: VDD bus over the PMOS, a 22 um strap that widens over the clamp
-# drains, PAD islands and side columns reaching the NMOS drains, and a VSS
-# island under the VSS bus. TopMetal2: the PAD plate from the pad edge and
-# the VSS bus.
+# draw the top metals: TopMetal1 VDD bus, strap, PAD islands and side
+# columns, VSS islands; TopMetal2 PAD plate and VSS bus
 V_BUS = (P_D1[1] + 1.7, P_D2[0] - 1.7)
 rect(METAL[6], 0, V_BUS[0], W, V_BUS[1])
 label(6, "VDD", 40.0, (V_BUS[0] + V_BUS[1]) / 2)
@@ -374,6 +350,7 @@ cuts(6, XL + 1.64, C_S[0], XR_ - 1.64, N_SA[1])
 cuts(6, n_ring[0] + 0.5, N_SB[0], n_ring[2] - 0.5, N_SB[1])
 cuts(6, M_X - 6.8, M_Y + 4.0, M_X - 1.64, M_Y + 14.0)
 
+# cut slits: no plate wider than 30 um (Slt.c)
 slits(6, 0, W, 21.0, 24.0, 3)                                            # VDD bus
 slits(6, 0, W, 48.5, 51.5, 3)
 slits(7, 2.6, W - 2.6, 27.0, 30.0, 3)                                    # PAD plate

@@ -1,11 +1,4 @@
-# lisca layout picture
-#
-#   python3 layout/plot_layout.py GDS -o PNG [--command TEXT]
-#
-# Draws the slice with the kit's layer colours (sg13g2.lyp), showing the
-# active, poly, Metal1, TopMetal1 and TopMetal2 layers and the labels, and
-# writes a PNG. The command named with --command is written into the PNG's
-# description, so the picture says which run made it.
+"""lisca layout picture"""
 
 import argparse
 import os

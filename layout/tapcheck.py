@@ -1,22 +1,11 @@
-# lisca well and substrate ties of the output buffer (review finding W3)
-#
-#   python3 layout/tapcheck.py GDS [CELL]       (CELL defaults to io_slice)
-#
-# Every output PMOS gate (a PMOS gate with a diffusion on PAD) must have an
-# ntap on VDD, and every output NMOS gate one on PAD a ptap on VSS, within
-# REACH of the gate's edge. The schematic gives each of the 48 + 48 fingers
-# its own well and bulk resistance, which holds only where each finger has a
-# tie beside it: in the drawn slice a tie strip sits 0.64 um from its
-# fingers' gates, the next strip is 2.2 um away or more and the guard rings
-# 2.3 um, so 1.0 um passes a strip beside the finger and nothing else. Nets
-# are traced from the port labels down through the metal stack. Exits
-# non-zero when a tie is missing, or when the file, cell, a layer or a label
-# is missing, or no output gate is found.
+"""lisca output buffer ties (review finding W3)"""
 
 import sys
 
 import klayout.db as db
 
+# Each output gate needs its own tie within REACH: a strip beside its source
+# is 0.64 um from the gate, the next pair's strip 2.2 um and the ring 2.3 um.
 REACH = 1.0   # um, gate edge to tie
 ACTIV, POLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
 STACK = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
