@@ -122,7 +122,7 @@ Slice pulse at slow transistors and 85 C
 
 ``benches/slice_pulse.sp`` drives 150 mA for 100 ns into one unpowered
 slice, from a 50 ohm source of 13.5 V open circuit (150 mA at the 6.0 V
-limit). On the extracted slice (commit fc927a9) the pad peaked at 6.035 V
+limit). On the extracted slice (commit 2f790bf) the pad peaked at 6.035 V
 at slow_cold and 85 C (ss, wcs passives), and at 5.05 to 5.74 V at the
 other five points. The schematic gives 6.037 V there, and an ideal 150 mA
 source 6.046 V, so the miss belongs to the circuit, not to the layout or

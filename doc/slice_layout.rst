@@ -101,7 +101,7 @@ TopMetal2, VDD on TopMetal1, ESD_RC, PGATE and NGATE on Metal2); ``gate``
 is named on Metal1 and Metal2.
 
 What the checks print, and the run that made each figure (all from the
-drawn or extracted layout of commit fc927a9, run on 2026-12-23):
+drawn or extracted layout of commit 2f790bf, run on 2026-12-23):
 
 - ``make layout`` ends with ``layout/tapcheck.py`` (review finding W3). It
   traces PAD, VDD and VSS from their labels down to the diffusion, takes
@@ -136,6 +136,6 @@ drawn or extracted layout of commit fc927a9, run on 2026-12-23):
 
 .. figure:: io_slice_layout.png
 
-   The drawn slice (``build/gds/io_slice.gds`` of commit fc927a9), from
+   The drawn slice (``build/gds/io_slice.gds`` of commit 2f790bf), from
    ``make layout-png``: active, poly, Metal1, NWell, MIM, TopMetal1 and
    TopMetal2 (hatched), with the port labels. Pad edge at the bottom.
