@@ -124,8 +124,8 @@ Slice pulse at slow transistors and 85 C
 slice, from a 50 ohm source of 13.5 V open circuit (150 mA at the 6.0 V
 limit). On the extracted slice (commit 2f790bf) the pad peaked at 6.035 V
 at slow_cold and 85 C (ss, wcs passives), and at 5.05 to 5.74 V at the
-other five points. The schematic gives 6.037 V there, and an ideal 150 mA
-source 6.046 V, so the miss belongs to the circuit, not to the layout or
+other five points. Hand runs of the deck on the schematic gave 6.037 V
+there, and 6.046 V with an ideal 150 mA source in place of the 50 ohm one, so the miss belongs to the circuit, not to the layout or
 to the source's form: the 240 um slice clamp alone at 150 mA lets VDD rise
 to 4.87 V, and the output PMOS up-path adds 1.2 V. Not fixed: a wider
 slice clamp, a stronger up-path or a lower pulse current are design
