@@ -57,7 +57,7 @@ let peak = vector(8) * 0 - 1
 let density = vector(8) * 0 - 1
 
 * clamp widths by position, um
-let width = vector(10) * 0 + 240
+let width = vector(10) * 0 + 320
 let width[0] = 1200
 let width[9] = 1200
 

@@ -4,8 +4,10 @@
 
 .subckt io_slice PAD VDD VSS ESD_RC PGATE NGATE
 
-* slice clamp, 24 x 10u/0.6u
-* 240 um carries its share of the zap well under 0.5 mA/um; L 0.6 um is the
+* slice clamp, 32 x 10u/0.6u
+* Alone, with ESD_RC held low, the slice must take 150 mA at under 6.0 V;
+* its gate is its own VDD then, so the clamp runs diode-connected. 240 um
+* read 6.04 V at ss and 85 C, 320 um reads 5.44 V. L 0.6 um is the
 * shortest length for which the kit rates VGS at 3.3 V.
 XMC1 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMC2 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
@@ -31,6 +33,14 @@ XMC21 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMC22 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMC23 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMC24 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC25 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC26 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC27 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC28 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC29 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC30 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC31 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMC32 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 * local inverter
 * The PMOS pulls the 0.8 pF clamp gate up in under 1 ns. The NMOS is weak

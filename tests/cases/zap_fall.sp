@@ -54,14 +54,14 @@ VPAD8 pad8 vss8 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp8} 400n {vp
 * clamp 9 on pad 8 at 0.65 mA/um. Otherwise the zapped slice carries
 * 0.5 mA/um, the power clamps 0.1 and the other slices 0.05.
 .param ip0={zap_pad==1 ? 1.2 : 0.12}
-.param ip1={zap_pad==1 ? 0.12 : 0.012}
-.param ip2={zap_pad==7 ? 0.168 : zap_pad==2 ? 0.12 : 0.012}
-.param ip3={zap_pad==6 ? 0.18 : zap_pad==3 ? 0.12 : 0.012}
-.param ip4={zap_pad==5 ? 0.192 : zap_pad==4 ? 0.12 : 0.012}
-.param ip5={zap_pad==4 ? 0.204 : zap_pad==5 ? 0.12 : 0.012}
-.param ip6={zap_pad==3 ? 0.216 : zap_pad==6 ? 0.12 : 0.012}
-.param ip7={zap_pad==2 ? 0.228 : zap_pad==7 ? 0.12 : 0.012}
-.param ip8={zap_pad==8 ? 0.12 : 0.012}
+.param ip1={zap_pad==1 ? 0.16 : 0.016}
+.param ip2={zap_pad==7 ? 0.224 : zap_pad==2 ? 0.16 : 0.016}
+.param ip3={zap_pad==6 ? 0.24 : zap_pad==3 ? 0.16 : 0.016}
+.param ip4={zap_pad==5 ? 0.256 : zap_pad==4 ? 0.16 : 0.016}
+.param ip5={zap_pad==4 ? 0.272 : zap_pad==5 ? 0.16 : 0.016}
+.param ip6={zap_pad==3 ? 0.288 : zap_pad==6 ? 0.16 : 0.016}
+.param ip7={zap_pad==2 ? 0.304 : zap_pad==7 ? 0.16 : 0.016}
+.param ip8={zap_pad==8 ? 0.16 : 0.016}
 .param ip9={zap_pad==8 ? 0.78 : 0.12}
 
 * stand-in replica currents
@@ -102,7 +102,7 @@ let peak = vector(8) * 0 - 1
 let density = vector(8) * 0 - 1
 
 * clamp widths by position, um
-let width = vector(10) * 0 + 240
+let width = vector(10) * 0 + 320
 let width[0] = 1200
 let width[9] = 1200
 

@@ -54,13 +54,13 @@ VPAD8 pad8 vss8 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp8} 400n {vp
 * 0.35 + 0.05 * k mA/um, from 0.4 on pad 1 to 0.7 on pad 7.
 * Replica 8 is left out.
 .param ip0=0.24
-.param ip1={zap_pad==1 ? 0.096 : 0.012}
-.param ip2={zap_pad==2 ? 0.108 : 0.012}
-.param ip3={zap_pad==3 ? 0.12 : 0.012}
-.param ip4={zap_pad==4 ? 0.132 : 0.012}
-.param ip5={zap_pad==5 ? 0.144 : 0.012}
-.param ip6={zap_pad==6 ? 0.156 : 0.012}
-.param ip7={zap_pad==7 ? 0.168 : 0.012}
+.param ip1={zap_pad==1 ? 0.128 : 0.016}
+.param ip2={zap_pad==2 ? 0.144 : 0.016}
+.param ip3={zap_pad==3 ? 0.16 : 0.016}
+.param ip4={zap_pad==4 ? 0.176 : 0.016}
+.param ip5={zap_pad==5 ? 0.192 : 0.016}
+.param ip6={zap_pad==6 ? 0.208 : 0.016}
+.param ip7={zap_pad==7 ? 0.224 : 0.016}
 .param ip9=0.36
 
 * stand-in replica currents
@@ -100,7 +100,7 @@ let peak = vector(8) * 0 - 1
 let density = vector(8) * 0 - 1
 
 * clamp widths by position, um
-let width = vector(10) * 0 + 240
+let width = vector(10) * 0 + 320
 let width[0] = 1200
 let width[9] = 1200
 
