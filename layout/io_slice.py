@@ -87,6 +87,9 @@ def ring(kind, x1, y1, x2, y2):
     tap(kind, x2 - 1, y1, x2, y2)
     tap(kind, x1 + 1, y1, x2 - 1, y1 + 1)
     tap(kind, x1 + 1, y2 - 1, x2 - 1, y2)
+    # close the corners: a PCell's Metal1 may stop short of its ends
+    for cx, cy in ((x1, y1), (x2 - 1, y1), (x1, y2 - 1), (x2 - 1, y2 - 1)):
+        rect(METAL[1], cx + 0.08 if cx == x1 else cx - 0.5, cy + 0.08, cx + 1.5 if cx == x1 else cx + 0.92, cy + 0.92)
 
 
 def finger(dev, x, y, mirror=False):
@@ -196,21 +199,24 @@ contact(P_X0 - 0.7, P_ROW2 - 0.5)
 via_up(P_X0 - 0.7, P_ROW2 - 0.5, 1, 2)
 wire(2, [(P_X0 - 0.7, P_ROW2 - 0.5), (2.5, P_ROW2 - 0.5)])
 
-# draw the slice clamp: one row of 12 pairs; both straps cover the whole row,
-# so every finger reaches its bus through the same stack
-C_X0, C_Y0 = 15.0, 72.5
-c_ring = (C_X0 - 2.5, C_Y0, C_X0 + 39.92 + 9.5, C_Y0 + 23.0)
+# draw the slice clamp: one row of 16 pairs, centred on the slice under the
+# VDD strap; both straps cover the whole row, so every finger reaches its bus
+# through the same stack
+C_PAIRS = 16
+C_LEN = C_PAIRS * (2 * NMOS[2] + 0.8) - 0.4                      # 53.36 um
+C_X0, C_Y0 = (W - C_LEN) / 2, 72.5
+c_ring = (C_X0 - 2.5, C_Y0, C_X0 + C_LEN + 10.1, C_Y0 + 23.0)
 C_D = (C_Y0 + 1.6, C_Y0 + 5.6)
 C_ROW = C_Y0 + 6.1
 C_S = (C_Y0 + 17.4, C_Y0 + 21.4)
-cs, cd, cg = row(NMOS, None, 12, C_X0, C_ROW, 0.4, 0.4)
+cs, cd, cg = row(NMOS, None, C_PAIRS, C_X0, C_ROW, 0.4, 0.4)
 ring("ptap1", *c_ring)
 rect(TGO, c_ring[0] - 0.3, c_ring[1] - 0.3, c_ring[2] + 0.3, c_ring[3] + 0.3)
 columns(cd, C_ROW, C_ROW + 10, down=C_D[1] - 0.1)
 columns(cs, C_ROW, C_ROW + 10, up=C_S[0] + 0.1)
 stack(cd[0][0], C_D[0], cd[-1][1], C_D[1], 1, 6)
 stack(c_ring[0] + 0.5, C_S[0], cd[-1][1], C_S[1], 1, 5)
-rect(METAL[1], cd[-1][1], C_S[0], cd[-1][1] + 2.5, C_S[1])       # to the inverter NMOS
+rect(METAL[1], cd[-1][1], C_S[0], cd[-1][1] + 3.1, C_S[1])       # to the inverter NMOS
 poly_bar(cg, C_ROW + 10.1, C_ROW + 10.9)
 rect(POLY, C_X0 - 1.0, C_ROW + 10.1, cg[0][0], C_ROW + 10.9)
 rect(POLY, cg[-1][1], C_ROW + 10.1, cd[-1][1] + 0.8, C_ROW + 10.9)
@@ -220,27 +226,29 @@ contact(*C_GR)
 
 # draw the local inverter, right of the clamp row
 XR = cd[-1][1]
-IN_X, IP_X = XR + 1.0, XR + 3.9
-pcell(NMOS[0], {"w": "5u", "l": "0.6u", "ng": "1"}, IN_X, C_ROW + 5.0)
+IN_L = 1.2                                                       # inverter NMOS 2u/1.2u
+IN_X, IP_X = XR + 1.0, XR + 4.5                                  # NWell 1 um from the NMOS (NW.d1 0.62)
+IN_G = IN_X + 0.34 + IN_L / 2                                    # its gate's centre
+pcell(NMOS[0], {"w": "2u", "l": f"{IN_L:g}u", "ng": "1"}, IN_X, C_ROW + 5.0)
 pcell(PMOS[0], {"w": "12u", "l": "0.5u", "ng": "1"}, IP_X, C_ROW)
 tap("ntap1", IP_X + 1.48, C_ROW, IP_X + 2.48, C_ROW + 12)
 rect(NWELL, IP_X - 0.62, C_ROW - 0.62, IP_X + 3.1, C_ROW + 12.62)
 rect(METAL[1], IN_X + 0.07, C_ROW + 5.0, IN_X + 0.33, C_GR[1] + 0.13)     # NMOS drain to gate
 rect(METAL[1], C_GR[0], C_GR[1] - 0.13, IN_X + 0.33, C_GR[1] + 0.13)
-rect(METAL[1], IN_X + 0.95, C_ROW + 5.0, IN_X + 1.21, C_S[0] + 0.2)      # NMOS source to VSS
+rect(METAL[1], IN_X + IN_L + 0.35, C_ROW + 5.0, IN_X + IN_L + 0.61, C_S[0] + 0.2)   # NMOS source to VSS
 rect(METAL[1], IP_X + 0.95, C_ROW, IP_X + 2.4, C_ROW + 12)               # PMOS source and tap
 rect(METAL[1], IP_X + 0.95, C_D[1] - 0.2, IP_X + 2.4, C_ROW)
 rect(METAL[1], cd[-1][1], C_D[0], IP_X + 2.4, C_D[1])                    # VDD bar to the inverter
 via_up(IN_X + 0.2, C_ROW + 7.5, 1, 2)                                    # PMOS drain to gate
 via_up(IP_X + 0.15, C_ROW + 7.5, 1, 2)
 wire(2, [(IN_X + 0.2, C_ROW + 7.5), (IP_X + 0.15, C_ROW + 7.5)])
-rect(POLY, IN_X + 0.34, C_ROW + 4.2, IN_X + 0.94, C_ROW + 5.0)           # inverter gates
-contact(IN_X + 0.64, C_ROW + 4.45)
+rect(POLY, IN_X + 0.34, C_ROW + 4.2, IN_X + 0.34 + IN_L, C_ROW + 5.0)     # inverter gates
+contact(IN_G, C_ROW + 4.45)
 rect(POLY, IP_X + 0.34, C_ROW + 12.0, IP_X + 0.84, C_ROW + 12.75)
 contact(IP_X + 0.59, C_ROW + 12.5)
-via_up(IN_X + 0.64, C_ROW + 4.45, 1, 3)
+via_up(IN_G, C_ROW + 4.45, 1, 3)
 via_up(IP_X + 0.59, C_ROW + 12.5, 1, 3)
-wire(3, [(IN_X + 0.64, C_ROW + 4.45), (IN_X + 0.64, C_ROW + 12.5), (IP_X + 0.59, C_ROW + 12.5)])
+wire(3, [(IN_G, C_ROW + 4.45), (IN_G, C_ROW + 12.5), (IP_X + 0.59, C_ROW + 12.5)])
 label(1, "gate", IN_X + 0.2, C_ROW + 6.0, port=False)
 
 # draw the output NMOS: two rows of 12 pairs around ptap strips, drains to
