@@ -199,8 +199,22 @@ at slow_cold and 85 C (ss, wcs passives), and at 5.05 to 5.74 V at the
 other five points. Hand runs of the deck on the schematic gave 6.037 V
 there, and 6.046 V with an ideal 150 mA source in place of the 50 ohm one, so the miss belongs to the circuit, not to the layout or
 to the source's form: the 240 um slice clamp alone at 150 mA lets VDD rise
-to 4.87 V, and the output PMOS up-path adds 1.2 V. Not fixed: a wider
-slice clamp, a stronger up-path or a lower pulse current are design
-choices for the circuit's owner. The row fails in
-``signoff/io_slice.toml`` until one is made or the row is listed as
-pending.
+to 4.87 V, and the output PMOS up-path adds 1.2 V. The slice clamp is now
+32 fingers (320 um, commit a09dcd2), drawn as one row of 32 centred on the
+slice (commit a607300). ``signoff run signoff/io_slice.toml`` on that
+layout read 5.438 V at slow_cold and 85 C on the extracted slice, with VDD
+at 4.24 V, and at most 5.18 V at the other five points; ``signoff sim
+signoff/io_slice.toml pulse --schematic`` read 5.440 V there on the
+schematic. The row is met.
+
+Slice layout: Metal1 notch at the clamp ring's corners
+------------------------------------------------------
+
+Widening the slice clamp's ptap ring to 66 um for 32 fingers made the
+kit's DRC deck report four M1.b gaps (0.14 um against 0.18 um), one at
+each corner of the ring. The ptap1 PCell stops its Metal1 short of a
+strip's ends by an amount that follows its length: 0.18 um for the old
+49.92 um bottom and top strips, 0.06 um for the new 63.96 um ones. With
+the sides' Metal1 0.08 um in from their inner edge, the corners left
+0.26 um before and 0.14 um now. Each tap ring now has a Metal1 patch over
+each corner that joins the two strips' Metal1.

@@ -1,8 +1,9 @@
 I/O slice layout rules
 ======================
 
-The slice is not drawn yet. These rules bind its layout, because the
-schematic and a capacitance-only extraction cannot see a breach of them.
+The slice is drawn (see The drawn slice, below). These rules bind its
+layout, because the schematic and a capacitance-only extraction cannot see a
+breach of them.
 
 Output PMOS well contacts
 -------------------------
@@ -48,9 +49,10 @@ at 85 C.
 
 The highest sheet resistances are the SG13G2 process specification's
 maximum values (TopMetal1 21 mohm/sq, TopMetal2 14.5 mohm/sq) raised by
-their temperature coefficients (3700 and 3800 ppm/K) to 85 C. No check of
-the drawn widths exists yet; it stands in ``signoff/pending`` as
-``io_slice_bus_resistance``.
+their temperature coefficients (3700 and 3800 ppm/K) to 85 C.
+``layout/busres.py`` measures the drawn buses and straps at these sheets,
+and the bus rows of ``signoff/io_slice.toml`` hold them to this table (see
+What the checks print, below).
 
 The drawn slice
 ---------------
@@ -71,12 +73,14 @@ Floorplan, from the pad edge up:
   of its own; both send their sources and taps to the middle bar under
   the VDD bus. Fingers 1 to 4 of row 2 are the four on PGATE; the other 44
   gates are tied to the source bar through contacts on their poly strap.
-- Slice clamp, y 72.5 to 95.5, in a ptap ring (VSS): one row of 24
-  fingers of 10u/0.6u, drains down to a bar under the VDD strap and
+- Slice clamp, y 72.5 to 95.5, in a ptap ring (VSS, x 10.8 to 76.8): one
+  row of 32 fingers of 10u/0.6u, x 13.3 to 66.7, centred on the slice and
+  so on the 22 um VDD strap, drains down to a bar under the VDD strap and
   sources up to a bar under the VSS strap. Both straps cover the whole
-  row, so every finger reaches its bus through the same via stack. The
+  row, so every finger reaches its bus through the same via stack, and the
+  fingers at the two ends lie the same distance from the strap's axis. The
   gate strap is poly, contacted at both ends. The local inverter (pmos
-  12u/0.5u with its own ntap, nmos 5u/0.6u) sits at the right end of the
+  12u/0.5u with its own ntap, nmos 2u/1.2u) sits at the right end of the
   row, inside the same ring.
 - Output NMOS, y 97.0 to 135.8, in a ptap ring (VSS): two rows of 24
   fingers of 10u/0.6u in pairs around a ptap strip, drains meeting at the
@@ -88,20 +92,22 @@ Floorplan, from the pad edge up:
 
 Layers: every device column is strapped on Metal1 to Metal5, and the bars
 carry the current to the top metals. TopMetal1 holds the VDD bus (y 9.0
-to 63.2, edge to edge, over the PMOS), a 22 um strap that widens to 41.1
-um over the clamp's drains, PAD islands and two side columns that take PAD
-past the clamp to the NMOS drains, and the VSS islands. TopMetal2 holds the
-PAD plate (74.8 um wide, from the pad edge to y 84.9) and the VSS bus (y
-95.5 to 136.3, edge to edge), with a 41.1 um strap down to the clamp's
-sources. ESD_RC is a 1 um Metal2 bus edge to edge; PGATE and NGATE run on
-Metal3 in the side margins and end on Metal2 at the core edge. Plates
-wider than 30 um have rows of 3 by 10 um slits (rule Slt.c). Ports are
+to 63.2, edge to edge, over the PMOS), a 22 um strap that widens to 54.6
+um over the clamp's drains, PAD islands and two side columns 10.1 um wide
+(x 1.0 to 11.1 and 68.9 to 79.0) that take PAD past the clamp to the NMOS
+drains, and the VSS islands. TopMetal2 holds the PAD plate (74.8 um wide,
+from the pad edge to y 84.9) and the VSS bus (y 95.5 to 136.3, edge to
+edge), with a 54.6 um strap down to the clamp's sources. ESD_RC is a 1 um
+Metal2 bus edge to edge; PGATE and NGATE run on Metal3 in the side margins
+and end on Metal2 at the core edge. Plates wider than 30 um have rows of 3
+by 10 um slits (rule Slt.c). Ports are
 labelled on their metal's pin purpose in the top cell (PAD and VSS on
 TopMetal2, VDD on TopMetal1, ESD_RC, PGATE and NGATE on Metal2); ``gate``
 is named on Metal1 and Metal2.
 
 What the checks print, and the run that made each figure (all from the
-drawn or extracted layout of commit 2f790bf, run on 2026-12-23):
+drawn or extracted layout of commit a607300, run on 2026-12-23, except the
+schematic figures named as such):
 
 - ``make layout`` ends with ``layout/tapcheck.py`` (review finding W3). It
   traces PAD, VDD and VSS from their labels down to the diffusion, takes
@@ -122,20 +128,24 @@ drawn or extracted layout of commit 2f790bf, run on 2026-12-23):
   between its extents at the two slice edges; a strap runs from the bus
   (or the pad edge) to its farthest via. It printed ``vdd_bus_ohm =
   0.03984``, ``vss_bus_ohm = 0.03617``, ``pad_strap_ohm = 0.02102``,
-  ``vdd_strap_ohm = 0.01355`` and ``vss_strap_ohm = 0.00200``, against the
+  ``vdd_strap_ohm = 0.01261`` and ``vss_strap_ohm = 0.00150``, against the
   bank's 0.2, 0.05, 0.05, 0.05 and 0.02 ohm. The PAD strap is taken to the
   farthest TopVia2 under the plate, which feeds the NMOS side columns, so
   it overstates the path to the PMOS drains.
-- ``signoff run signoff/io_slice.toml`` (25 s) passed DRC (no violation),
-  LVS (124 devices and 6 ports match), extraction (1771 fF of wiring),
-  the five bus rows and the fault ``slice_clamp_drain_open``, which LVS
-  catches. It missed the row ``slice_pulse`` on the extracted slice:
-  ``benches/slice_pulse.sp`` gave 5.31 and 5.74 V at tt, 5.60 and 6.04 V at
-  slow_cold, 5.05 and 5.49 V at fast_hot (-20 and 85 C), so the slow
-  transistors at 85 C exceed 6.0 V by 35 mV (see ``doc/design_notes.rst``).
+- ``signoff run signoff/io_slice.toml -j 2`` (35 s) ended ``SIGNOFF
+  PASS``: DRC (no violation), LVS (132 devices and 6 ports match, 13,344
+  um²), extraction (1825 fF of wiring), the row ``slice_pulse``, the five
+  bus rows and the fault ``slice_clamp_drain_open``, which LVS catches
+  (the 16 cut-off clamp drains come out as 9 nets of their own). On the
+  extracted slice ``benches/slice_pulse.sp`` gave 4.78 and 5.18 V at tt,
+  5.04 and 5.44 V at slow_cold, 4.56 and 4.95 V at fast_hot (-20 and
+  85 C), against the 6.0 V limit; the worst, 5.438 V at slow_cold and
+  85 C, drives 162 mA into the pad and lifts VDD to 4.24 V. ``signoff sim
+  signoff/io_slice.toml pulse --schematic`` gave the same figures within
+  2 mV on the schematic (5.440 V at slow_cold and 85 C).
 
 .. figure:: io_slice_layout.png
 
-   The drawn slice (``build/gds/io_slice.gds`` of commit 2f790bf), from
+   The drawn slice (``build/gds/io_slice.gds`` of commit a607300), from
    ``make layout-png``: active, poly, Metal1, NWell, MIM, TopMetal1 and
    TopMetal2 (hatched), with the port labels. Pad edge at the bottom.
