@@ -27,9 +27,12 @@ zap:
 	  printf "%-5s %-10s %-10s\n" $$k $$v $$j; done
 	@grep -E "^(vbuf_max|vbuf_spread_pct|clamp_jd_max) = " build/zap-tt/zap.log
 
-# project tests, then the whole sign-off run
+# project tests, the drawn slice, then the whole sign-off run of each
+# configuration: the slice alone first, the bank with its extraction last
 test:
 	$(PYTHON) tests/run_tests.py
+	$(MAKE) layout
+	signoff run signoff/io_slice.toml
 	signoff run signoff/lisca.toml
 
 # up-path of one slice's output PMOS, 0 to 0.7 A at -20, 27 and 85 C

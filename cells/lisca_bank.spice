@@ -24,12 +24,11 @@ XS6 padi6 vdds6 vsss6 rc6 PGATE6 NGATE6 io_slice
 XS7 padi7 vdds7 vsss7 rc7 PGATE7 NGATE7 io_slice
 XS8 padi8 vdds8 vsss8 rc8 PGATE8 NGATE8 io_slice
 
-* slice straps, estimated until the slice is drawn
-* Pad to PMOS drains: TopMetal2, 20 um wide and 40 um long, 2 squares at
-* the kit's highest 14.5 mohm/sq and +22% at 85 C, with its via stack.
-* PMOS sources and clamp drains to the VDD bus: TopMetal1, 22 um wide and
-* 40 um long, 1.8 squares at 21 mohm/sq and +21% at 85 C. Clamp sources to
-* the VSS bus: TopMetal2, 30 um wide and 20 um long.
+* slice straps
+* Extraction is capacitance only, so the straps' resistance stays here. The
+* drawn straps measure 0.021 ohm (pad), 0.013 ohm (VDD) and 0.002 ohm (VSS)
+* at the kit's highest sheet resistance at 85 C (layout/busres.py); these
+* values bound them.
 RPS1 PAD1 padi1 0.05
 RVS1 VDD1 vdds1 0.05
 RGS1 VSS1 vsss1 0.02
@@ -80,7 +79,9 @@ RGB7 VSS7 VSS8 0.05
 RGB8 VSS8 VSS9 0.05
 
 * ESD_RC wire, 80 um of 1 um Metal2 a pitch
-* About 8 ohm and 10 fF, the capacitance split over both ends.
+* About 8 ohm a pitch. Its capacitance inside each slice comes with the
+* slice's extraction; the half pitch at each power pad, which is not drawn,
+* keeps an estimated 5 fF.
 RRC0 rc0 rc1 8
 RRC1 rc1 rc2 8
 RRC2 rc2 rc3 8
@@ -91,14 +92,6 @@ RRC6 rc6 rc7 8
 RRC7 rc7 rc8 8
 RRC8 rc8 rc9 8
 CRC0 rc0 VSS0 5f
-CRC1 rc1 VSS1 10f
-CRC2 rc2 VSS2 10f
-CRC3 rc3 VSS3 10f
-CRC4 rc4 VSS4 10f
-CRC5 rc5 VSS5 10f
-CRC6 rc6 VSS6 10f
-CRC7 rc7 VSS7 10f
-CRC8 rc8 VSS8 10f
 CRC9 rc9 VSS9 5f
 
 .ends lisca_bank
