@@ -5,7 +5,15 @@ export PDK := ihp-sg13g2
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 PYTHON ?= python3
 
-.PHONY: all zap test upath plot clean
+# records: cores, benches (default all), sample counts, figures
+JOBS ?= 2
+BENCHES ?=
+SAMPLES_TT ?= 100
+SAMPLES_FAST ?= 20
+MISMATCH_FIGURES ?= hold_ns gate_refires
+given = $(strip $(foreach v,$(1),$(if $(filter command line environment,$(origin $(v))),$(v)="$($(v))")))
+
+.PHONY: all zap test upath plot crossings mismatch clean
 
 all: zap
 
@@ -37,6 +45,20 @@ upath:
 plot:
 	@test -s build/zap-tt/zap_pad1.dat || $(MAKE) zap
 	$(PYTHON) scripts/plot_zap.py build/zap-tt/zap_pad1.dat -o doc/zap_pad1.png --command "make plot"
+
+# each bench once at each crossing of runs/crossings.toml, into runs/crossings.md
+crossings:
+	$(PYTHON) scripts/records.py crossings --config runs/crossings.toml \
+	  --benches "$(BENCHES)" -j $(JOBS) --runs build/records/crossings \
+	  --out runs/crossings.md --command '$(strip make crossings $(call given,BENCHES JOBS))'
+
+# hold bench over fixed-seed mismatch at tt, 27 C, and fast_hot, -20 C, into runs/mismatch.md
+mismatch:
+	$(PYTHON) scripts/records.py mismatch --config signoff/lisca.toml --bench hold \
+	  --set tt:27:$(SAMPLES_TT) --set fast_hot:-20:$(SAMPLES_FAST) \
+	  --figures "$(MISMATCH_FIGURES)" -j $(JOBS) --runs build/records/mismatch \
+	  --out runs/mismatch.md \
+	  --command '$(strip make mismatch $(call given,SAMPLES_TT SAMPLES_FAST MISMATCH_FIGURES JOBS))'
 
 clean:
 	rm -rf build

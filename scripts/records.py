@@ -1,0 +1,514 @@
+"""lisca crossing and mismatch records"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_COLUMNS = ("Row", "Limit", "Status")
+FIGURE_LINE = re.compile(r"^\s*(\w+) = (.*?)\s*$")
+SAMPLE_FOLDER = re.compile(r"^(.+)_sample_(\d+)$")
+
+
+class InputError(Exception):
+    """an input that is missing or cannot be read"""
+
+
+# configuration
+
+def load_config(path, depth=0):
+    """benches, rows and corners of a configuration and its includes, each corner
+    marked with whether the file itself (depth 0) defines it"""
+    if depth > 8:
+        raise InputError(f"{path}: includes nest too deep")
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}")
+    merged = {"bench": [], "spec": [], "corner": []}
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        part = load_config(include, depth + 1)
+        for key in merged:
+            merged[key] += part[key]
+    for key in merged:
+        entries = data.get(key, [])
+        if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+            raise InputError(f"{path}: {key} is not a list of tables")
+        merged[key] += [dict(entry, own=depth == 0) for entry in entries]
+    for row in merged["spec"]:
+        if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
+            raise InputError(f"{path}: a [[spec]] row lacks a name or a figure")
+    return merged
+
+
+def limit_text(row):
+    """a row's bound in words, from its min and max"""
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"from {row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return "no bound"
+
+
+# signoff's output
+
+def read_values(path):
+    """values.csv: row name -> list of (where, value text, unit, netlist)"""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    if not lines or lines[0].split(",") != VALUES_HEADER:
+        raise InputError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(VALUES_HEADER):
+            raise InputError(f"{path} line {number}: {len(fields)} fields, "
+                             f"expected {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = fields
+        parsed = finite(value)
+        if parsed is None:
+            raise InputError(f"{path} line {number}: '{value}' is not a finite number")
+        values.setdefault(row, []).append((where, value, unit, netlist))
+    return values
+
+
+def read_table(path):
+    """table.md: row label -> its cells by column"""
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines()]
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    lines = [line for line in lines if line.startswith("|")]
+    if len(lines) < 2:
+        raise InputError(f"{path} holds no table")
+    header = cells(lines[0])
+    missing = [column for column in TABLE_COLUMNS if column not in header]
+    if missing:
+        raise InputError(f"{path}: the table has no column {', '.join(missing)}")
+    if not all(re.fullmatch(r":?-+:?", cell) for cell in cells(lines[1])):
+        raise InputError(f"{path}: the table's second line is not its rule")
+    table = {}
+    for line in lines[2:]:
+        fields = cells(line)
+        if len(fields) != len(header):
+            raise InputError(f"{path}: a line has {len(fields)} cells, the header "
+                             f"{len(header)}: {line}")
+        entry = dict(zip(header, fields))
+        if entry["Row"] in table:
+            raise InputError(f"{path}: row '{entry['Row']}' stands twice")
+        table[entry["Row"]] = entry
+    return table
+
+
+def cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def finite(text):
+    """a finite float, or None"""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_figures(folder, names):
+    """name = value lines of one run's deck and post logs: name -> list of texts"""
+    found = {name: [] for name in names}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match and match.group(1) in found:
+                found[match.group(1)].append(match.group(2))
+    return found
+
+
+def read_run_header(path):
+    """seed and temperature that signoff wrote into a run's deck"""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    seed = re.search(r"^\.option\b.*\bseed=(\d+)\b", text, re.MULTILINE | re.IGNORECASE)
+    temp = re.search(r"^\.temp\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not seed or not temp or finite(temp.group(1)) is None:
+        raise InputError(f"{path} has no .option seed= or no .temp line")
+    return int(seed.group(1)), finite(temp.group(1))
+
+
+# statistics
+
+def statistics(samples):
+    """least, greatest, mean and standard deviation (n - 1) of (sample, value) pairs"""
+    if not samples:
+        raise InputError("no sample gave a value")
+    values = [value for _, value in samples]
+    least = min(samples, key=lambda pair: pair[1])
+    most = max(samples, key=lambda pair: pair[1])
+    mean = sum(values) / len(values)
+    deviation = None
+    if len(values) > 1:
+        deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return {"n": len(values), "least": least, "most": most, "mean": mean, "sd": deviation}
+
+
+# provenance
+
+def provenance():
+    """date, commit and tree state, versions"""
+    def output(command):
+        try:
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        except OSError:
+            return None
+        return result.stdout.strip() if result.returncode == 0 else None
+    commit = output(["git", "rev-parse", "--short", "HEAD"])
+    status = output(["git", "status", "--porcelain"])
+    if commit is None or status is None:
+        tree = "unknown: git cannot read the work tree"
+    else:
+        tree = f"{commit}, tree dirty (uncommitted changes)" if status else f"{commit}, tree clean"
+    signoff = output(["signoff", "--version"]) or "signoff: no version printed"
+    ngspice = output(["ngspice", "-v"]) or ""
+    ngspice = next((line.strip("* ").split(":")[0].strip() for line in ngspice.splitlines()
+                    if "ngspice-" in line), "ngspice: no version printed")
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return [f"- Date: {date}", f"- Commit: {tree}", f"- Tools: {signoff}, {ngspice}"]
+
+
+def run_signoff(command, log):
+    """runs signoff sim with its output in log; exit status and minutes"""
+    log.parent.mkdir(parents=True, exist_ok=True)
+    print(f"records: {' '.join(command)}", flush=True)
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        try:
+            status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
+        except OSError as error:
+            stream.write(f"records: cannot start signoff: {error}\n")
+            status = 127
+    return status, (time.monotonic() - start) / 60
+
+
+def quoted(command):
+    return " ".join(f'"{part}"' if " " in part else part for part in command)
+
+
+# crossings
+
+def crossings(args):
+    config = load_config(args.config)
+    benches = [bench["name"] for bench in config["bench"]]
+    chosen = args.benches.split() if args.benches else benches
+    unknown = [name for name in chosen if name not in benches]
+    if unknown or not chosen:
+        raise InputError(f"no bench {' '.join(unknown)} in {args.config}; "
+                         f"it has {' '.join(benches)}")
+    corners = [corner for corner in config["corner"] if corner["own"]]
+    if not corners:
+        raise InputError(f"{args.config} defines no [[corner]] of its own")
+    rows, left = [], []
+    for row in config["spec"]:
+        bench = row["figure"].split(".")[0]
+        if bench not in benches:
+            left.append((row, f"no bench {bench} in the configuration"))
+        elif row.get("samples"):
+            left.append((row, "a mismatch row, see runs/mismatch.md"))
+        elif bench not in chosen:
+            left.append((row, f"bench {bench} not chosen in this run"))
+        else:
+            rows.append(row)
+
+    problems, missed, sections, times = [], [], [], []
+    grid = {row["name"]: [] for row in rows}
+    runs = Path(args.runs)
+    for corner in corners:
+        name = corner["name"]
+        folder = runs / name
+        command = ["signoff", "sim", args.config, *chosen, "--corner", name,
+                   "--at", f"temp={corner['temp']:g}", "--samples", "0",
+                   "-j", str(args.jobs), "--out", str(folder)]
+        if args.no_run:
+            minutes = None
+        else:
+            status, minutes = run_signoff(command, runs / f"{name}.log")
+            if status not in (0, 1):
+                problems.append(f"{name}: signoff sim exited {status}, see {runs / name}.log")
+        times.append((corner, command, minutes))
+        try:
+            values = read_values(folder / "spec" / "values.csv")
+            table = read_table(folder / "spec" / "table.md")
+            for row, entries in values.items():
+                for where, *_ in entries:
+                    if where.split(" ")[0] != name:
+                        raise InputError(f"{folder}/spec/values.csv: row {row} is at "
+                                         f"'{where}', not at {name}")
+        except InputError as error:
+            problems.append(f"{name}: {error}")
+            values, table = {}, {}
+        lines = [f"## {name}", "",
+                 "| Row | Figure | Limit | Value | Where | signoff's status | Note |",
+                 "| --- | --- | --- | --- | --- | --- | --- |"]
+        for row in rows:
+            entry = table.get(row.get("about", row["name"]))
+            status = entry["Status"] if entry else "not in signoff's table"
+            if table and not entry:
+                problems.append(f"{name}: {row['name']} is not in signoff's table")
+            notes = []
+            if row.get("stretch"):
+                notes.append("stretch goal")
+            if row.get("corners"):
+                notes.append(f"specified at {', '.join(row['corners'])} only")
+            found = values.get(row["name"], [])
+            if not found:
+                problems.append(f"{name}: {row['name']} has no figure ({status})")
+                lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | "
+                             f"NO FIGURE | | {status} | {'; '.join(notes)} |")
+                grid[row["name"]].append("NO FIGURE")
+                continue
+            binding = not notes
+            if "missed" in status:
+                missed.append((name, row["name"], binding))
+                notes.append("MISSED" if binding else "missed, not binding here")
+            elif not status.startswith("met"):
+                problems.append(f"{name}: {row['name']} has a value but signoff says '{status}'")
+            shown = ", ".join(value for _, value, _, _ in found)
+            mark = "" if "missed" not in status else " MISSED" if binding else " missed (not binding)"
+            grid[row["name"]].append(shown + mark)
+            for where, value, unit, netlist in found:
+                lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | "
+                             f"{value} {unit} | {where}, {netlist} | {status} | "
+                             f"{'; '.join(notes)} |")
+        sections += lines + [""]
+
+    binding = [f"{row} at {corner}" for corner, row, bound in missed if bound]
+    loose = [f"{row} at {corner}" for corner, row, bound in missed if not bound]
+    out = ["# lisca crossings", "",
+           "Generated by `scripts/records.py crossings` and rewritten by each run; "
+           "do not edit by hand.", "",
+           f"- Command: `{args.command}`",
+           *provenance(),
+           f"- Configuration: `{args.config}`; benches {' '.join(chosen)} "
+           f"(of {' '.join(benches)})",
+           "- View: as each value's Where says (schematic or extracted)",
+           "- Source: " + ("existing signoff folders read again, no simulation run"
+                           if args.no_run else "the signoff sim runs below"),
+           "", "## Summary", "",
+           f"- Missed: {', '.join(binding) or 'none'}",
+           f"- Missed where the row is a stretch goal or specified at other corners: "
+           f"{', '.join(loose) or 'none'}",
+           f"- Without a figure or unread: {'; '.join(problems) or 'none'}",
+           "", "| Row | Limit | " + " | ".join(c["name"] for c in corners) + " |",
+           "| --- | --- |" + " --- |" * len(corners)]
+    out += [f"| {row['name']} | {limit_text(row)} | " + " | ".join(grid[row["name"]]) + " |"
+            for row in rows]
+    out += ["", "## Crossings", "",
+           "| Crossing | Process | Supply | Temperature | Passives | Run time |",
+           "| --- | --- | --- | --- | --- | --- |"]
+    for corner, command, minutes in times:
+        passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt")
+                             if key in corner) or "typical"
+        spent = "not run here" if minutes is None else f"{minutes:.1f} min"
+        out.append(f"| {corner['name']} | {corner.get('process', 'tt')} | "
+                   f"{corner.get('vdd', '')} V | {corner['temp']:g} C | {passives} | {spent} |")
+    out += ["", "The folders read were made by" if args.no_run else "Each crossing ran as", ""]
+    out += [f"    {quoted(command)}" for _, command, _ in times]
+    out += ["", "The zap and hold benches are unpowered, so the crossing's supply does not "
+            "bear on them. `--at temp=` holds rows with `at = {temp = [...]}` at the "
+            "crossing's own temperature.", ""]
+    out += sections
+    out += ["## Rows not run at the crossings", ""]
+    out += [f"- {row['name']} ({row['figure']}): {why}" for row, why in left] or ["- none"]
+    write(args.out, out)
+    for problem in problems:
+        print(f"records: {problem}", file=sys.stderr)
+    print(f"records: wrote {args.out}: {len(binding)} missed, "
+          f"{len(loose)} missed on stretch or other-corner rows, {len(problems)} problems")
+    return 1 if binding or problems else 0
+
+
+# mismatch
+
+def parse_set(text):
+    """CORNER:TEMP:SAMPLES"""
+    parts = text.split(":")
+    if len(parts) != 3 or finite(parts[1]) is None or not parts[2].isdigit() \
+            or int(parts[2]) < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER:TEMP:SAMPLES")
+    return parts[0], finite(parts[1]), int(parts[2])
+
+
+def mismatch(args):
+    figures = args.figures.split()
+    if not figures:
+        raise InputError("no figure named")
+    runs = Path(args.runs)
+    sections, problems, summary = [], [], []
+    for corner, temp, count in args.set:
+        folder = runs / corner
+        command = ["signoff", "sim", args.config, args.bench, "--corner", corner,
+                   "--at", f"temp={temp:g}", "--samples", str(count), "-j", str(args.jobs),
+                   "--out", str(folder)]
+        if args.seed is not None:
+            command += ["--seed", str(args.seed)]
+        minutes = None
+        if not args.no_run:
+            status, minutes = run_signoff(command, runs / f"{corner}.log")
+            if status not in (0, 1):
+                problems.append(f"{corner}: signoff sim exited {status}, see {runs / corner}.log")
+        spent = "not run here" if minutes is None else f"{minutes:.1f} min"
+        lines = [f"## {corner}, {temp:g} C, {count} samples", "", f"    {quoted(command)}", "",
+                 f"Run time: {spent}."]
+        try:
+            samples = sample_folders(folder / "spec" / args.bench, corner, count)
+            headers = [read_run_header(path / "run.sp") for _, path in samples]
+        except InputError as error:
+            problems.append(f"{corner}: {error}")
+            sections += lines + ["", f"NO FIGURES: {error}", ""]
+            summary.append(f"{corner}: no figures")
+            continue
+        seeds = [seed for seed, _ in headers]
+        temps = sorted({t for _, t in headers})
+        if temps != [temp]:
+            problems.append(f"{corner}: the samples ran at {temps} C, not {temp:g} C")
+        lines.append(f"Samples {span([n for n, _ in samples])}, ngspice seeds "
+                     f"{span(seeds)}, at {', '.join(f'{t:g}' for t in temps)} C "
+                     f"(read from each sample's run.sp).")
+        lines += ["", "| Figure | Samples with a figure | Least (sample) | Mean | "
+                  "Standard deviation | Greatest (sample) |", "| --- | --- | --- | --- | --- | --- |"]
+        failures = []
+        for figure in figures:
+            good, absent = [], []
+            for number, path in samples:
+                texts = read_figures(path, [figure])[figure]
+                if not texts:
+                    absent.append(number)
+                elif len(texts) > 1:
+                    failures.append((figure, number, f"printed {len(texts)} times"))
+                elif finite(texts[0]) is None:
+                    failures.append((figure, number, f"printed '{texts[0]}'"))
+                else:
+                    good.append((number, finite(texts[0])))
+            if len(absent) == count:
+                failures.append((figure, None, "not printed"))
+            else:
+                failures += [(figure, number, "not printed") for number in absent]
+            if not good:
+                lines.append(f"| {figure} | 0 of {count} | NO FIGURE | | | |")
+                summary.append(f"{corner}: {figure} has no figure in any sample")
+                continue
+            stats = statistics(good)
+            sd = "n/a (one sample)" if stats["sd"] is None else f"{stats['sd']:.4g}"
+            lines.append(f"| {figure} | {stats['n']} of {count} | {stats['least'][1]:.6g} "
+                         f"({stats['least'][0]}) | {stats['mean']:.6g} | {sd} | "
+                         f"{stats['most'][1]:.6g} ({stats['most'][0]}) |")
+            summary.append(f"{corner}: {figure} least {stats['least'][1]:.6g}, mean "
+                           f"{stats['mean']:.6g}, standard deviation {sd}, "
+                           f"{stats['n']} of {count} samples")
+        lines += ["", "Samples without a figure:", ""]
+        failures.sort(key=lambda failure: (figures.index(failure[0]), failure[1] or 0))
+        failures = [(figure, "every sample" if number is None else f"sample {number}", why)
+                    for figure, number, why in failures]
+        lines += [f"- {figure}, {which}: {why}" for figure, which, why in failures] or ["- none"]
+        problems += [f"{corner}: {figure}, {which}: {why}" for figure, which, why in failures]
+        sections += lines + [""]
+    seed = "signoff's first draw (no --seed)" if args.seed is None else f"--seed {args.seed}"
+    out = ["# lisca mismatch", "",
+           "Generated by `scripts/records.py mismatch` and rewritten by each run; "
+           "do not edit by hand.", "",
+           f"- Command: `{args.command}`",
+           *provenance(),
+           f"- Configuration: `{args.config}`, bench {args.bench}; seeds fixed: {seed}",
+           "- Statistics: over the samples that gave a figure; standard deviation with n - 1",
+           "- Source: " + ("existing signoff folders read again, no simulation run"
+                           if args.no_run else "the signoff sim runs below"),
+           "", "## Summary", ""]
+    out += [f"- {line}" for line in summary]
+    out += [f"- Without a figure or unread: {'; '.join(problems) or 'none'}", ""]
+    out += sections
+    write(args.out, out)
+    for problem in problems:
+        print(f"records: {problem}", file=sys.stderr)
+    print(f"records: wrote {args.out}: {len(problems)} problems")
+    return 1 if problems or any("no figure" in line for line in summary) else 0
+
+
+def sample_folders(folder, corner, count):
+    """(sample number, folder) of each sample run, in number order"""
+    if not folder.is_dir():
+        raise InputError(f"no folder {folder}")
+    found = []
+    for path in folder.iterdir():
+        match = SAMPLE_FOLDER.match(path.name)
+        if path.is_dir() and match and match.group(1).split("_temp_")[0] == corner:
+            found.append((int(match.group(2)), path))
+    if len(found) != count:
+        raise InputError(f"{folder} holds {len(found)} sample runs at {corner}, "
+                         f"expected {count}")
+    return sorted(found)
+
+
+def span(numbers):
+    numbers = sorted(numbers)
+    if numbers == list(range(numbers[0], numbers[0] + len(numbers))):
+        return f"{numbers[0]} to {numbers[-1]}" if len(numbers) > 1 else str(numbers[0])
+    return ", ".join(str(number) for number in numbers)
+
+
+def write(path, lines):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines).rstrip() + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="lisca crossing and mismatch records")
+    commands = parser.add_subparsers(dest="record", required=True)
+    for name in ("crossings", "mismatch"):
+        sub = commands.add_parser(name)
+        sub.add_argument("--config", required=True)
+        sub.add_argument("--out", required=True, help="the record, a .md file")
+        sub.add_argument("--runs", required=True, help="folder for signoff's out folders")
+        sub.add_argument("--command", required=True, help="the command to write in the record")
+        sub.add_argument("-j", "--jobs", type=int, default=2)
+        sub.add_argument("--no-run", action="store_true",
+                         help="read the signoff folders already in --runs")
+    commands.choices["crossings"].add_argument("--benches", default="",
+                                               help="bench names, default every bench")
+    sub = commands.choices["mismatch"]
+    sub.add_argument("--bench", required=True)
+    sub.add_argument("--set", type=parse_set, action="append", required=True,
+                     help="CORNER:TEMP:SAMPLES, once or more")
+    sub.add_argument("--figures", required=True, help="figure names, with spaces")
+    sub.add_argument("--seed", type=int)
+    args = parser.parse_args()
+    try:
+        status = crossings(args) if args.record == "crossings" else mismatch(args)
+    except InputError as error:
+        sys.exit(f"records: {error}")
+    sys.exit(status)
+
+
+if __name__ == "__main__":
+    main()
