@@ -87,6 +87,8 @@ On a fresh machine with the kit under `PDK_ROOT` (default `/opt/pdk`):
 ```
 make          # the main job: the eight-pad zap at tt, 27 C, with its table of pads and peaks
 make test     # the project's own test cases, then `signoff run signoff/lisca.toml`
+make crossings # each bench at each crossing of runs/crossings.toml into runs/crossings.md (BENCHES="step leak" picks some)
+make mismatch  # hold bench over fixed-seed mismatch at tt, 27 C, and fast_hot, -20 C, into runs/mismatch.md
 ```
 
 `make upath` records the output PMOS up-path in `runs/upath.md`, and
@@ -161,4 +163,6 @@ early keeps it, so the deck then prints failed figures.
   that covers each.
 - `doc/design_notes.rst`: design failures met, with their cause and fix.
 - `runs/upath.md`: the up-path of one slice's output PMOS.
+- `runs/crossings.md`, `runs/mismatch.md`: the crossing and mismatch
+  records, from `make crossings` and `make mismatch`.
 - `signoff/pending`: every row, cell and fault not yet met or built.
