@@ -5,11 +5,13 @@ export PDK := ihp-sg13g2
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 PYTHON ?= python3
 
-# records: cores, benches (default all), sample counts, figures
+# records: cores, benches (default all), samples as CORNER:TEMP:COUNT, figures;
+# REREAD=1 writes a record from the last run's folders without simulating
 JOBS ?= 2
 BENCHES ?=
 SAMPLES_TT ?= 100
 SAMPLES_FAST ?= 20
+MISMATCH_SETS ?= tt:27:$(SAMPLES_TT) fast_hot:-20:$(SAMPLES_FAST)
 MISMATCH_FIGURES ?= hold_ns gate_refires
 given = $(strip $(foreach v,$(1),$(if $(filter command line environment,$(origin $(v))),$(v)="$($(v))")))
 
@@ -49,16 +51,16 @@ plot:
 # each bench once at each crossing of runs/crossings.toml, into runs/crossings.md
 crossings:
 	$(PYTHON) scripts/records.py crossings --config runs/crossings.toml \
-	  --benches "$(BENCHES)" -j $(JOBS) --runs build/records/crossings \
-	  --out runs/crossings.md --command '$(strip make crossings $(call given,BENCHES JOBS))'
+	  --benches "$(BENCHES)" -j $(JOBS) $(if $(REREAD),--no-run) --runs build/records/crossings \
+	  --out runs/crossings.md --command '$(strip make crossings $(call given,BENCHES JOBS REREAD))'
 
 # hold bench over fixed-seed mismatch at tt, 27 C, and fast_hot, -20 C, into runs/mismatch.md
 mismatch:
 	$(PYTHON) scripts/records.py mismatch --config signoff/lisca.toml --bench hold \
-	  --set tt:27:$(SAMPLES_TT) --set fast_hot:-20:$(SAMPLES_FAST) \
+	  $(foreach set,$(MISMATCH_SETS),--set $(set)) $(if $(REREAD),--no-run) \
 	  --figures "$(MISMATCH_FIGURES)" -j $(JOBS) --runs build/records/mismatch \
 	  --out runs/mismatch.md \
-	  --command '$(strip make mismatch $(call given,SAMPLES_TT SAMPLES_FAST MISMATCH_FIGURES JOBS))'
+	  --command '$(strip make mismatch $(call given,SAMPLES_TT SAMPLES_FAST MISMATCH_SETS MISMATCH_FIGURES JOBS REREAD))'
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """lisca crossing and mismatch records"""
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -70,14 +71,15 @@ def limit_text(row):
 def read_values(path):
     """values.csv: row name -> list of (where, value text, unit, netlist)"""
     try:
-        lines = Path(path).read_text().splitlines()
+        lines = list(csv.reader(Path(path).read_text().splitlines()))
     except OSError as error:
         raise InputError(f"cannot read {path}: {error.strerror}")
-    if not lines or lines[0].split(",") != VALUES_HEADER:
+    except csv.Error as error:
+        raise InputError(f"{path}: {error}")
+    if not lines or lines[0] != VALUES_HEADER:
         raise InputError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
     values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(VALUES_HEADER):
             raise InputError(f"{path} line {number}: {len(fields)} fields, "
                              f"expected {len(VALUES_HEADER)}")
@@ -197,8 +199,15 @@ def provenance():
     return [f"- Started: {date}", f"- Commit: {tree}", f"- Tools: {signoff}, {ngspice}"]
 
 
-def run_signoff(command, log):
-    """runs signoff sim with its output in log; exit status and minutes"""
+def run_signoff(command, log, again):
+    """runs signoff sim with its output in log, or with again reads the log of an
+    earlier run; exit status (None if not run here) and minutes (None if unknown)"""
+    if again:
+        found = None
+        if log.exists():
+            found = re.search(r"^records: signoff sim took (\S+) min", log.read_text(),
+                              re.MULTILINE)
+        return None, finite(found.group(1)) if found else None
     log.parent.mkdir(parents=True, exist_ok=True)
     print(f"records: {' '.join(command)}", flush=True)
     start = time.monotonic()
@@ -208,7 +217,9 @@ def run_signoff(command, log):
         except OSError as error:
             stream.write(f"records: cannot start signoff: {error}\n")
             status = 127
-    return status, (time.monotonic() - start) / 60
+        minutes = (time.monotonic() - start) / 60
+        stream.write(f"records: signoff sim took {minutes:.2f} min and exited {status}\n")
+    return status, minutes
 
 
 def quoted(command):
@@ -251,12 +262,9 @@ def crossings(args):
         command = ["signoff", "sim", args.config, *chosen, "--corner", name,
                    "--at", f"temp={corner['temp']:g}", "--samples", "0",
                    "-j", str(args.jobs), "--out", str(folder)]
-        if args.no_run:
-            minutes = None
-        else:
-            status, minutes = run_signoff(command, runs / f"{name}.log")
-            if status not in (0, 1):
-                problems.append(f"{name}: signoff sim exited {status}, see {runs / name}.log")
+        status, minutes = run_signoff(command, runs / f"{name}.log", args.no_run)
+        if status not in (None, 0, 1):
+            problems.append(f"{name}: signoff sim exited {status}, see {runs / name}.log")
         times.append((corner, command, minutes))
         try:
             values = read_values(folder / "spec" / "values.csv")
@@ -311,11 +319,12 @@ def crossings(args):
            "do not edit by hand.", "",
            f"- Command: `{args.command}`",
            *state,
-           f"- Run time: {(time.monotonic() - start) / 60:.1f} min in all",
+           f"- Run time: {(time.monotonic() - start) / 60:.1f} min in all"
+           + (", reading only" if args.no_run else ""),
            f"- Configuration: `{args.config}`; benches {' '.join(chosen)} "
            f"(of {' '.join(benches)})",
            "- View: as each value's Where says (schematic or extracted)",
-           "- Source: " + ("existing signoff folders read again, no simulation run"
+           "- Source: " + ("signoff folders of an earlier run, read again; run times from its logs"
                            if args.no_run else "the signoff sim runs below"),
            "", "## Summary", "",
            f"- Missed: {', '.join(binding) or 'none'}",
@@ -332,7 +341,7 @@ def crossings(args):
     for corner, command, minutes in times:
         passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt")
                              if key in corner) or "typical"
-        spent = "not run here" if minutes is None else f"{minutes:.1f} min"
+        spent = "unknown" if minutes is None else f"{minutes:.1f} min"
         out.append(f"| {corner['name']} | {corner.get('process', 'tt')} | "
                    f"{corner.get('vdd', '')} V | {corner['temp']:g} C | {passives} | {spent} |")
     out += ["", "The folders read were made by" if args.no_run else "Each crossing ran as", ""]
@@ -377,12 +386,10 @@ def mismatch(args):
                    "--out", str(folder)]
         if args.seed is not None:
             command += ["--seed", str(args.seed)]
-        minutes = None
-        if not args.no_run:
-            status, minutes = run_signoff(command, runs / f"{corner}.log")
-            if status not in (0, 1):
-                problems.append(f"{corner}: signoff sim exited {status}, see {runs / corner}.log")
-        spent = "not run here" if minutes is None else f"{minutes:.1f} min"
+        status, minutes = run_signoff(command, runs / f"{corner}.log", args.no_run)
+        if status not in (None, 0, 1):
+            problems.append(f"{corner}: signoff sim exited {status}, see {runs / corner}.log")
+        spent = "unknown" if minutes is None else f"{minutes:.1f} min"
         lines = [f"## {corner}, {temp:g} C, {count} samples", "", f"    {quoted(command)}", "",
                  f"Run time: {spent}."]
         try:
@@ -444,10 +451,11 @@ def mismatch(args):
            "do not edit by hand.", "",
            f"- Command: `{args.command}`",
            *state,
-           f"- Run time: {(time.monotonic() - start) / 60:.1f} min in all",
+           f"- Run time: {(time.monotonic() - start) / 60:.1f} min in all"
+           + (", reading only" if args.no_run else ""),
            f"- Configuration: `{args.config}`, bench {args.bench}; seeds fixed: {seed}",
            "- Statistics: over the samples that gave a figure; standard deviation with n - 1",
-           "- Source: " + ("existing signoff folders read again, no simulation run"
+           "- Source: " + ("signoff folders of an earlier run, read again; run times from its logs"
                            if args.no_run else "the signoff sim runs below"),
            "", "## Summary", ""]
     out += [f"- {line}" for line in summary]
