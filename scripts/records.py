@@ -178,7 +178,7 @@ def statistics(samples):
 # provenance
 
 def provenance():
-    """date, commit and tree state, versions"""
+    """record lines on date, commit and tree state, versions; and the first two in one line"""
     def output(command):
         try:
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -196,22 +196,26 @@ def provenance():
     ngspice = next((line.strip("* ").split(":")[0].strip() for line in ngspice.splitlines()
                     if "ngspice-" in line), "ngspice: no version printed")
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return [f"- Started: {date}", f"- Commit: {tree}", f"- Tools: {signoff}, {ngspice}"]
+    return ([f"- Started: {date}", f"- Commit: {tree}", f"- Tools: {signoff}, {ngspice}"],
+            f"started {date}, commit {tree}")
 
 
-def run_signoff(command, log, again):
+def run_signoff(command, log, again, origin):
     """runs signoff sim with its output in log, or with again reads the log of an
-    earlier run; exit status (None if not run here) and minutes (None if unknown)"""
+    earlier run; exit status (None if not run here), minutes (None if unknown) and
+    when and on what commit the run started"""
     if again:
-        found = None
-        if log.exists():
-            found = re.search(r"^records: signoff sim took (\S+) min", log.read_text(),
-                              re.MULTILINE)
-        return None, finite(found.group(1)) if found else None
+        text = log.read_text() if log.exists() else ""
+        took = re.search(r"^records: signoff sim took (\S+) min", text, re.MULTILINE)
+        began = re.search(r"^records: run (.*)$", text, re.MULTILINE)
+        return (None, finite(took.group(1)) if took else None,
+                began.group(1) if began else f"unknown, {log} does not say")
     log.parent.mkdir(parents=True, exist_ok=True)
     print(f"records: {' '.join(command)}", flush=True)
     start = time.monotonic()
     with open(log, "w") as stream:
+        stream.write(f"records: run {origin}\n")
+        stream.flush()
         try:
             status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
         except OSError as error:
@@ -219,7 +223,7 @@ def run_signoff(command, log, again):
             status = 127
         minutes = (time.monotonic() - start) / 60
         stream.write(f"records: signoff sim took {minutes:.2f} min and exited {status}\n")
-    return status, minutes
+    return status, minutes, origin
 
 
 def quoted(command):
@@ -229,7 +233,7 @@ def quoted(command):
 # crossings
 
 def crossings(args):
-    state = provenance()
+    state, origin = provenance()
     start = time.monotonic()
     config = load_config(args.config)
     benches = [bench["name"] for bench in config["bench"]]
@@ -262,7 +266,7 @@ def crossings(args):
         command = ["signoff", "sim", args.config, *chosen, "--corner", name,
                    "--at", f"temp={corner['temp']:g}", "--samples", "0",
                    "-j", str(args.jobs), "--out", str(folder)]
-        status, minutes = run_signoff(command, runs / f"{name}.log", args.no_run)
+        status, minutes, began = run_signoff(command, runs / f"{name}.log", args.no_run, origin)
         if status not in (None, 0, 1):
             problems.append(f"{name}: signoff sim exited {status}, see {runs / name}.log")
         times.append((corner, command, minutes))
@@ -277,7 +281,7 @@ def crossings(args):
         except InputError as error:
             problems.append(f"{name}: {error}")
             values, table = {}, {}
-        lines = [f"## {name}", "",
+        lines = [f"## {name}", "", f"Run {began}.", "",
                  "| Row | Figure | Limit | Value | Where | signoff's status | Note |",
                  "| --- | --- | --- | --- | --- | --- | --- |"]
         for row in rows:
@@ -372,7 +376,7 @@ def parse_set(text):
 
 
 def mismatch(args):
-    state = provenance()
+    state, origin = provenance()
     start = time.monotonic()
     figures = args.figures.split()
     if not figures:
@@ -386,12 +390,13 @@ def mismatch(args):
                    "--out", str(folder)]
         if args.seed is not None:
             command += ["--seed", str(args.seed)]
-        status, minutes = run_signoff(command, runs / f"{corner}.log", args.no_run)
+        status, minutes, began = run_signoff(command, runs / f"{corner}.log", args.no_run,
+                                             origin)
         if status not in (None, 0, 1):
             problems.append(f"{corner}: signoff sim exited {status}, see {runs / corner}.log")
         spent = "unknown" if minutes is None else f"{minutes:.1f} min"
         lines = [f"## {corner}, {temp:g} C, {count} samples", "", f"    {quoted(command)}", "",
-                 f"Run time: {spent}."]
+                 f"Run {began}; run time {spent}."]
         try:
             samples = sample_folders(folder / "spec" / args.bench, corner, count)
             headers = [read_run_header(path / "run.sp") for _, path in samples]
