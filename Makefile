@@ -8,7 +8,17 @@ PYTHON ?= python3
 KPYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/gds/io_slice.gds
 
-.PHONY: all zap test upath plot clean layout busres slice layout-png
+# records: cores, benches (default all), samples as CORNER:TEMP:COUNT, figures;
+# REREAD=1 writes a record from the last run's folders without simulating
+JOBS ?= 2
+BENCHES ?=
+SAMPLES_TT ?= 100
+SAMPLES_FAST ?= 20
+MISMATCH_SETS ?= tt:27:$(SAMPLES_TT) fast_hot:-20:$(SAMPLES_FAST)
+MISMATCH_FIGURES ?= hold_ns gate_refires
+given = $(strip $(foreach v,$(1),$(if $(filter command line environment,$(origin $(v))),$(v)="$($(v))")))
+
+.PHONY: all zap test upath plot crossings mismatch compare clean layout busres slice layout-png
 
 all: zap
 
@@ -61,6 +71,20 @@ slice: layout
 # picture of the drawn slice
 layout-png: layout
 	$(KPYTHON) layout/plot_layout.py $(SLICE_GDS) -o doc/io_slice_layout.png --command "make layout-png"
+
+# each bench once at each crossing of runs/crossings.toml, into runs/crossings.md
+crossings: layout
+	$(PYTHON) scripts/records.py crossings --config runs/crossings.toml \
+	  --benches "$(BENCHES)" -j $(JOBS) $(if $(REREAD),--no-run) --runs build/records/crossings \
+	  --out runs/crossings.md --command '$(strip make crossings $(call given,BENCHES JOBS REREAD))'
+
+# hold bench over fixed-seed mismatch at tt, 27 C, and fast_hot, -20 C, into runs/mismatch.md
+mismatch: layout
+	$(PYTHON) scripts/records.py mismatch --config signoff/lisca.toml --bench hold \
+	  $(foreach set,$(MISMATCH_SETS),--set $(set)) $(if $(REREAD),--no-run) \
+	  --figures "$(MISMATCH_FIGURES)" -j $(JOBS) --runs build/records/mismatch \
+	  --out runs/mismatch.md \
+	  --command '$(strip make mismatch $(call given,SAMPLES_TT SAMPLES_FAST MISMATCH_SETS MISMATCH_FIGURES JOBS REREAD))'
 
 clean:
 	rm -rf build
