@@ -86,5 +86,12 @@ mismatch: layout
 	  --out runs/mismatch.md \
 	  --command '$(strip make mismatch $(call given,SAMPLES_TT SAMPLES_FAST MISMATCH_SETS MISMATCH_FIGURES JOBS REREAD))'
 
+# tt zap of each pad on the schematic and on the extracted slice, into runs/extracted.md
+compare: layout
+	$(PYTHON) scripts/records.py compare --config signoff/lisca.toml --bench zap \
+	  --corner tt --temp 27 --figures "$(foreach k,1 2 3 4 5 6 7 8,vbuf_pad$(k))" \
+	  --within 0.2 --unit V -j $(JOBS) $(if $(REREAD),--no-run) --runs build/records/compare \
+	  --out runs/extracted.md --command '$(strip make compare $(call given,JOBS REREAD))'
+
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""lisca crossing and mismatch records"""
+"""lisca crossing, mismatch and extraction records"""
 
 import argparse
 import csv
@@ -473,6 +473,89 @@ def mismatch(args):
     return 1 if problems or any("no figure" in line for line in summary) else 0
 
 
+# schematic against extraction
+
+VIEWS = ("schematic", "extracted")
+
+
+def run_folder(folder, corner):
+    """the one run folder of a bench at a corner"""
+    if not folder.is_dir():
+        raise InputError(f"no folder {folder}")
+    found = [path for path in folder.iterdir()
+             if path.is_dir() and path.name.split("_temp_")[0] == corner
+             and "_sample_" not in path.name]
+    if len(found) != 1:
+        raise InputError(f"{folder} holds {len(found)} runs at {corner}, expected 1")
+    return found[0]
+
+
+def view_figures(folder, names):
+    """name -> value of one view's run, each printed once as a finite number"""
+    figures = read_figures(folder, names)
+    values = {}
+    for name, texts in figures.items():
+        if len(texts) != 1:
+            raise InputError(f"{folder}: {name} printed {len(texts)} times, expected once")
+        value = finite(texts[0])
+        if value is None:
+            raise InputError(f"{folder}: {name} = {texts[0]} is not a number")
+        values[name] = value
+    return values
+
+
+def compare(args):
+    state, origin = provenance()
+    names = args.figures.split()
+    runs = Path(args.runs)
+    values, times, problems = {}, [], []
+    for view in VIEWS:
+        folder = runs / view
+        command = ["signoff", "sim", args.config, args.bench, "--corner", args.corner,
+                   "--at", f"temp={args.temp:g}", "--samples", "0", "-j", str(args.jobs),
+                   "--out", str(folder)] + (["--schematic"] if view == "schematic" else [])
+        status, minutes, began = run_signoff(command, runs / f"{view}.log", args.no_run, origin)
+        if status not in (None, 0, 1):
+            problems.append(f"{view}: signoff sim exited {status}, see {runs / view}.log")
+        times.append((view, command, minutes, began))
+        try:
+            values[view] = view_figures(run_folder(folder / "spec" / args.bench, args.corner),
+                                        names)
+        except InputError as error:
+            problems.append(f"{view}: {error}")
+
+    out = ["# Schematic against extracted slice", "",
+           f"- Command: `{args.command}`", *state,
+           f"- Configuration: `{args.config}`, bench {args.bench}, corner {args.corner} "
+           f"at {args.temp:g} C; the extracted view has the drawn slice in all eight "
+           f"positions, the power clamps stay schematics",
+           f"- Bound: the two views agree within {args.within:g} {args.unit}", ""]
+    if len(values) == len(VIEWS):
+        out += [f"| Figure | Schematic ({args.unit}) | Extracted ({args.unit}) | "
+                f"Extracted less schematic ({args.unit}) |", "| --- | --- | --- | --- |"]
+        differences = []
+        for name in names:
+            a, b = values["schematic"][name], values["extracted"][name]
+            differences.append((abs(b - a), name, b - a))
+            out.append(f"| {name} | {a:.4f} | {b:.4f} | {b - a:+.4f} |")
+        size, name, signed = max(differences)
+        verdict = "agree" if size <= args.within else "DISAGREE"
+        out += ["", f"- Largest difference: {signed:+.4f} {args.unit} on {name}; the views "
+                f"{verdict} within {args.within:g} {args.unit}"]
+        if verdict != "agree":
+            problems.append(f"{name} differs by {signed:+.4f} {args.unit}, "
+                            f"more than {args.within:g}")
+    out += [f"- Problems: {'; '.join(problems) or 'none'}", "", "## Runs", ""]
+    for view, command, minutes, began in times:
+        took = f"{minutes:.1f} min" if minutes is not None else "unknown"
+        out += [f"- {view}: run {began}, {took}", f"    {quoted(command)}"]
+    write(args.out, out)
+    for problem in problems:
+        print(f"records: {problem}", file=sys.stderr)
+    print(f"records: wrote {args.out}: {len(problems)} problems")
+    return 1 if problems else 0
+
+
 def sample_folders(folder, corner, count):
     """(sample number, folder) of each sample run, in number order"""
     if not folder.is_dir():
@@ -504,7 +587,7 @@ def write(path, lines):
 def main():
     parser = argparse.ArgumentParser(description="lisca crossing and mismatch records")
     commands = parser.add_subparsers(dest="record", required=True)
-    for name in ("crossings", "mismatch"):
+    for name in ("crossings", "mismatch", "compare"):
         sub = commands.add_parser(name)
         sub.add_argument("--config", required=True)
         sub.add_argument("--out", required=True, help="the record, a .md file")
@@ -521,9 +604,17 @@ def main():
                      help="CORNER:TEMP:SAMPLES, once or more")
     sub.add_argument("--figures", required=True, help="figure names, with spaces")
     sub.add_argument("--seed", type=int)
+    sub = commands.choices["compare"]
+    sub.add_argument("--bench", required=True)
+    sub.add_argument("--corner", required=True)
+    sub.add_argument("--temp", type=float, required=True)
+    sub.add_argument("--figures", required=True, help="figure names, with spaces")
+    sub.add_argument("--within", type=float, required=True, help="largest difference allowed")
+    sub.add_argument("--unit", required=True)
     args = parser.parse_args()
+    records = {"crossings": crossings, "mismatch": mismatch, "compare": compare}
     try:
-        status = crossings(args) if args.record == "crossings" else mismatch(args)
+        status = records[args.record](args)
     except InputError as error:
         sys.exit(f"records: {error}")
     sys.exit(status)
