@@ -24,8 +24,9 @@ brings it, and the item stands in ``signoff/pending``.
        PGATE and 44 held off on VDD. Every slice device is written one
        instance per finger, as extraction writes it.
      - ``make upath`` (``runs/upath.md``, 0 to 0.7 A at -20, 27 and 85 C);
-       the zap bench at every corner. The comparison of schematic and
-       extracted slice within 0.2 V comes with the drawn slice.
+       the zap bench at every corner on the extracted slice; ``make
+       compare`` (``runs/extracted.md``), which holds the schematic and the
+       extracted tt zap of each pad within 0.2 V.
    * - R2
      - Taken literally, the hold time ends at the first fall below half the
        rail, which happens in the first nanoseconds of the supply edge.
@@ -49,8 +50,8 @@ brings it, and the item stands in ``signoff/pending``.
      - serious
      - An rhigh pull-down from every clamp gate to its local VSS (about
        200k in a slice, 50k in a power pad).
-     - The ramp bench at every corner in CI. The crossing runs (ff at 85 C
-       with wcs passives and 3.0 V) come with the corner work.
+     - The ramp bench at every corner in CI, and at every crossing in
+       ``make crossings`` (``runs/crossings.md``).
    * - R5
      - Eight zaps in one ngspice run: a pad whose transient stops early or
        whose measure finds nothing would keep the previous pad's value.
@@ -83,7 +84,9 @@ brings it, and the item stands in ``signoff/pending``.
      - serious
      - Rule for the slice layout: an ntap strip tied to VDD beside every
        output PMOS finger, with its area reserved in the slice.
-     - Not built yet: the slice layout (``io_slice_layout`` is pending).
+     - The drawn slice (``layout/io_slice.py``) and the tap check at the
+       end of ``make layout``, with its known-bad cases
+       ``tests/cases/taps_missing_*``.
    * - S2
      - No check sees the resistance of the drawn buses and straps. A 20 um
        Metal2 bus over 80 um is 0.4 ohm, twice the VDD bus value, and a
@@ -95,9 +98,9 @@ brings it, and the item stands in ``signoff/pending``.
        (0.17 ohm a pitch), VSS bus TopMetal2 30 um wide (0.05 ohm a pitch),
        and straps of 0.05 ohm (pad and VDD) and 0.02 ohm (VSS) in series
        with every slice.
-     - The zap bench, which now carries the straps. A check of the drawn
-       widths comes with the slice layout (``io_slice_bus_resistance`` is
-       pending).
+     - The zap bench, which carries the straps, and the bus and strap rows
+       of ``signoff/io_slice.toml``, measured on the drawn slice by
+       ``layout/busres.py`` (cases ``tests/cases/busres_*``).
 
 Review of the first landing and of the changed plan
 ---------------------------------------------------
