@@ -13,17 +13,18 @@ XR1 VDD ESD_RC VSS rppd w=1u l=1200u
 XC1 ESD_RC VSS cap_cmim w=52u l=52u
 
 * three-inverter buffer
-* Tapered 4/2, 8/16, 120/4 um and skewed towards a fast rise of the clamp
+* Tapered 4/2, 8/16, 120/2 um and skewed towards a fast rise of the clamp
 * gate: the middle stage pulls down hard, the last one pulls up hard. The
-* last stage's NMOS is small so that the clamp lets go over a few
-* nanoseconds; a 20 um one snapped the 1200 um clamp off and stopped two of
-* twenty mismatch runs of the hold bench with 'timestep too small'.
+* last stage's NMOS is small so that the clamp lets go over some
+* nanoseconds; a faster release snapped the 1200 um clamp off and stopped
+* mismatch runs of the hold bench with 'timestep too small' (two of twenty
+* with 20 um, one of a hundred with 4 um).
 XMP1 n1 ESD_RC VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XMN1 n1 ESD_RC VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMP2 n2 n1 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1
 XMN2 n2 n1 VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2
 XMP3 gate n2 VDD VDD sg13_hv_pmos w=120u l=0.5u ng=6
-XMN3 gate n2 VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
+XMN3 gate n2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 
 * release latch
 * Once the buffer has released, n2 is high and this device holds n1 low, so
