@@ -29,9 +29,11 @@ XMN3 gate n2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 * release latch
 * Once the buffer has released, n2 is high and this device holds n1 low, so
 * the rail's jump as the clamp lets go cannot fire it again. A falling
-* ESD_RC overpowers it through the 4 um first-stage PMOS. It is off at an
-* unpowered start, where n2 starts low.
-XMNL n1 n2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+* ESD_RC overpowers it through the 4 um first-stage PMOS. At an unpowered
+* start n2 follows the rail for a moment before n1 rises; a 2u/0.6u latch
+* won that race in one mismatch sample at fast_hot and -20 C and kept the
+* clamp off, so it is half as strong.
+XMNL n1 n2 VSS VSS sg13_hv_nmos w=2u l=1.2u ng=1
 
 * first-stage pull-down, rhigh about 200k
 * While the first stage has no gain early in a slow ramp, n1 floats near

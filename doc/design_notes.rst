@@ -123,7 +123,12 @@ small' at 1.51 us, on node ``vdd9``, as the VDD pad's 1200 um clamp
 snapped off through its 20 um last-stage NMOS. With that NMOS at 4u/0.6u
 the clamp lets go over a few nanoseconds, and the same sample (seed 4)
 ran to the end with no re-fire (1025.1 ns, hand run of the sign-off's own
-deck).
+deck). The 100 samples of ``make mismatch`` at tt and 27 C (commit
+7841698) then stopped once more in the same way, at sample 89 (seed 89,
+1.58 us, node ``vdd9``). Hand runs of that sample's own deck with
+``gmin=1e-10`` or ``maxord=2`` added to its options stopped at the same
+point, while a last-stage NMOS of 2u/0.6u ran it to the end (1033.5 ns, no
+re-fire). The NMOS is now 2u/0.6u.
 
 Hold time margin
 ----------------

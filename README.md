@@ -108,7 +108,7 @@ are internal nets.
 | Output NMOS | 48 fingers of 10 um / 0.6 um, each its own instance; 4 on NGATE, 44 held off on VSS |
 | Slice clamp | 32 fingers of 10 um / 0.6 um |
 | Slice inverter | PMOS 12 um / 0.5 um, NMOS 2 um / 1.2 um, so that the slices release after the power pads |
-| Power clamp | 1200 um / 0.6 um, 120 fingers; buffer 4/2, 8/16, 120/2 um with a 2 um release latch |
+| Power clamp | 1200 um / 0.6 um, 120 fingers; buffer 4/2, 8/16, 120/2 um with a 2u/1.2u release latch |
 | Trigger | rppd 300 kohm and cap_cmim 4 pF in each power pad; cap_cmim 0.5 pF in each slice; about 1.8 us |
 | Gate pull-downs | rhigh, about 200 kohm in a slice and 50 kohm in a power pad |
 | Buses | VDD 0.2 ohm and VSS 0.05 ohm a pitch; straps of 0.05 ohm (pad, VDD) and 0.02 ohm (VSS) a slice |
