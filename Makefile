@@ -7,6 +7,7 @@ PYTHON ?= python3
 # a Python with the klayout module, for the layout scripts
 KPYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/gds/io_slice.gds
+ROW_GDS := build/gds/io_slice_row.gds
 
 # records: cores, benches (default all), samples as CORNER:TEMP:COUNT, figures;
 # REREAD=1 writes a record from the last run's folders without simulating
@@ -54,11 +55,13 @@ plot:
 	@test -s build/zap-tt/zap_pad1.dat || $(MAKE) zap
 	$(PYTHON) scripts/plot_zap.py build/zap-tt/zap_pad1.dat -o doc/zap_pad1.png --command "make plot"
 
-# the drawn I/O slice, then its check of the output buffer's ties
+# the drawn I/O slice, its check of the output buffer's ties, and the row of
+# eight abutting slices that the sign-off checks across the slice edges
 layout:
 	@mkdir -p build/gds
 	$(KPYTHON) layout/io_slice.py $(SLICE_GDS)
 	$(KPYTHON) layout/tapcheck.py $(SLICE_GDS)
+	$(KPYTHON) layout/io_slice_row.py $(SLICE_GDS) $(ROW_GDS)
 
 # drawn bus and strap resistance of the slice
 busres: layout
