@@ -149,3 +149,54 @@ schematic figures named as such):
    The drawn slice (``build/gds/io_slice.gds`` of commit a607300), from
    ``make layout-png``: active, poly, Metal1, NWell, MIM, TopMetal1 and
    TopMetal2 (hatched), with the port labels. Pad edge at the bottom.
+
+The row of eight slices
+-----------------------
+
+In the bank the eight slices abut at the 80 um pitch, so their VDD
+(TopMetal1), VSS (TopMetal2) and ESD_RC (Metal2) bus segments join edge to
+edge. The slice's own DRC sees one slice only. ``layout/io_slice_row.py``,
+run by ``make layout`` after the slice, writes ``build/gds/io_slice_row.gds``:
+eight instances of the drawn cell ``io_slice``, unchanged, at the 80 um
+pitch (640 by 166.8 um). Its top cell labels ``VDD``, ``VSS`` and ``ESD_RC``
+once, at the first slice, and ``PAD1`` to ``PAD8``, ``PGATE1`` to ``PGATE8``
+and ``NGATE1`` to ``NGATE8`` on each slice's own pad and gate metal, at the
+places of the slice's labels; ``XS1_gate`` to ``XS8_gate``, on the text
+purpose of Metal1 and Metal2, name the clamp gates as signoff writes the
+schematic's ``XS1/gate``. It fails if the slice lacks a label or the cell
+(cases ``row_*`` in ``tests/cases/``). ``cells/io_slice_row.spice`` is the
+schematic: eight ``io_slice`` instances ``XS1`` to ``XS8``. The second
+``[[cell]]`` of ``signoff/io_slice.toml`` gives the row DRC, LVS and
+extraction; the pulse and bus rows measure the slice alone (the run notes
+``cells that no bench measured: io_slice_row``).
+
+The slice's own labels stay in the instances. signoff's LVS flattens the
+row, and its flattened GDS (``flat.gds`` in the row's folder of the run's
+logs) holds only the 43 labels of the row's top cell: the eight
+slices' ``PAD``, ``PGATE``, ``NGATE``, ``VDD``, ``VSS``, ``ESD_RC`` and
+``gate`` texts are not in it, so they neither join distinct nets nor
+disturb the match. In a trial row without the ``XS1_gate`` labels,
+``signoff extract`` named the eight gate nets ``net_85_57_138_25`` and the
+like; with them they are ``xs1_gate`` to ``xs8_gate``.
+
+What it found: no DRC error across the slice edges, so the slice was not
+changed. The nearest shapes across an edge, from the drawn slice's extents
+(a one-off klayout.db query, not a committed check): active 13.06 um apart
+(the clamp's ptap ring, 3.22 um from the right edge, against the next
+slice's NMOS ring, 9.84 um from its left edge); NWell 16.14 um (the
+inverter's NWell, 5.72 um from the right edge, against the next PMOS well,
+10.42 um); Metal1 7.57 um. Of the nets that do not join, neighbouring PAD
+side columns on TopMetal1 are 2.0 um apart, the PAD plates on TopMetal2
+5.2 um, and NGATE and the next PGATE 4.4 um on Metal2 and 4.6 um on Metal3.
+
+``signoff run signoff/io_slice.toml`` on commit 037b70b (2026-12-23, held
+to two cores by ``taskset``) took 3 min 25 s and ended ``SIGNOFF PASS``:
+DRC with no violation on ``io_slice`` and ``io_slice_row``; LVS with 132
+devices and 6 ports matching on the slice and 1056 devices and 27 ports on
+the row (106,752 um²); extraction of 1825 fF and 14,573 fF of wiring; the
+pulse and bus rows as above. The fault ``slice_clamp_drain_open`` is caught
+by ``lvs:io_slice``, and under it the row's LVS fails as well (104
+sg13_hv_nmos in the layout against 32 in the schematic, parallel ones as
+one). The checks took 138 s (DRC), 125 s (spec), 83 s (LVS), 67 s (fault)
+and 64 s (extraction), partly at once; on commit 01a6d0f, before the row,
+``signoff run signoff/io_slice.toml -j 2`` had taken 35 s.
