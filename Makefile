@@ -67,7 +67,8 @@ layout:
 busres: layout
 	$(KPYTHON) layout/busres.py $(SLICE_GDS)
 
-# the slice's sign-off: DRC, LVS, extraction, the pulse and the bus rows
+# the slice's sign-off: DRC, LVS and extraction of the slice and of a row of
+# eight, the pulse and the bus rows
 slice: layout
 	signoff run signoff/io_slice.toml
 

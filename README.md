@@ -83,7 +83,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | `lisca_bank` | `cells/lisca_bank.spice` | VDD0..VDD9 VSS0..VSS9 PAD1..PAD8 PGATE1..PGATE8 NGATE1..NGATE8 |
 
 `io_slice` is drawn by `layout/io_slice.py` (`doc/slice_layout.rst`) and
-judged alone by `signoff/io_slice.toml`. Every bank bench simulates its
+judged by `signoff/io_slice.toml`, alone and as `io_slice_row`
+(`cells/io_slice_row.spice`, `layout/io_slice_row.py`), eight slices side
+by side at the 80 um pitch. Every bank bench simulates its
 extraction in all eight positions. The power clamps are not drawn.
 
 ### Signal interface of the bank
