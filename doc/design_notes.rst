@@ -130,6 +130,46 @@ deck). The 100 samples of ``make mismatch`` at tt and 27 C (commit
 point, while a last-stage NMOS of 2u/0.6u ran it to the end (1033.5 ns, no
 re-fire). The NMOS is now 2u/0.6u.
 
+The next run of ``make mismatch`` (commit f53638c)
+lost 9 of the 20 samples at fast_hot and -20 C: the VSS pad's clamp gate
+never rose above 0.9 of its rail, so no hold time came out. During the
+10 ns supply edge ``n2`` follows the rail through the second-stage PMOS
+until ``n1`` rises, and in those samples the 2u/0.6u latch won that race,
+held ``n1`` low and kept the clamp off for the whole run. The smaller
+last-stage NMOS had made the race closer, because it loads ``n2`` less.
+Hand runs of sample 3's own deck gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power-pad buffer
+     - ``hold_ns``
+     - ``gate_refires``
+   * - latch 2u/0.6u, first-stage PMOS 4u/0.5u
+     - no figure (clamp 0 never fires)
+     - no figure
+   * - latch 1u/4u
+     - 785.1
+     - 1 (VDD pad)
+   * - latch 2u/0.6u in series with an NMOS gated by ESD_RC
+     - 835.2
+     - 3 (both power pads)
+   * - first-stage PMOS 8u/0.5u
+     - 862.5
+     - 2 (slices, after the VDD pad released late)
+   * - first-stage PMOS 6u/0.5u
+     - 829.6
+     - 1 (a slice)
+   * - latch 2u/1.2u
+     - 782.0
+     - 0
+
+The latch is now 2u/1.2u, half as strong. With it all 100 samples at tt
+and 27 C and all 20 at fast_hot and -20 C gave a figure and no re-fire
+(``runs/mismatch.md``, commit a7a45a3), and in hand runs of the zap on
+pad 1 at fast_hot and slow_cold, -20 C, both power-pad clamp gates passed
+1.4 V within 3 ns.
+
 Hold time margin
 ----------------
 
