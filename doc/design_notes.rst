@@ -183,6 +183,18 @@ supply ramp by about 25% more; the ramp at fast transistors, 85 C, wcs
 passives and 3.0 V still read 0.44 uA (hand run, schematic), and the step
 bench at fast_hot 28 mV.
 
+Slow release of the slices
+--------------------------
+
+Once both power pads have let go, the slices hold the rail alone, and the
+rail climbs only as fast as ESD_RC lets their gates fall. With the slice's
+later trip this takes several microseconds. At the crossing of fast
+transistors, 85 C, wcs passives (``runs/crossings.md``, extracted slice,
+commit 25186a0) the last slice gate fell below half its rail at 5.2 us and
+``gate_late_max``, read over the last 2 us of the 10 us run, was 0.249 V
+against the 0.3 V limit. That is the thinnest margin of any row. Every
+corner of the sign-off reads under 0.05 V.
+
 Negative zap through four NMOS fingers
 --------------------------------------
 
