@@ -38,7 +38,114 @@ as ESD_RC catches up with the rail. No clamp gate rises again.
 
 ## Results
 
-RESULTS
+The bank's figures below come from two runs of every bench of
+`signoff/lisca.toml` on commit 95e9290, 2026-12-23: `signoff sim
+signoff/lisca.toml zap hold zap_negative ramp step leak` (the extracted
+view: the drawn slice, extracted for capacitance by the sign-off, in all
+eight positions, with the power clamps as schematics) and the same command
+with `--schematic` (the schematic view). The whole `signoff run` in CI
+simulates the extracted view. Zap and hold rows run unpowered at -20 and
+85 C at each process corner, and each cell gives the worse of the two with
+its temperature. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
+-20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). No row
+is missed. The last two rows are the project's own, beside the locked ones.
+
+| Row | Limit | View | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| Buffer voltage at tt, 27 C (`vbuf_tt`) | at most 6.0 V | schematic | 4.39 V |  |  |
+| Buffer voltage at tt, 27 C (`vbuf_tt`) | at most 6.0 V | extracted | 4.38 V |  |  |
+| Buffer voltage, eight zaps (`vbuf`) | at most 6.0 V | schematic | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
+| Buffer voltage, eight zaps (`vbuf`) | at most 6.0 V | extracted | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
+| Spread of the eight peaks (`vbuf_spread`) | at most 10% | schematic | 2.45% (85 C) | 2.42% (85 C) | 2.47% (85 C) |
+| Spread of the eight peaks (`vbuf_spread`) | at most 10% | extracted | 2.43% (85 C) | 2.39% (85 C) | 2.43% (85 C) |
+| Clamp current density (`clamp_density`) | at most 1.0 mA/um | schematic | 0.178 mA/um (-20 C) | 0.175 mA/um (-20 C) | 0.181 mA/um (-20 C) |
+| Clamp current density (`clamp_density`) | at most 1.0 mA/um | extracted | 0.178 mA/um (-20 C) | 0.175 mA/um (-20 C) | 0.181 mA/um (-20 C) |
+| Buffer voltage, stretch (`vbuf_stretch`) | at most 5.0 V | schematic | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
+| Buffer voltage, stretch (`vbuf_stretch`) | at most 5.0 V | extracted | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
+| Trigger hold time (`hold_time`) | at least 600 ns | schematic | 945 ns (-20 C) | 1133 ns (-20 C) | 762 ns (-20 C) |
+| Trigger hold time (`hold_time`) | at least 600 ns | extracted | 958 ns (-20 C) | 1147 ns (-20 C) | 774 ns (-20 C) |
+| Hold time, 20 mismatch samples (`hold_mismatch`) | at least 600 ns | schematic | 989 ns (least of 20) |  |  |
+| Hold time, 20 mismatch samples (`hold_mismatch`) | at least 600 ns | extracted | 1003 ns (least of 20) |  |  |
+| Gate after time-out (`hold_release`) | at most 0.3 V | schematic | 0.735 mV (85 C) | 41.1 mV (85 C) | 0.0148 mV (85 C) |
+| Gate after time-out (`hold_release`) | at most 0.3 V | extracted | 1.13 mV (85 C) | 51.5 mV (85 C) | 0.0177 mV (85 C) |
+| Clamp current, supply ramp (`ramp_current`) | at most 1 mA | schematic | 0.52 uA | 0.53 uA | 0.53 uA |
+| Clamp current, supply ramp (`ramp_current`) | at most 1 mA | extracted | 0.52 uA | 0.53 uA | 0.53 uA |
+| Clamp gate, 300 mV step (`step_gate`) | at most 0.3 V | schematic | 36.2 mV | 36.3 mV | 36 mV |
+| Clamp gate, 300 mV step (`step_gate`) | at most 0.3 V | extracted | 36.1 mV | 36.2 mV | 35.9 mV |
+| Bank leakage at 3.3 V, 27 C (`leakage`) | at most 200 nA | schematic | 2.23 nA |  |  |
+| Bank leakage at 3.3 V, 27 C (`leakage`) | at most 200 nA | extracted | 1.05 nA |  |  |
+| Bank leakage, stretch (`leakage_hot`) | at most 2000 nA | schematic |  |  | 203 nA |
+| Bank leakage, stretch (`leakage_hot`) | at most 2000 nA | extracted |  |  | 132 nA |
+| Gate re-fires after release, own row (`gate_refires`) | at most 0 | schematic | 0 (-20 C) | 0 (-20 C) | 0 (-20 C) |
+| Gate re-fires after release, own row (`gate_refires`) | at most 0 | extracted | 0 (-20 C) | 0 (-20 C) | 0 (-20 C) |
+| Negative zap, local VSS to pad, own row (`vneg_max`) | at most 6.0 V | schematic | 4.28 V (85 C) | 4.45 V (85 C) | 4.11 V (85 C) |
+| Negative zap, local VSS to pad, own row (`vneg_max`) | at most 6.0 V | extracted | 4.28 V (85 C) | 4.45 V (85 C) | 4.11 V (85 C) |
+| Model hold time against transistors (`model_hold`) | within 10% | model | not built | not built | not built |
+
+Note that signoff's own table marks the lisca rows "met on the schematic"
+in both views, because the power clamps stay schematics; each run's
+`cells.spice` holds the extracted slice.
+
+The slice alone (`signoff/io_slice.toml`, `signoff sim signoff/io_slice.toml
+pulse busres` on the same commit):
+
+| Row | Limit | View | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| 150 mA pulse, PAD to VSS (`slice_pulse`) | at most 6.0 V | schematic | 5.18 V (85 C) | 5.44 V (85 C) | 4.95 V (85 C) |
+| 150 mA pulse, PAD to VSS (`slice_pulse`) | at most 6.0 V | extracted | 5.18 V (85 C) | 5.44 V (85 C) | 4.95 V (85 C) |
+| VDD bus, one pitch (`vdd_bus`) | at most 0.2 ohm | drawn | 0.040 ohm | | |
+| VSS bus, one pitch (`vss_bus`) | at most 0.05 ohm | drawn | 0.036 ohm | | |
+| Pad strap (`pad_strap`) | at most 0.05 ohm | drawn | 0.021 ohm | | |
+| VDD strap (`vdd_strap`) | at most 0.05 ohm | drawn | 0.013 ohm | | |
+| VSS strap (`vss_strap`) | at most 0.02 ohm | drawn | 0.0015 ohm | | |
+
+The bus and strap figures are measured once on the drawn widths at the
+kit's highest sheet resistance at 85 C, which bounds every corner. The
+slice's sign-off also requires zero DRC errors and an LVS match, for the
+slice alone and for a row of eight slices side by side.
+
+The worst buffer voltage, 4.64 V at slow_cold and 85 C, leaves 1.36 V to
+the limit and meets the 5.0 V stretch goal. The least hold time is 774 ns
+at fast_hot and -20 C (extracted), 29% over the limit. The records outside
+CI, all on the extracted slice, add these figures:
+
+- `runs/crossings.md` (commit 25186a0): every row met at the five
+  crossings. The thinnest margin of any row is `hold_release` at fast
+  transistors, 85 C, wcs passives: 0.249 V against 0.3 V, because the slices
+  release slowly once the power pads have let go (`doc/design_notes.rst`).
+- `runs/mismatch.md` (commit a7a45a3): 100 samples at tt, 27 C, give a
+  least hold time of 1003 ns (mean 1026 ns, standard deviation 8.0 ns), and
+  20 at fast_hot, -20 C, 756 ns (mean 778 ns, 8.7 ns). No sample re-fires.
+- `runs/extracted.md` (commit 95e9290): the tt zap of each pad on the
+  schematic and on the extracted slice agree within 1 mV, against 0.2 V.
+- `runs/upath.md`: the up-path of one slice's output PMOS drops 2.30 V at
+  0.6 A from -20 to 85 C (schematic).
+
+In hand runs of the zap deck at tt and 27 C (schematic), every clamp gate
+passes 1 V within 3 ns and the buffer voltage peaks with the tester
+current (0.61 A) at about 17 ns. At fast_hot and slow_cold, -20 C, both
+power-pad gates pass 1.4 V within 3 ns. In the hold bench both power pads
+release first, each within about 10 ns, and the slices follow over several
+microseconds with no gate rising again.
+
+![Zap on pad 1](doc/zap_pad1.png)
+
+*Zap on pad 1 at tt and 27 C, schematic, circuits of commit 8f7361f, from `make plot` (the main job's
+run of `benches/zap.sp`): PAD 1, VDD at slice 1, the slice 1 clamp gate and
+ESD_RC at slice 1, with the tester current below.*
+
+![Drawn slice](doc/io_slice_layout.png)
+
+*The drawn I/O slice, 80 um by 166.8 um (13,344 um2), from `make
+layout-png`: output PMOS at the pad edge (bottom), the slice clamp, the
+output NMOS, then the gate pull-down, the local capacitor and the core
+edge.*
+
+What is not met or not built yet is listed in `signoff/pending`: the
+real-number model and its bench, and the two planted circuit faults.
+
+One zap deck (eight pads) takes about 2.5 to 3 minutes, one hold run about
+40 seconds and one negative zap deck about 40 seconds on one core.
 
 ## Running it
 
