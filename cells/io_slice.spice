@@ -43,7 +43,8 @@ XMC31 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMC32 VDD gate VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 * local inverter
-* The PMOS pulls the 0.8 pF clamp gate up in under 1 ns. The NMOS is weak
+* The PMOS pulls the clamp gate (about 1.1 pF) up with VDD; in a zap the
+* gate passes 1 V within 3 ns of the zap's start. The NMOS is weak
 * and long, so the slice trips later than the power pads: both power-pad
 * clamps must have let go, and latched, before any slice gate falls, or
 * their release lifts the slice gates again.

@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+from gds import open_cell
+
 # SG13G2 process specification, section 2.13: maximum sheet resistance at
 # 27 C, TC1 and the most negative line width delta. A resistance is the
 # sheet times the integral of length over width, each piece across the
@@ -38,15 +40,7 @@ def sheet(metal):
 
 
 def load(path, name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unmeasured(f"cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Unmeasured(f"{path} has no cell {name}")
-    return layout, cell
+    return open_cell(path, name, Unmeasured)
 
 
 def region(layout, cell, layer):

@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+from gds import open_cell
+
 # Each output gate needs its own tie within REACH: a strip beside its source
 # is 0.64 um from the gate, the next pair's strip 2.2 um and the ring 2.3 um.
 REACH = 1.0   # um, gate edge to tie
@@ -31,14 +33,7 @@ def main(argv):
 
 
 def check(path, name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unchecked(f"cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Unchecked(f"{path} has no cell {name}")
+    layout, cell = open_cell(path, name, Unchecked)
 
     def get(layer):
         index = layout.find_layer(*layer)
