@@ -1,0 +1,571 @@
+// lisca real-number model
+//
+// Not for synthesis. Run in Icarus Verilog (iverilog -g2012):
+//   vvp lisca_model.vvp +params=P +stim=S +out=TABLE
+// The equations and both input files are described in doc/model.rst.
+
+module lisca_model;
+
+  localparam int N = 10;           // positions: power clamps at 0 and 9
+  localparam int M = 19;           // unknowns: VDD0, then VDD_k, VSS_k for k = 1..9
+  localparam int BAND = 2;         // half bandwidth of that ordering
+  localparam int PC = 0, SL = 1;   // clamp kinds
+  localparam int TF_UP = 0, TF_DN = 1, TF_SL = 2;
+  localparam int MAXR = 64, MAXX = 256, MAXL = 16, MAXP = 64;
+
+  // ---------------------------------------------------------------- inputs
+  real temp, ut;
+  real bus_vdd[0:N-2], bus_vss[0:N-2];
+  real strap_pad[0:N-1], strap_vdd[0:N-1], strap_vss[0:N-1];
+  real chip_r[0:N-1], chip_c[0:N-1];
+  real rc_cext, pc_r1, pc_crc, sl_crc;
+  real law[0:1][0:4];              // beta, vth, n, theta, lambda
+  real up[0:2];                    // n_up, is_up, r_up
+  int  tf_nr[0:2], tf_nx[0:2];
+  real tf_rail[0:2][0:MAXR-1];
+  real tf_x[0:2][0:MAXX-1];
+  real tf_g[0:2][0:MAXR*MAXX-1];
+  int  lag_n[0:1];
+  real lag_rail[0:1][0:MAXL-1], tau_rise[0:1][0:MAXL-1], tau_fall[0:1][0:MAXL-1];
+  real dt, tstop, tout, src_r;
+  int  pwl_n;
+  real pwl_t[0:MAXP-1], pwl_v[0:MAXP-1];
+  int  zap_pad;
+  real zap_v, zap_c, zap_r, zap_l;
+
+  // ---------------------------------------------------------------- state
+  real u[0:M-1];                   // node voltages of the step
+  real vc[0:N-1];                  // chip capacitor voltages
+  real gate[0:N-1];                // clamp gates, against the local VSS
+  real ic[0:N-1];                  // clamp currents
+  real rail[0:N-1];                // local rails
+  real vsl[0:N-1];                 // local VSS
+  int  latched[0:N-1];
+  real vrc, ihbm, vhbm, vpad, t;
+  real gcap[0:N-1];                // chip capacitors' companion conductance
+  real iup[0:N-1];                 // up-path current into each local VDD
+  real prev_u[0:M-1], g[0:N-1], vab0[0:N-1];
+
+  // ---------------------------------------------------------------- reading
+  reg [8*40-1:0] key;
+  int  count, seen, newton_total;
+
+  function real next_real(input int fd, input string what);
+    real v;
+    if ($fscanf(fd, "%g", v) != 1) $fatal(1, "lisca_model: %s: a number is missing or garbled", what);
+    return v;
+  endfunction
+
+  real vals[0:63];                 // the values of the entry just read
+
+  task vector(input int fd, input int want, input string name);
+    int n;
+    if ($fscanf(fd, "%d", n) != 1) $fatal(1, "lisca_model: %s: no count", name);
+    if (want >= 0 && n != want) $fatal(1, "lisca_model: %s holds %0d values, not %0d", name, n, want);
+    if (n > 64) $fatal(1, "lisca_model: %s: too many values", name);
+    for (int i = 0; i < n; i++) vals[i] = next_real(fd, name);
+    count = n;
+  endtask
+
+  // Tables are longer than a vector, so they are read in place.
+  task table_rows(input int fd, input int id, input string name);
+    int n;
+    if ($fscanf(fd, "%d", n) != 1) $fatal(1, "lisca_model: %s: no count", name);
+    if (n < 2 || n > MAXR) $fatal(1, "lisca_model: %s: %0d rails", name, n);
+    tf_nr[id] = n;
+    for (int i = 0; i < n; i++) tf_rail[id][i] = next_real(fd, name);
+  endtask
+
+  task table_x(input int fd, input int id, input string name);
+    int n;
+    if ($fscanf(fd, "%d", n) != 1) $fatal(1, "lisca_model: %s: no count", name);
+    if (n < 2 || n > MAXX) $fatal(1, "lisca_model: %s: %0d points", name, n);
+    tf_nx[id] = n;
+    for (int i = 0; i < n; i++) tf_x[id][i] = next_real(fd, name);
+  endtask
+
+  task table_values(input int fd, input int id, input string name);
+    int n;
+    if ($fscanf(fd, "%d", n) != 1) $fatal(1, "lisca_model: %s: no count", name);
+    if (tf_nr[id] == 0 || tf_nx[id] == 0) $fatal(1, "lisca_model: %s before its _rails and _x", name);
+    if (n != tf_nr[id] * tf_nx[id]) $fatal(1, "lisca_model: %s holds %0d values, not %0d", name, n, tf_nr[id] * tf_nx[id]);
+    for (int i = 0; i < n; i++) tf_g[id][i] = next_real(fd, name);
+  endtask
+
+  task lag_table(input int fd, input int kind, input int which, input string name);
+    vector(fd, -1, name);
+    if (count < 1 || count > MAXL) $fatal(1, "lisca_model: %s: %0d values", name, count);
+    if (which == 0) lag_n[kind] = count;
+    else if (count != lag_n[kind]) $fatal(1, "lisca_model: %s does not match its rails", name);
+    for (int i = 0; i < count; i++)
+      if (which == 0) lag_rail[kind][i] = vals[i];
+      else if (which == 1) tau_rise[kind][i] = vals[i];
+      else tau_fall[kind][i] = vals[i];
+  endtask
+
+  // Every entry of a file: name, count, values. '#' starts a comment line.
+  task read_file(input string fname, input bit stimulus);
+    int f, got;
+    reg [8*400-1:0] rest;
+    f = $fopen(fname, "r");
+    if (f == 0) $fatal(1, "lisca_model: cannot open %s", fname);
+    while (!$feof(f)) begin
+      key = 0;
+      got = $fscanf(f, "%s", key);
+      if (got != 1) break;
+      if (first_char(key) == "#") begin
+        got = $fgets(rest, f);
+        continue;
+      end
+      if (!stimulus) begin
+        case (key)
+          "temp":       begin vector(f, 1, "temp"); temp = vals[0]; seen[0] = 1; end
+          "ut":         begin vector(f, 1, "ut"); ut = vals[0]; seen[1] = 1; end
+          "bus_vdd":    begin vector(f, N-1, "bus_vdd"); for (int i = 0; i < N-1; i++) bus_vdd[i] = vals[i]; seen[2] = 1; end
+          "bus_vss":    begin vector(f, N-1, "bus_vss"); for (int i = 0; i < N-1; i++) bus_vss[i] = vals[i]; seen[3] = 1; end
+          "strap_pad":  begin vector(f, N, "strap_pad"); for (int i = 0; i < N; i++) strap_pad[i] = vals[i]; seen[4] = 1; end
+          "strap_vdd":  begin vector(f, N, "strap_vdd"); for (int i = 0; i < N; i++) strap_vdd[i] = vals[i]; seen[5] = 1; end
+          "strap_vss":  begin vector(f, N, "strap_vss"); for (int i = 0; i < N; i++) strap_vss[i] = vals[i]; seen[6] = 1; end
+          "chip_r":     begin vector(f, N, "chip_r"); for (int i = 0; i < N; i++) chip_r[i] = vals[i]; seen[7] = 1; end
+          "chip_c":     begin vector(f, N, "chip_c"); for (int i = 0; i < N; i++) chip_c[i] = vals[i]; seen[8] = 1; end
+          "rc_cext":    begin vector(f, 1, "rc_cext"); rc_cext = vals[0]; seen[9] = 1; end
+          "pc_r1":      begin vector(f, 1, "pc_r1"); pc_r1 = vals[0]; seen[10] = 1; end
+          "pc_crc":     begin vector(f, 1, "pc_crc"); pc_crc = vals[0]; seen[11] = 1; end
+          "sl_crc":     begin vector(f, 1, "sl_crc"); sl_crc = vals[0]; seen[12] = 1; end
+          "pc_law":     begin vector(f, 5, "pc_law"); for (int i = 0; i < 5; i++) law[PC][i] = vals[i]; seen[13] = 1; end
+          "sl_law":     begin vector(f, 5, "sl_law"); for (int i = 0; i < 5; i++) law[SL][i] = vals[i]; seen[14] = 1; end
+          "sl_up":      begin vector(f, 3, "sl_up"); for (int i = 0; i < 3; i++) up[i] = vals[i]; seen[15] = 1; end
+          "pc_tf_up_rails": begin table_rows(f, TF_UP, "pc_tf_up_rails"); seen[16] = 1; end
+          "pc_tf_up_x":     begin table_x(f, TF_UP, "pc_tf_up_x"); seen[17] = 1; end
+          "pc_tf_up":       begin table_values(f, TF_UP, "pc_tf_up"); seen[18] = 1; end
+          "pc_tf_dn_rails": begin table_rows(f, TF_DN, "pc_tf_dn_rails"); seen[19] = 1; end
+          "pc_tf_dn_x":     begin table_x(f, TF_DN, "pc_tf_dn_x"); seen[20] = 1; end
+          "pc_tf_dn":       begin table_values(f, TF_DN, "pc_tf_dn"); seen[21] = 1; end
+          "sl_tf_rails":    begin table_rows(f, TF_SL, "sl_tf_rails"); seen[22] = 1; end
+          "sl_tf_x":        begin table_x(f, TF_SL, "sl_tf_x"); seen[23] = 1; end
+          "sl_tf":          begin table_values(f, TF_SL, "sl_tf"); seen[24] = 1; end
+          "pc_lag_rails":   begin lag_table(f, PC, 0, "pc_lag_rails"); seen[25] = 1; end
+          "pc_tau_rise":    begin lag_table(f, PC, 1, "pc_tau_rise"); seen[26] = 1; end
+          "pc_tau_fall":    begin lag_table(f, PC, 2, "pc_tau_fall"); seen[27] = 1; end
+          "sl_lag_rails":   begin lag_table(f, SL, 0, "sl_lag_rails"); seen[28] = 1; end
+          "sl_tau_rise":    begin lag_table(f, SL, 1, "sl_tau_rise"); seen[29] = 1; end
+          "sl_tau_fall":    begin lag_table(f, SL, 2, "sl_tau_fall"); seen[30] = 1; end
+          default: $fatal(1, "lisca_model: %s: unknown entry %0s", fname, key);
+        endcase
+      end else begin
+        case (key)
+          "dt":      begin vector(f, 1, "dt"); dt = vals[0]; seen[0] = 1; end
+          "tstop":   begin vector(f, 1, "tstop"); tstop = vals[0]; seen[1] = 1; end
+          "tout":    begin vector(f, 1, "tout"); tout = vals[0]; seen[2] = 1; end
+          "src_pwl": begin
+            vector(f, -1, "src_pwl");
+            if (count < 2 || count % 2 != 0) $fatal(1, "lisca_model: src_pwl needs time and volt pairs");
+            pwl_n = count / 2;
+            for (int i = 0; i < pwl_n; i++) begin pwl_t[i] = vals[2*i]; pwl_v[i] = vals[2*i+1]; end
+            seen[3] = 1;
+          end
+          "src_r":   begin vector(f, 1, "src_r"); src_r = vals[0]; seen[4] = 1; end
+          "zap_pad": begin vector(f, 1, "zap_pad"); zap_pad = $rtoi(vals[0]); seen[5] = 1; end
+          "zap_v":   begin vector(f, 1, "zap_v"); zap_v = vals[0]; seen[6] = 1; end
+          "zap_c":   begin vector(f, 1, "zap_c"); zap_c = vals[0]; seen[7] = 1; end
+          "zap_r":   begin vector(f, 1, "zap_r"); zap_r = vals[0]; seen[8] = 1; end
+          "zap_l":   begin vector(f, 1, "zap_l"); zap_l = vals[0]; seen[9] = 1; end
+          default: $fatal(1, "lisca_model: %s: unknown entry %0s", fname, key);
+        endcase
+      end
+    end
+    $fclose(f);
+  endtask
+
+  function byte first_char(input reg [8*40-1:0] word);
+    for (int i = 39; i >= 0; i--)
+      if (word[8*i +: 8] != 0) return word[8*i +: 8];
+    return 0;
+  endfunction
+
+  // ---------------------------------------------------------------- laws
+  // softplus of u/(2 Ut), written to stay finite at both ends
+  function real q(input real v);
+    real s;
+    s = v / (2.0 * ut);
+    if (s > 40.0) return s;
+    if (s < -40.0) return $exp(s);
+    return $ln(1.0 + $exp(s));
+  endfunction
+
+  // clamp drain current, gate and drain against the local VSS, in two
+  // parts: the gate's, once a step (set_gate), and the drain's with its
+  // slope (drain)
+  real lk_vp[0:N-1], lk_qs2[0:N-1], lk_scale[0:N-1];
+
+  task set_gate(input int k, input int kind);
+    real qs;
+    lk_vp[k] = (gate[k] - law[kind][1]) / law[kind][2];
+    qs = q(lk_vp[k]);
+    lk_qs2[k] = qs * qs;
+    lk_scale[k] = 2.0 * law[kind][2] * law[kind][0] * ut * ut
+                  / (1.0 + law[kind][3] * 2.0 * law[kind][2] * ut * qs);
+  endtask
+
+  real law_i, law_g;               // results of drain()
+
+  task drain(input int k, input int kind, input real vd);
+    real s, e, qd, lambda;
+    lambda = law[kind][4];
+    s = (lk_vp[k] - vd) / (2.0 * ut);
+    if (s > 40.0) begin qd = s; e = 1.0; end
+    else if (s < -40.0) begin qd = $exp(s); e = qd; end
+    else begin e = $exp(s); qd = $ln(1.0 + e); e = e / (1.0 + e); end
+    law_i = lk_scale[k] * (lk_qs2[k] - qd * qd) * (1.0 + lambda * vd);
+    law_g = lk_scale[k] * (2.0 * qd * e / (2.0 * ut) * (1.0 + lambda * vd)
+                           + (lk_qs2[k] - qd * qd) * lambda);
+  endtask
+
+  // the whole law at once, for the tests of the model
+  function real clamp_law(input int kind, input real vg, input real vd);
+    real vp, qs, qd;
+    vp = (vg - law[kind][1]) / law[kind][2];
+    qs = q(vp);
+    qd = q(vp - vd);
+    return 2.0 * law[kind][2] * law[kind][0] * ut * ut * (qs * qs - qd * qd) * (1.0 + law[kind][4] * vd)
+           / (1.0 + law[kind][3] * 2.0 * law[kind][2] * ut * qs);
+  endfunction
+
+  // up-path voltage, pad to local VDD, at a current i
+  function real up_volts(input real i);
+    if (i <= 0.0) return 0.0;
+    return up[0] * ut * $ln(1.0 + i / up[1]) + up[2] * i;
+  endfunction
+
+  // ---------------------------------------------------------------- tables
+  // Grids are uniform (checked as they are read), so a point's cell is
+  // found by division.
+  real tf_r0[0:2], tf_dr[0:2], tf_x0[0:2], tf_dx[0:2];
+
+  task check_grid(input int id);
+    tf_r0[id] = tf_rail[id][0];
+    tf_dr[id] = (tf_rail[id][tf_nr[id]-1] - tf_r0[id]) / (tf_nr[id] - 1);
+    tf_x0[id] = tf_x[id][0];
+    tf_dx[id] = (tf_x[id][tf_nx[id]-1] - tf_x0[id]) / (tf_nx[id] - 1);
+    if (tf_dr[id] <= 0.0 || tf_dx[id] <= 0.0) $fatal(1, "lisca_model: table %0d: grid does not rise", id);
+    for (int i = 0; i < tf_nr[id]; i++)
+      if ($abs(tf_rail[id][i] - (tf_r0[id] + i * tf_dr[id])) > 1e-6 * tf_dr[id])
+        $fatal(1, "lisca_model: table %0d: rails are not evenly spaced", id);
+    for (int j = 0; j < tf_nx[id]; j++)
+      if ($abs(tf_x[id][j] - (tf_x0[id] + j * tf_dx[id])) > 1e-6 * tf_dx[id])
+        $fatal(1, "lisca_model: table %0d: x is not evenly spaced", id);
+  endtask
+
+  // gate/rail at a rail v and x, bilinear, held at the table's edges
+  function real transfer(input int id, input real v, input real x);
+    int i, j, nx;
+    real fv, fx;
+    nx = tf_nx[id];
+    fv = (v - tf_r0[id]) / tf_dr[id];
+    fx = (x - tf_x0[id]) / tf_dx[id];
+    if (fv < 0.0) fv = 0.0;
+    if (fv > tf_nr[id] - 1) fv = tf_nr[id] - 1;
+    if (fx < 0.0) fx = 0.0;
+    if (fx > nx - 1) fx = nx - 1;
+    i = $rtoi(fv); if (i > tf_nr[id] - 2) i = tf_nr[id] - 2;
+    j = $rtoi(fx); if (j > nx - 2) j = nx - 2;
+    fv = fv - i;
+    fx = fx - j;
+    return (1 - fv) * ((1 - fx) * tf_g[id][i*nx + j] + fx * tf_g[id][i*nx + j + 1])
+         + fv * ((1 - fx) * tf_g[id][(i+1)*nx + j] + fx * tf_g[id][(i+1)*nx + j + 1]);
+  endfunction
+
+  // gate time constant at a rail, linear between the lag table's rails
+  function real lag(input int kind, input real v, input bit rising);
+    int n, i;
+    real f;
+    n = lag_n[kind];
+    if (n == 1 || v <= lag_rail[kind][0]) return rising ? tau_rise[kind][0] : tau_fall[kind][0];
+    if (v >= lag_rail[kind][n-1]) return rising ? tau_rise[kind][n-1] : tau_fall[kind][n-1];
+    i = 0;
+    while (lag_rail[kind][i+1] < v) i++;
+    f = (v - lag_rail[kind][i]) / (lag_rail[kind][i+1] - lag_rail[kind][i]);
+    return rising ? (1 - f) * tau_rise[kind][i] + f * tau_rise[kind][i+1]
+                  : (1 - f) * tau_fall[kind][i] + f * tau_fall[kind][i+1];
+  endfunction
+
+  function real supply(input real time_now);
+    if (pwl_n == 0) return 0.0;
+    if (time_now <= pwl_t[0]) return pwl_v[0];
+    for (int i = 1; i < pwl_n; i++)
+      if (time_now <= pwl_t[i])
+        return pwl_v[i-1] + (pwl_v[i] - pwl_v[i-1]) * (time_now - pwl_t[i-1]) / (pwl_t[i] - pwl_t[i-1]);
+    return pwl_v[pwl_n-1];
+  endfunction
+
+  // ---------------------------------------------------------------- network
+  // Unknowns in the order VDD0, VDD1, VSS1, VDD2, VSS2, ..., VDD9, VSS9,
+  // so that every element joins two unknowns at most BAND apart: the
+  // matrix is stored as its band, a[row][col - row + BAND].
+  function int vdd_at(input int k);
+    return k == 0 ? 0 : 2 * k - 1;
+  endfunction
+
+  function int vss_at(input int k);
+    return k == 0 ? -1 : 2 * k;       // -1: the VSS pad, ground
+  endfunction
+
+  function real volt(input int node);
+    return node < 0 ? 0.0 : u[node];
+  endfunction
+
+  real a[0:M-1][0:2*BAND], b[0:M-1];
+  real alin[0:M-1][0:2*BAND], blin[0:M-1];
+
+  task conductance(input int p, input int n, input real g);
+    if (p >= 0) a[p][BAND] += g;
+    if (n >= 0) a[n][BAND] += g;
+    if (p >= 0 && n >= 0) begin a[p][n - p + BAND] -= g; a[n][p - n + BAND] -= g; end
+  endtask
+
+  // a current i flowing into node p and out of node n
+  task inject(input int p, input int n, input real i);
+    if (p >= 0) b[p] += i;
+    if (n >= 0) b[n] -= i;
+  endtask
+
+  // banded Gaussian elimination, no pivoting: a conductance matrix
+  task eliminate();
+    real f, sum;
+    int last;
+    for (int i = 0; i < M; i++) begin
+      if (a[i][BAND] <= 0.0) $fatal(1, "lisca_model: singular network at unknown %0d", i);
+      last = (i + BAND < M - 1) ? i + BAND : M - 1;
+      for (int j = i + 1; j <= last; j++) begin
+        f = a[j][i - j + BAND] / a[i][BAND];
+        if (f != 0.0) begin
+          for (int c = i; c <= last; c++) a[j][c - j + BAND] -= f * a[i][c - i + BAND];
+          b[j] -= f * b[i];
+        end
+      end
+    end
+    for (int i = M - 1; i >= 0; i--) begin
+      sum = b[i];
+      last = (i + BAND < M - 1) ? i + BAND : M - 1;
+      for (int c = i + 1; c <= last; c++) sum -= a[i][c - i + BAND] * u[c];
+      u[i] = sum / a[i][BAND];
+    end
+  endtask
+
+  // the linear part: buses, the supply's resistance, the chip capacitors'
+  // companions; the same at every step
+  task build_linear();
+    for (int r = 0; r < M; r++) begin
+      b[r] = 0.0;
+      for (int c = 0; c <= 2 * BAND; c++) a[r][c] = 0.0;
+    end
+    for (int k = 0; k < N - 1; k++) begin
+      conductance(vdd_at(k), vdd_at(k + 1), 1.0 / bus_vdd[k]);
+      conductance(vss_at(k), vss_at(k + 1), 1.0 / bus_vss[k]);
+    end
+    if (src_r > 0.0) conductance(vdd_at(N - 1), -1, 1.0 / src_r);
+    for (int k = 0; k < N; k++) conductance(vdd_at(k), vss_at(k), gcap[k]);
+    for (int r = 0; r < M; r++)
+      for (int c = 0; c <= 2 * BAND; c++) alin[r][c] = a[r][c];
+  endtask
+
+  function int kind_at(input int k);
+    return (k == 0 || k == N - 1) ? PC : SL;
+  endfunction
+  int kind_of[0:N-1];
+
+  // Clamp k behind its straps: the current for a bus voltage vab, and
+  // its slope, by Newton's method on i = law(vg, vab - R i + r_vdd iup).
+  task clamp_at(input int k, input real vab, input real iup, inout real i, output real g);
+    real r, step;
+    int kind;
+    kind = kind_of[k];
+    r = strap_vdd[k] + strap_vss[k];
+    if (r == 0.0) begin
+      drain(k, kind, vab);
+      i = law_i; g = law_g;
+      return;
+    end
+    for (int it = 0; it < 60; it++) begin
+      drain(k, kind, vab - r * i + strap_vdd[k] * iup);
+      step = (i - law_i) / (1.0 + r * law_g);
+      i = i - step;
+      if ((step < 0 ? -step : step) < 1e-9 + 1e-7 * (i < 0 ? -i : i)) begin
+        g = law_g / (1.0 + r * law_g);
+        return;
+      end
+    end
+    $fatal(1, "lisca_model: clamp %0d does not converge at t = %g", k, t);
+  endtask
+
+  // One step of the rails: Newton's method on the whole network, with the
+  // chip capacitors as backward-Euler companions and the gates held.
+
+  task rails_step(input real vsrc, input real ipad);
+    real inow, delta, worst;
+    int p, n;
+    // sources of the step: supply, capacitor history, ESD_RC charging
+    // (from the step before), the zap's up-path current
+    for (int r = 0; r < M; r++) blin[r] = 0.0;
+    for (int k = 0; k < N; k++) iup[k] = (k == zap_pad) ? ipad : 0.0;
+    for (int r = 0; r < M; r++) b[r] = 0.0;
+    if (src_r > 0.0) inject(vdd_at(N - 1), -1, vsrc / src_r);
+    for (int k = 0; k < N; k++) begin
+      p = vdd_at(k); n = vss_at(k);
+      inject(p, n, gcap[k] * vc[k]);
+      if (kind_at(k) == PC) inject(-1, p, (volt(p) - vrc) / pc_r1);
+      inject(p, -1, iup[k]);
+    end
+    for (int r = 0; r < M; r++) blin[r] = b[r];
+    for (int it = 0; it < 100; it++) begin
+      for (int r = 0; r < M; r++) begin
+        b[r] = blin[r];
+        for (int c = 0; c <= 2 * BAND; c++) a[r][c] = alin[r][c];
+      end
+      for (int k = 0; k < N; k++) begin
+        p = vdd_at(k); n = vss_at(k);
+        vab0[k] = volt(p) - volt(n);
+        inow = ic[k];
+        clamp_at(k, vab0[k], iup[k], inow, g[k]);
+        ic[k] = inow;
+        conductance(p, n, g[k]);
+        inject(n, p, inow - g[k] * vab0[k]);
+      end
+      worst = 0.0;
+      for (int r = 0; r < M; r++) prev_u[r] = u[r];
+      eliminate();
+      for (int r = 0; r < M; r++) begin
+        delta = $abs(u[r] - prev_u[r]);
+        if (delta > worst) worst = delta;
+      end
+      newton_total++;
+      if (worst < 1e-6) begin
+        // currents at the solution, to first order from the last iterate
+        for (int k = 0; k < N; k++) begin
+          p = vdd_at(k); n = vss_at(k);
+          delta = volt(p) - volt(n);
+          ic[k] = ic[k] + g[k] * (delta - vab0[k]);
+          vc[k] = delta - chip_r[k] * gcap[k] * (delta - vc[k]);
+          rail[k] = delta - (strap_vdd[k] + strap_vss[k]) * ic[k] + strap_vdd[k] * iup[k];
+          vsl[k] = volt(n) + strap_vss[k] * ic[k];
+        end
+        return;
+      end
+    end
+    $fatal(1, "lisca_model: the rails do not converge at t = %g", t);
+  endtask
+
+  // ---------------------------------------------------------------- gates
+  task gates_step();
+    real x, target, tau, ratio;
+    int kind;
+    for (int k = 0; k < N; k++) begin
+      kind = kind_of[k];
+      x = (rail[k] > 1e-3) ? (vrc - vsl[k]) / rail[k] : 0.0;
+      if (kind == PC) begin
+        // the fired curve until it falls below half, then the latched one
+        // until it rises above half
+        ratio = transfer(latched[k] ? TF_DN : TF_UP, rail[k], x);
+        if (!latched[k] && ratio < 0.5) begin
+          latched[k] = 1;
+          ratio = transfer(TF_DN, rail[k], x);
+        end else if (latched[k] && ratio > 0.5) begin
+          latched[k] = 0;
+          ratio = transfer(TF_UP, rail[k], x);
+        end
+      end else
+        ratio = transfer(TF_SL, rail[k], x);
+      target = ratio * rail[k];
+      tau = lag(kind, rail[k], target > gate[k]);
+      gate[k] = target + (gate[k] - target) * $exp(-dt / tau);
+      set_gate(k, kind);
+    end
+  endtask
+
+  // ESD_RC, stepped exactly for the step's rails
+  task rc_step();
+    real vinf, tau;
+    vinf = 0.5 * (volt(vdd_at(0)) + volt(vdd_at(N - 1)));
+    tau = 0.5 * pc_r1 * (2.0 * pc_crc + (N - 2) * sl_crc + rc_cext);
+    vrc = vinf + (vrc - vinf) * $exp(-dt / tau);
+  endtask
+
+  // ---------------------------------------------------------------- run
+  int out, steps, every;
+  real vsrc, isup, vbuf, lk, pk;
+
+  task write_header();
+    $fwrite(out, "time vsrc isup vrc vpad ihbm vbuf");
+    for (int k = 0; k < N; k++) $fwrite(out, " gate%0d rail%0d vdd%0d vss%0d iclamp%0d on%0d", k, k, k, k, k, k);
+    $fwrite(out, "\n");
+  endtask
+
+  task write_row();
+    $fwrite(out, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e", t, vsrc, isup, vrc, vpad, ihbm, vbuf);
+    for (int k = 0; k < N; k++)
+      $fwrite(out, " %.9e %.9e %.9e %.9e %.9e %0d", gate[k], rail[k], volt(vdd_at(k)), volt(vss_at(k)),
+              ic[k], gate[k] > 0.5 * rail[k]);
+    $fwrite(out, "\n");
+  endtask
+
+  initial begin
+    string pfile, sfile, ofile;
+    if (!$value$plusargs("params=%s", pfile)) $fatal(1, "lisca_model: +params=FILE is missing");
+    if (!$value$plusargs("stim=%s", sfile)) $fatal(1, "lisca_model: +stim=FILE is missing");
+    if (!$value$plusargs("out=%s", ofile)) $fatal(1, "lisca_model: +out=FILE is missing");
+    seen = 0;
+    read_file(pfile, 0);
+    if (seen != 32'h7fff_ffff) $fatal(1, "lisca_model: %s lacks entries (found %b)", pfile, seen);
+    seen = 0;
+    read_file(sfile, 1);
+    if (seen != 32'h0000_03ff) $fatal(1, "lisca_model: %s lacks entries (found %b)", sfile, seen);
+    if (dt <= 0 || tstop <= dt || tout < dt) $fatal(1, "lisca_model: bad dt, tstop or tout");
+    if (zap_pad < 0 || zap_pad > N - 2) $fatal(1, "lisca_model: zap_pad %0d is not 0 to %0d", zap_pad, N - 2);
+
+    for (int id = 0; id < 3; id++) check_grid(id);
+    for (int k = 0; k < N; k++) kind_of[k] = kind_at(k);
+    for (int k = 0; k < N; k++) gcap[k] = 1.0 / (chip_r[k] + dt / chip_c[k]);
+    build_linear();
+
+    // unpowered start
+    for (int r = 0; r < M; r++) u[r] = 0.0;
+    for (int k = 0; k < N; k++) begin
+      vc[k] = 0.0; gate[k] = 0.0; ic[k] = 0.0; rail[k] = 0.0; vsl[k] = 0.0; latched[k] = 0;
+      set_gate(k, kind_at(k));
+    end
+    vrc = 0.0; ihbm = 0.0; vhbm = (zap_pad > 0) ? zap_v : 0.0; vpad = 0.0; vbuf = 0.0; t = 0.0;
+    vsrc = supply(0.0); isup = 0.0;
+
+    out = $fopen(ofile, "w");
+    if (out == 0) $fatal(1, "lisca_model: cannot write %s", ofile);
+    write_header();
+    write_row();
+    every = $rtoi(tout / dt + 0.5);
+    steps = $rtoi(tstop / dt + 0.5);
+    for (int s = 1; s <= steps; s++) begin
+      t = s * dt;
+      vsrc = supply(t);
+      // tester inductor, backward Euler with the pad voltage of the step before
+      if (zap_pad > 0) begin
+        lk = zap_l / dt;
+        ihbm = (vhbm - vpad + lk * ihbm) / (zap_r + lk);
+        vhbm = vhbm - dt / zap_c * ihbm;
+      end
+      gates_step();
+      rails_step(vsrc, ihbm);
+      rc_step();
+      isup = (src_r > 0.0) ? (vsrc - volt(vdd_at(N - 1))) / src_r : 0.0;
+      if (zap_pad > 0) begin
+        // pad = local VDD + up-path + pad strap; vbuf against the slice's VSS bus node
+        pk = volt(vdd_at(zap_pad)) - strap_vdd[zap_pad] * (ic[zap_pad] - ihbm);
+        vpad = pk + up_volts(ihbm) + strap_pad[zap_pad] * ihbm;
+        vbuf = vpad - volt(vss_at(zap_pad));
+      end
+      if (s % every == 0) write_row();
+    end
+    $fclose(out);
+    $display("lisca_model: %0d steps of %g s, %0d Newton iterations, %s", steps, dt, newton_total, ofile);
+    $finish;
+  end
+
+endmodule
