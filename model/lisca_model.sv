@@ -45,6 +45,7 @@ module lisca_model;
   real gcap[0:N-1];                // chip capacitors' companion conductance
   real iup[0:N-1];                 // up-path current into each local VDD
   real prev_u[0:M-1], g[0:N-1], vab0[0:N-1];
+  real ga[0:N-1], gb[0:N-1];       // this step's gate: ga + gb * local rail
 
   // ---------------------------------------------------------------- reading
   reg [8*40-1:0] key;
@@ -184,52 +185,33 @@ module lisca_model;
   endfunction
 
   // ---------------------------------------------------------------- laws
-  // softplus of u/(2 Ut), written to stay finite at both ends
-  function real q(input real v);
-    real s;
-    s = v / (2.0 * ut);
-    if (s > 40.0) return s;
-    if (s < -40.0) return $exp(s);
-    return $ln(1.0 + $exp(s));
-  endfunction
+  // Clamp drain current, gate and drain against the local VSS, with its
+  // slopes in drain (law_gd) and gate (law_gg) voltage.
+  real law_i, law_gd, law_gg;
 
-  // clamp drain current, gate and drain against the local VSS, in two
-  // parts: the gate's, once a step (set_gate), and the drain's with its
-  // slope (drain)
-  real lk_vp[0:N-1], lk_qs2[0:N-1], lk_scale[0:N-1];
-
-  task set_gate(input int k, input int kind);
-    real qs;
-    lk_vp[k] = (gate[k] - law[kind][1]) / law[kind][2];
-    qs = q(lk_vp[k]);
-    lk_qs2[k] = qs * qs;
-    lk_scale[k] = 2.0 * law[kind][2] * law[kind][0] * ut * ut
-                  / (1.0 + law[kind][3] * 2.0 * law[kind][2] * ut * qs);
+  task law_eval(input int kind, input real vg, input real vd);
+    real beta, vth, n, theta, lambda, vp, ss, sd, qs, qd, es, ed, aa, ll, dd, kk;
+    beta = law[kind][0]; vth = law[kind][1]; n = law[kind][2];
+    theta = law[kind][3]; lambda = law[kind][4];
+    vp = (vg - vth) / n;
+    ss = vp / (2.0 * ut);
+    sd = (vp - vd) / (2.0 * ut);
+    // softplus q and its slope, the logistic e, at both ends of the channel
+    if (ss > 40.0) begin qs = ss; es = 1.0; end
+    else if (ss < -40.0) begin qs = $exp(ss); es = qs; end
+    else begin es = $exp(ss); qs = $ln(1.0 + es); es = es / (1.0 + es); end
+    if (sd > 40.0) begin qd = sd; ed = 1.0; end
+    else if (sd < -40.0) begin qd = $exp(sd); ed = qd; end
+    else begin ed = $exp(sd); qd = $ln(1.0 + ed); ed = ed / (1.0 + ed); end
+    kk = 2.0 * n * beta * ut * ut;
+    aa = qs * qs - qd * qd;
+    ll = 1.0 + lambda * vd;
+    dd = 1.0 + theta * 2.0 * n * ut * qs;
+    law_i = kk * aa * ll / dd;
+    law_gd = kk / dd * (qd * ed / ut * ll + aa * lambda);
+    law_gg = kk * ll * ((qs * es - qd * ed) / (ut * n) * dd - aa * theta * es) / (dd * dd);
   endtask
 
-  real law_i, law_g;               // results of drain()
-
-  task drain(input int k, input int kind, input real vd);
-    real s, e, qd, lambda;
-    lambda = law[kind][4];
-    s = (lk_vp[k] - vd) / (2.0 * ut);
-    if (s > 40.0) begin qd = s; e = 1.0; end
-    else if (s < -40.0) begin qd = $exp(s); e = qd; end
-    else begin e = $exp(s); qd = $ln(1.0 + e); e = e / (1.0 + e); end
-    law_i = lk_scale[k] * (lk_qs2[k] - qd * qd) * (1.0 + lambda * vd);
-    law_g = lk_scale[k] * (2.0 * qd * e / (2.0 * ut) * (1.0 + lambda * vd)
-                           + (lk_qs2[k] - qd * qd) * lambda);
-  endtask
-
-  // the whole law at once, for the tests of the model
-  function real clamp_law(input int kind, input real vg, input real vd);
-    real vp, qs, qd;
-    vp = (vg - law[kind][1]) / law[kind][2];
-    qs = q(vp);
-    qd = q(vp - vd);
-    return 2.0 * law[kind][2] * law[kind][0] * ut * ut * (qs * qs - qd * qd) * (1.0 + law[kind][4] * vd)
-           / (1.0 + law[kind][3] * 2.0 * law[kind][2] * ut * qs);
-  endfunction
 
   // up-path voltage, pad to local VDD, at a current i
   function real up_volts(input real i);
@@ -375,23 +357,25 @@ module lisca_model;
   int kind_of[0:N-1];
 
   // Clamp k behind its straps: the current for a bus voltage vab, and
-  // its slope, by Newton's method on i = law(vg, vab - R i + r_vdd iup).
+  // its slope, by Newton's method on i = law(vg, v) with the local rail
+  // v = vab - R i + r_vdd iup and the gate vg = ga + gb v of this step.
   task clamp_at(input int k, input real vab, input real iup, inout real i, output real g);
-    real r, step;
+    real r, v, slope, step;
     int kind;
     kind = kind_of[k];
     r = strap_vdd[k] + strap_vss[k];
-    if (r == 0.0) begin
-      drain(k, kind, vab);
-      i = law_i; g = law_g;
-      return;
-    end
     for (int it = 0; it < 60; it++) begin
-      drain(k, kind, vab - r * i + strap_vdd[k] * iup);
-      step = (i - law_i) / (1.0 + r * law_g);
+      v = vab - r * i + strap_vdd[k] * iup;
+      law_eval(kind, ga[k] + gb[k] * v, v);
+      slope = law_gd + law_gg * gb[k];
+      if (r == 0.0) begin
+        i = law_i; g = slope;
+        return;
+      end
+      step = (i - law_i) / (1.0 + r * slope);
       i = i - step;
-      if ((step < 0 ? -step : step) < 1e-9 + 1e-7 * (i < 0 ? -i : i)) begin
-        g = law_g / (1.0 + r * law_g);
+      if ($abs(step) < 1e-9 + 1e-7 * $abs(i)) begin
+        g = slope / (1.0 + r * slope);
         return;
       end
     end
@@ -448,6 +432,7 @@ module lisca_model;
           vc[k] = delta - chip_r[k] * gcap[k] * (delta - vc[k]);
           rail[k] = delta - (strap_vdd[k] + strap_vss[k]) * ic[k] + strap_vdd[k] * iup[k];
           vsl[k] = volt(n) + strap_vss[k] * ic[k];
+          gate[k] = ga[k] + gb[k] * rail[k];
         end
         return;
       end
@@ -475,10 +460,12 @@ module lisca_model;
         end
       end else
         ratio = transfer(TF_SL, rail[k], x);
-      target = ratio * rail[k];
-      tau = lag(kind, rail[k], target > gate[k]);
-      gate[k] = target + (gate[k] - target) * $exp(-dt / tau);
-      set_gate(k, kind);
+      // The gate of this step is ga + gb v in its local rail v, which
+      // the rails' solution sets: a gate that follows its rail within a
+      // step is then solved with the rail, not a step behind it.
+      tau = lag(kind, rail[k], ratio * rail[k] > gate[k]);
+      ga[k] = gate[k] * $exp(-dt / tau);
+      gb[k] = ratio * (1.0 - $exp(-dt / tau));
     end
   endtask
 
@@ -531,7 +518,7 @@ module lisca_model;
     for (int r = 0; r < M; r++) u[r] = 0.0;
     for (int k = 0; k < N; k++) begin
       vc[k] = 0.0; gate[k] = 0.0; ic[k] = 0.0; rail[k] = 0.0; vsl[k] = 0.0; latched[k] = 0;
-      set_gate(k, kind_at(k));
+      ga[k] = 0.0; gb[k] = 0.0;
     end
     vrc = 0.0; ihbm = 0.0; vhbm = (zap_pad > 0) ? zap_v : 0.0; vpad = 0.0; vbuf = 0.0; t = 0.0;
     vsrc = supply(0.0); isup = 0.0;
