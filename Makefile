@@ -19,7 +19,7 @@ MISMATCH_SETS ?= tt:27:$(SAMPLES_TT) fast_hot:-20:$(SAMPLES_FAST)
 MISMATCH_FIGURES ?= hold_ns gate_refires
 given = $(strip $(foreach v,$(1),$(if $(filter command line environment,$(origin $(v))),$(v)="$($(v))")))
 
-.PHONY: all zap test upath plot crossings mismatch compare clean layout busres slice layout-png
+.PHONY: all zap test upath plot plot-hold plot-pulse plot-ramp crossings mismatch compare clean layout busres slice layout-png
 
 all: zap
 
@@ -54,6 +54,33 @@ upath:
 plot:
 	@test -s build/zap-tt/zap_pad1.dat || $(MAKE) zap
 	$(PYTHON) scripts/plot_zap.py build/zap-tt/zap_pad1.dat -o doc/zap_pad1.png --command "make plot"
+
+# one deck at tt, 27 C, on the schematic, in its own folder: $(call deck,NAME,FOLDER);
+# a stale waveform file is removed first, and a printed failed figure stops make
+define deck
+	@rm -rf $(2) && mkdir -p $(2) && cp $(SPICEINIT) $(2)/
+	@echo "$(1): tt, 27 C, schematic, in $(2)"
+	@cd $(2) && ngspice -b ../../benches/$(1).sp > $(1).log 2>&1 || { tail -20 $(1).log; exit 1; }
+	@! grep -q "failed" $(2)/$(1).log || { grep "failed" $(2)/$(1).log; exit 1; }
+endef
+
+# hold test gates and rails
+plot-hold:
+	$(call deck,hold,build/hold-tt)
+	$(PYTHON) benches/hold_measure.py build/hold-tt
+	$(PYTHON) scripts/plot_hold.py build/hold-tt/hold.dat -o doc/hold.png --command "make plot-hold"
+
+# slice alone, 150 mA pulse
+plot-pulse:
+	$(call deck,slice_pulse,build/pulse-tt)
+	@grep -E "^(vpad_peak|ipad_peak_ma|vdd_peak) = " build/pulse-tt/slice_pulse.log
+	$(PYTHON) scripts/plot_pulse.py build/pulse-tt/slice_pulse.dat -o doc/slice_pulse.png --command "make plot-pulse"
+
+# supply ramp at tt, 3.3 V
+plot-ramp:
+	$(call deck,ramp,build/ramp-tt)
+	@grep -E "^clamp_ipeak_ma = " build/ramp-tt/ramp.log
+	$(PYTHON) scripts/plot_ramp.py build/ramp-tt/ramp.dat -o doc/ramp.png --command "make plot-ramp"
 
 # the drawn I/O slice, its check of the output buffer's ties, and the row of
 # eight abutting slices that the sign-off checks across the slice edges

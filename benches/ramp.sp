@@ -52,6 +52,7 @@ RPAD8 pad8 0 1k
 .control
 set num_threads=1
 save i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
+save v(vdd9) v(vdd0)
 
 * sentinel: a run that stops short keeps -1
 let ipeak = -1
@@ -74,6 +75,11 @@ if tend > 0.999 * tstop
   end
   if lost = 0
     let ipeak = vecmax(isum) * 1e3
+
+    * waveforms for scripts/plot_ramp.py
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ramp.dat v(vdd9) v(vdd0) isum
   end
 end
 

@@ -34,6 +34,11 @@ set num_threads=1
 save v(pad) v(vdd) v(xslice.gate) i(vsrc)
 tran 0.1n 200n
 
+* waveforms for scripts/plot_pulse.py
+set wr_singlescale
+set wr_vecnames
+wrdata slice_pulse.dat v(pad) v(vdd) v(xslice.gate) i(vsrc)
+
 * figures, failed if the transient stopped short
 let tend = time[length(time) - 1]
 if tend > 199.9e-9

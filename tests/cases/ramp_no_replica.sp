@@ -31,10 +31,15 @@ VRI8 ri8 0 0
 IRI9 0 ri9 PWL(0 0 4u 0 8u 30m 16u 40m 18u 0)
 VRI9 ri9 0 0
 
+* stand-in rails for the waveform file
+VVDD9 vdd9 0 3.3
+VVDD0 vdd0 0 3.3
+
 * control
 .control
 set num_threads=1
 save i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
+save v(vdd9) v(vdd0)
 
 * sentinel: a run that stops short keeps -1
 let ipeak = -1
@@ -57,6 +62,11 @@ if tend > 0.999 * tstop
   end
   if lost = 0
     let ipeak = vecmax(isum) * 1e3
+
+    * waveforms for scripts/plot_ramp.py
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ramp.dat v(vdd9) v(vdd0) isum
   end
 end
 

@@ -36,10 +36,15 @@ VRI9 ri9 0 0
 BSTOP stop 0 V = time < 10u ? 0 : v(stop) + 1
 RSTOP stop 0 1
 
+* stand-in rails for the waveform file
+VVDD9 vdd9 0 3.3
+VVDD0 vdd0 0 3.3
+
 * control
 .control
 set num_threads=1
 save i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
+save v(vdd9) v(vdd0)
 
 * sentinel: a run that stops short keeps -1
 let ipeak = -1
@@ -62,6 +67,11 @@ if tend > 0.999 * tstop
   end
   if lost = 0
     let ipeak = vecmax(isum) * 1e3
+
+    * waveforms for scripts/plot_ramp.py
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ramp.dat v(vdd9) v(vdd0) isum
   end
 end
 
