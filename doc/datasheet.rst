@@ -1,0 +1,743 @@
+lisca datasheet
+===============
+
+lisca protects a bank of eight 3.3 V I/O pads on IHP SG13G2 against a
+1 kV human-body-model (HBM) zap. You place it as a row in your pad ring: a
+VSS pad with a power clamp, eight I/O slices that each hold an output
+buffer, and a VDD pad with a second power clamp. Under a zap on any pad of
+the unpowered chip it holds that pad's output buffer at most 6.0 V above
+its local VSS (the specification's limit), and the powered bank leaks
+under 200 nA at 3.3 V, 27 C and the typical corner. Every device is a
+thick-oxide 3.3 V device of the kit, and every clamp is an
+``sg13_hv_nmos`` that conducts as a MOSFET, with its gate driven.
+
+Every figure below names the run that made it and its view: schematic
+(the hand-written cells), extracted (the drawn slice, extracted for
+capacitance, in all eight positions, with the power clamps as schematics)
+or drawn (measured on the layout). The real-number model's figures are
+not in this first cut and are marked "model figures: to come".
+
+How it works
+------------
+
+A positive zap on an I/O pad enters the VDD bus through the drain
+junctions of that pad's output PMOS, flows along the bus and leaves
+through the clamps into the VSS bus and the VSS pad. A negative zap
+leaves the pad through the drain junctions of its output NMOS. There is
+no separate ESD diode.
+
+Each power pad holds a complete RC trigger (an rppd resistor of about
+300 kohm from VDD to ESD_RC and a 4 pF cap_cmim from ESD_RC to VSS), a
+three-inverter buffer with a release latch, and a 1200 um clamp. ESD_RC
+runs as a 1 um Metal2 bus through every slice. Each slice holds a 320 um
+clamp, driven from ESD_RC by a local inverter, and a local 0.5 pF
+cap_cmim from ESD_RC to VSS. When a zap lifts VDD, the local capacitor
+holds ESD_RC low at the slice itself, so each slice clamp turns on from its
+own capacitor without waiting for the bus. In hand runs of the zap deck
+at tt and 27 C (schematic), every clamp gate passes 1 V within 3 ns of
+the zap's start.
+
+The time-out is set remotely: the rppd resistors of the two power pads
+charge ESD_RC with a time constant of about 1.8 us. When a supply is
+held, as in the hold test, the power pads release first and their latch
+keeps them off, and the slices then release slowly as ESD_RC catches up
+with the rail. No clamp gate rises again. Each clamp gate also has an
+rhigh pull-down to its local VSS (about 200 kohm in a slice and 50 kohm in
+a power pad) that holds it low during a slow power-up, while the
+inverters have no gain.
+
+Pins
+----
+
+The bank, ``lisca_bank`` (``cells/lisca_bank.spice``), numbers its
+positions along the ring: the VSS pad's clamp at 0, the slices at 1 to 8
+and the VDD pad's clamp at 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Meaning
+   * - VDD9
+     - supply
+     - VDD, 3.0 to 3.6 V
+     - the VDD pad
+   * - VSS0
+     - supply
+     - VSS
+     - the VSS pad, and the return of a zap
+   * - VDD0 to VDD8, VSS1 to VSS9
+     - supply
+     - VDD, VSS
+     - the ring's rails at each position, where your core's supply grid
+       and decoupling join the ring
+   * - PAD1 to PAD8
+     - inout
+     - VDD
+     - the I/O pads
+   * - PGATE1 to PGATE8
+     - input
+     - VDD
+     - output PMOS gate from your predriver (low drives PAD high)
+   * - NGATE1 to NGATE8
+     - input
+     - VDD
+     - output NMOS gate from your predriver (high drives PAD low)
+
+The I/O slice, ``io_slice`` (``cells/io_slice.spice``), is drawn at an
+80 um pitch, with the pad edge at the bottom and the core edge at the top
+(``doc/slice_layout.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Layer
+     - Meaning
+   * - PAD
+     - inout
+     - VDD
+     - TopMetal2, pad edge
+     - the I/O pad, to the output drains
+   * - VDD
+     - supply
+     - VDD
+     - TopMetal1, edge to edge
+     - the VDD bus segment
+   * - VSS
+     - supply
+     - VSS
+     - TopMetal2, edge to edge
+     - the VSS bus segment
+   * - ESD_RC
+     - analog, common to the bank
+     - between VSS and VDD
+     - Metal2, edge to edge
+     - the trigger bus; joins only slices and power clamps
+   * - PGATE
+     - input
+     - VDD
+     - Metal2, core edge
+     - gate of the 4 driven output PMOS fingers (100 um)
+   * - NGATE
+     - input
+     - VDD
+     - Metal2, core edge
+     - gate of the 4 driven output NMOS fingers (40 um)
+
+The power clamp, ``power_clamp`` (``cells/power_clamp.spice``), has three
+pins: VDD and VSS (supply, the pad's rails) and ESD_RC (the trigger bus,
+driven by its rppd and loaded by its capacitor). It is not drawn. The
+clamp gate of each block is an internal net named ``gate``, labelled in
+the slice layout so that a bench can probe it on the schematic and the
+extraction alike.
+
+Placing the bank
+----------------
+
+You abut the eight slices at the 80 um pitch, so that their VDD, VSS and
+ESD_RC bus segments join edge to edge, and you put the VSS pad's power
+clamp at one end and the VDD pad's at the other. The bank's figures
+assume these bus and strap resistances, which the drawn slice meets
+(``make busres``, drawn):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Assumed in the bank
+     - Drawn slice
+   * - VDD bus, one pitch
+     - 0.2 ohm
+     - 0.040 ohm
+   * - VSS bus, one pitch
+     - 0.05 ohm
+     - 0.036 ohm
+   * - ESD_RC bus, one pitch
+     - 8 ohm
+     - not measured (1 um Metal2, 80 um)
+   * - pad, VDD and VSS straps of a slice
+     - 0.05, 0.05 and 0.02 ohm
+     - 0.021, 0.013 and 0.0015 ohm
+
+Keep the half pitch of bus at each power pad within the same values when
+you draw the power clamps. The benches load the bank with 200 pF of chip
+capacitance, as ten 20 pF capacitors through 5 ohm, one at each position
+between the local rails, and hold every PGATE at its local VDD and every
+NGATE at its local VSS through 1 kohm, as an idle predriver would. If your
+chip differs much from this, the figures below do not carry over
+unchanged. Connect nothing of your own to ESD_RC, because any load on it
+shifts the trigger's time-out and threshold.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply, VDD9 to VSS0
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -20 to 85 C
+   * - Supply ramp at power-up
+     - no faster than 3.6 V in 20 us (the ramp bench), see Limits of use
+   * - Supply step
+     - 300 mV with a 1 ns edge on the corner's supply (the step bench)
+   * - Zaps
+     - 1 kV HBM (100 pF, 1.5 kohm, 7.5 uH) on the unpowered chip
+
+The sign-off runs three corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
+-20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). The
+zap and hold rows are unpowered and run at -20 and 85 C at each process
+corner. The leakage rows run at tt alone (``leakage``) and at fast_hot
+alone (``leakage_hot``), as the specification sets them. Outside CI,
+``make crossings`` runs every bench at five more points: ff at 85 C and
+3.0 V with wcs and with bcs passives, ff at -20 C and 3.6 V with wcs
+passives, ss at -20 C and 3.0 V with bcs passives, and ss at 85 C and
+3.6 V with wcs passives.
+
+Results
+-------
+
+The bank's figures come from two runs of every bench of
+``signoff/lisca.toml`` on commit 95e9290 (2026-12-23): ``signoff sim
+signoff/lisca.toml zap hold zap_negative ramp step leak`` for the
+extracted view and the same command with ``--schematic`` for the
+schematic view. The slice's figures come from ``signoff sim
+signoff/io_slice.toml pulse busres`` on the same commit. Since that
+commit the cells have changed in one comment only, and the benches only
+in how the hold deck is split and in the waveform files that they write.
+Where a row runs at -20 and 85 C, a cell gives
+the worse of the two, with its temperature. The margin is the distance
+of the worst cell of that view from the limit. Rows marked "own" are the
+project's own, beside the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 11 10 13 13 13 14
+
+   * - Row
+     - Limit
+     - View
+     - tt
+     - slow_cold
+     - fast_hot
+     - Margin
+   * - Buffer voltage at tt, 27 C (``vbuf_tt``)
+     - at most 6.0 V
+     - schematic
+     - 4.39 V
+     -
+     -
+     - 1.61 V
+   * -
+     -
+     - extracted
+     - 4.38 V
+     -
+     -
+     - 1.62 V
+   * - Buffer voltage, eight zaps (``vbuf``)
+     - at most 6.0 V
+     - schematic
+     - 4.49 V (85 C)
+     - 4.64 V (85 C)
+     - 4.35 V (85 C)
+     - 1.36 V
+   * -
+     -
+     - extracted
+     - 4.49 V (85 C)
+     - 4.64 V (85 C)
+     - 4.35 V (85 C)
+     - 1.36 V
+   * - Spread of the eight peaks (``vbuf_spread``)
+     - at most 10%
+     - schematic
+     - 2.45% (85 C)
+     - 2.42% (85 C)
+     - 2.47% (85 C)
+     - 7.5 points
+   * -
+     -
+     - extracted
+     - 2.43% (85 C)
+     - 2.39% (85 C)
+     - 2.43% (85 C)
+     - 7.6 points
+   * - Clamp current density (``clamp_density``)
+     - at most 1.0 mA/um
+     - schematic
+     - 0.178 mA/um (-20 C)
+     - 0.175 mA/um (-20 C)
+     - 0.181 mA/um (-20 C)
+     - 0.82 mA/um
+   * -
+     -
+     - extracted
+     - 0.178 mA/um (-20 C)
+     - 0.175 mA/um (-20 C)
+     - 0.181 mA/um (-20 C)
+     - 0.82 mA/um
+   * - Buffer voltage, stretch goal (``vbuf_stretch``)
+     - at most 5.0 V
+     - schematic
+     - 4.49 V (85 C)
+     - 4.64 V (85 C)
+     - 4.35 V (85 C)
+     - 0.36 V
+   * -
+     -
+     - extracted
+     - 4.49 V (85 C)
+     - 4.64 V (85 C)
+     - 4.35 V (85 C)
+     - 0.36 V
+   * - Trigger hold time (``hold_time``)
+     - at least 600 ns
+     - schematic
+     - 945 ns (-20 C)
+     - 1133 ns (-20 C)
+     - 762 ns (-20 C)
+     - 162 ns
+   * -
+     -
+     - extracted
+     - 958 ns (-20 C)
+     - 1147 ns (-20 C)
+     - 774 ns (-20 C)
+     - 174 ns
+   * - Hold time, 20 mismatch samples (``hold_mismatch``)
+     - at least 600 ns
+     - schematic
+     - 989 ns (least of 20)
+     -
+     -
+     - 389 ns
+   * -
+     -
+     - extracted
+     - 1003 ns (least of 20)
+     -
+     -
+     - 403 ns
+   * - Gate after time-out (``hold_release``)
+     - at most 0.3 V
+     - schematic
+     - 0.735 mV (85 C)
+     - 41.1 mV (85 C)
+     - 0.0148 mV (85 C)
+     - 0.259 V
+   * -
+     -
+     - extracted
+     - 1.13 mV (85 C)
+     - 51.5 mV (85 C)
+     - 0.0177 mV (85 C)
+     - 0.249 V
+   * - Clamp current, supply ramp (``ramp_current``)
+     - at most 1 mA
+     - schematic
+     - 0.52 uA
+     - 0.53 uA
+     - 0.53 uA
+     - 0.999 mA
+   * -
+     -
+     - extracted
+     - 0.52 uA
+     - 0.53 uA
+     - 0.53 uA
+     - 0.999 mA
+   * - Clamp gate, 300 mV step (``step_gate``)
+     - at most 0.3 V
+     - schematic
+     - 36.2 mV
+     - 36.3 mV
+     - 36 mV
+     - 0.264 V
+   * -
+     -
+     - extracted
+     - 36.1 mV
+     - 36.2 mV
+     - 35.9 mV
+     - 0.264 V
+   * - Bank leakage at 3.3 V, 27 C (``leakage``)
+     - at most 200 nA
+     - schematic
+     - 2.23 nA
+     -
+     -
+     - 198 nA
+   * -
+     -
+     - extracted
+     - 1.05 nA
+     -
+     -
+     - 199 nA
+   * - Bank leakage, stretch goal (``leakage_hot``)
+     - at most 2000 nA
+     - schematic
+     -
+     -
+     - 203 nA
+     - 1797 nA
+   * -
+     -
+     - extracted
+     -
+     -
+     - 132 nA
+     - 1868 nA
+   * - Gate re-fires after release, own (``gate_refires``)
+     - at most 0
+     - schematic
+     - 0 (-20 C)
+     - 0 (-20 C)
+     - 0 (-20 C)
+     - met, none
+   * -
+     -
+     - extracted
+     - 0 (-20 C)
+     - 0 (-20 C)
+     - 0 (-20 C)
+     - met, none
+   * - Negative zap, local VSS to pad, own (``vneg_max``)
+     - at most 6.0 V
+     - schematic
+     - 4.28 V (85 C)
+     - 4.45 V (85 C)
+     - 4.11 V (85 C)
+     - 1.55 V
+   * -
+     -
+     - extracted
+     - 4.28 V (85 C)
+     - 4.45 V (85 C)
+     - 4.11 V (85 C)
+     - 1.55 V
+   * - Model hold time against the transistors (``model_hold``)
+     - within 10%
+     - model
+     - model figures: to come
+     - model figures: to come
+     - model figures: to come
+     - to come
+   * - 150 mA pulse, slice alone, PAD to VSS (``slice_pulse``)
+     - at most 6.0 V
+     - schematic
+     - 5.18 V (85 C)
+     - 5.44 V (85 C)
+     - 4.95 V (85 C)
+     - 0.56 V
+   * -
+     -
+     - extracted
+     - 5.18 V (85 C)
+     - 5.44 V (85 C)
+     - 4.95 V (85 C)
+     - 0.56 V
+   * - VDD bus, one pitch (``vdd_bus``)
+     - at most 0.2 ohm
+     - drawn
+     - 0.040 ohm
+     -
+     -
+     - 0.160 ohm
+   * - VSS bus, one pitch (``vss_bus``)
+     - at most 0.05 ohm
+     - drawn
+     - 0.036 ohm
+     -
+     -
+     - 0.014 ohm
+   * - Pad strap (``pad_strap``)
+     - at most 0.05 ohm
+     - drawn
+     - 0.021 ohm
+     -
+     -
+     - 0.029 ohm
+   * - VDD strap (``vdd_strap``)
+     - at most 0.05 ohm
+     - drawn
+     - 0.013 ohm
+     -
+     -
+     - 0.037 ohm
+   * - VSS strap (``vss_strap``)
+     - at most 0.02 ohm
+     - drawn
+     - 0.0015 ohm
+     -
+     -
+     - 0.0185 ohm
+
+The bus and strap rows are measured once on the drawn widths at the kit's
+highest sheet resistance at 85 C, which bounds every corner. The slice's
+sign-off also requires zero DRC errors and an LVS match for the slice
+alone and for a row of eight abutting slices. ``signoff run
+signoff/io_slice.toml`` on commit 037b70b gave both, with 132 devices
+matching in the slice and 1056 in the row (``doc/slice_layout.rst``).
+signoff's own table marks the bank's rows "met on the schematic" in both
+views, because the power clamps stay schematics.
+
+The thinnest margins are these. The hold time at fast_hot and -20 C is
+162 ns over the limit (schematic), 27%. The slice pulse at slow_cold and
+85 C is 0.56 V under the limit (9%), with the slice alone and no help from
+the rest of the bank. The stretch goal on the buffer voltage is met by
+0.36 V. At the crossing of ff, 85 C and wcs passives, outside the
+sign-off corners, ``hold_release`` reads 0.249 V against 0.3 V
+(``runs/crossings.md``, extracted, commit 25186a0), because the slices
+release slowly once the power pads have let go.
+
+These records outside CI, all on the extracted slice unless named, add to
+the table:
+
+- ``runs/crossings.md`` (``make crossings``, commit 25186a0): every row
+  met at the five crossings.
+- ``runs/mismatch.md`` (``make mismatch``, commit a7a45a3): 100 samples
+  at tt, 27 C, give a least hold time of 1003 ns (mean 1026 ns, standard
+  deviation 8.0 ns), and 20 samples at fast_hot, -20 C, give 756 ns (mean
+  778 ns, 8.7 ns). No sample re-fires.
+- ``runs/extracted.md`` (``make compare``, commit 95e9290): the tt zap of
+  each pad on the schematic and on the extracted slice agree within 1 mV.
+- ``runs/upath.md`` (``make upath``, schematic): the output PMOS up-path
+  of one slice drops 2.30 V at 0.6 A from -20 to 85 C.
+
+Model figures: to come. The real-number model's hold time at each corner,
+its error against the transistors and its run time will be filled in here.
+
+Main curves
+-----------
+
+All four curves were simulated at tt and 27 C on the schematic. Each
+plot's title names the command that made it and the commit of its
+circuits.
+
+.. figure:: zap_pad1.png
+
+   Zap on pad 1, 1 kV HBM, tt, 27 C, schematic, circuits of commit
+   8f7361f, from ``make plot`` (the main job's run of ``benches/zap.sp``).
+   PAD 1, VDD at slice 1, the slice 1 clamp gate and ESD_RC at slice 1, all
+   to the VSS pad, with the tester current below.
+
+PAD 1 peaks at 4.41 V at 17.2 ns, with the tester current (0.61 A). The
+buffer voltage, taken to the local VSS of slice 1, is 4.39 V
+(``vbuf_tt``, schematic). VDD at slice 1 is about 2.0 V, so the up-path
+through the output PMOS takes about 2.4 V of it. The slice clamp gate
+follows VDD within 3 ns, while ESD_RC at the slice stays near 0.1 V.
+
+.. figure:: hold.png
+
+   Hold test, VDD pad to 5.0 V through 10 ohm with a 10 ns edge, tt,
+   27 C, schematic, circuits of commit 29cd394, from ``make plot-hold``
+   (``benches/hold.sp``). Above, every clamp gate (thick) and its local
+   rail (thin), each to its local VSS. Below, each gate as a fraction of
+   its local rail, with half the rail dashed and a dot where each gate
+   falls below it, as ``benches/hold_measure.py`` takes it.
+
+The clamps hold the local rails at 1.39 V (position 0) to 1.57 V
+(position 9) until the trigger times out. The VSS pad's clamp releases
+first, at 1010 ns, which sets ``hold_ns`` (1010 ns in this run), and the
+VDD pad's at 1549 ns.
+Each power-pad gate falls within about 10 ns, and the rail's jump as the
+VDD pad lets go (1.72 to 2.03 V) overshoots once by about 60 mV and
+settles. The slices then let the rail rise to 5 V at about 0.9 V/us,
+while their gates sit between 0.7 and 2.4 V and carry the source's
+current, and they
+fall below half their rails from 2069 ns (slice 1) to 3947 ns (slice 8).
+No gate rises above half its rail again, and the highest gate over the
+last 2 us is 27 uV (``hold_measure.py`` on this run). Note that slice 1's
+gate had come down to 0.70 of its rail when the VDD pad released, which
+lifted it back to 0.94. That is the order of release that the slice
+inverter's weak NMOS is sized for.
+
+.. figure:: slice_pulse.png
+
+   The slice alone, unpowered, ESD_RC held at VSS, 150 mA for 100 ns from
+   a 50 ohm source into PAD, tt, 27 C, schematic, circuits of commit
+   29cd394, from ``make plot-pulse`` (``benches/slice_pulse.sp``). PAD,
+   VDD and the clamp gate against VSS, with the 6.0 V limit, and the
+   current into PAD below.
+
+The pad peaks at 4.97 V and VDD at 3.70 V, at 20 ns, and both stay flat
+for the 100 ns. The clamp gate follows VDD (3.66 V), because ESD_RC is
+held low. The source drives 171 mA, more than 150 mA, because the pad
+stays under the 6.0 V limit. This 27 C figure falls between the 4.78 V
+at -20 C and 5.18 V at 85 C of the tt corner in the slice's sign-off
+(extracted, ``doc/slice_layout.rst``).
+
+.. figure:: ramp.png
+
+   Supply ramp at 3.6 V per 20 us into the VDD pad through 1 ohm, to
+   3.3 V, tt, 27 C, schematic, circuits of commit 29cd394, from ``make
+   plot-ramp`` (``benches/ramp.sp``). The VDD pad and the far rail (the
+   VSS pad's end of the bank), and the summed drain current of the ten
+   clamps.
+
+The far rail follows the VDD pad within 0.04 mV. The summed clamp current
+peaks at 0.52 uA at 0.37 us (``clamp_ipeak_ma`` = 0.000524 mA on this
+run) and falls to 0.07 nA the moment the ramp stops. It follows the ramp's
+slope, not the rail, so it is the charging of the clamps' drain
+capacitance and not channel current: no clamp turns on.
+
+.. figure:: io_slice_layout.png
+
+   The drawn I/O slice, 80 um by 166.8 um, from ``make layout-png``
+   (``build/gds/io_slice.gds`` of commit a607300): output PMOS at the pad
+   edge (bottom), the slice clamp, the output NMOS, then the gate
+   pull-down, the local capacitor and the core edge.
+
+Area
+----
+
+The slice is drawn (``layout/io_slice.py``): 80 um by 166.8 um, 13,344 um²
+(drawn, as the slice's LVS in ``signoff run signoff/io_slice.toml`` on
+commit 037b70b reported it). The row of eight is 640 um by
+166.8 um, 106,752 um².
+
+The power clamp is not drawn, so its area is an estimate from its
+devices. The clamp NMOS is taken as the slice clamp is drawn (1.67 um a
+finger along a row 23 um tall with its ptap ring and its drain and source
+bars), the capacitor and the resistor at their plate and meander sizes,
+the small devices at five times their gate area, and 30% is added for
+wiring, straps and guard rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Basis of the estimate
+     - Area
+   * - Clamp NMOS, 120 fingers of 10 um / 0.6 um
+     - two rows of 60 fingers, 105 um by 46 um
+     - 4,830 um²
+   * - cap_cmim 52 um by 52 um
+     - plate with 1 um around it, 54 um by 54 um
+     - 2,920 um²
+   * - rppd 1 um by 1200 um
+     - meander at a 2 um pitch, with its contact heads
+     - 2,500 um²
+   * - Buffer, latch and two rhigh pull-downs
+     - 80 um² of gates times five, and 85 um of rhigh at a 1.5 um pitch
+     - 600 um²
+   * - Wiring, straps and guard rings
+     - 30% of the above
+     - 3,260 um²
+   * - Power clamp, estimate
+     -
+     - about 14,100 um²
+
+The bank is then about 135,000 um², of which the two power clamps,
+about 28,200 um², are estimated. The capacitor is assumed beside the
+clamp, not over it. The bond pads lie beyond the pad edge and are in
+neither figure.
+
+Limits of use
+-------------
+
+The following are not covered by any bench or row, and no figure in this
+datasheet holds for them. The lisca specification itself leaves CDM
+stress and banks that span two supply domains for later.
+
+- CDM stress. There is no CDM bench, and the local capacitors and the
+  thin ESD_RC bus have not been checked against a nanosecond discharge.
+- Banks that span two supply domains. The bank assumes one VDD and one
+  VSS along the whole row, with no clamp between domains.
+- Zaps other than those benched: positive zaps from each I/O pad to the
+  VSS pad, and negative zaps on pads 1 and 8. Pad-to-pad zaps and zaps
+  to the VDD pad are not simulated.
+- Snapback, second breakdown and latch-up. The kit's models have no
+  parasitic bipolar, so no simulation here can show them. The per-finger
+  taps of the output devices are drawn to keep the wells and substrate
+  tied.
+- The output buffer as a driver. Its drive strength, edge rates and
+  output levels are not characterized here.
+- Zaps on a powered chip, described next.
+
+**Zaps on a powered chip.** No zap on a powered chip has been simulated.
+The following is worked out from the circuit, with trip points from a DC
+sweep by hand of one power clamp and one slice on the schematic at tt,
+27 C, with ESD_RC held at 3.3 V and the rail swept up (not a zap
+simulation). On a powered chip ESD_RC sits at the supply, so the
+first-stage NMOS of each power pad's buffer is fully on, and the power
+pads' release latch is set (``n2`` is high, so the latch NMOS holds
+``n1`` low too). A zap must lift the rail until the 4 um first-stage
+PMOS overpowers both, and the power-pad clamp gate passes 1 V only at a
+rail of 7.6 V (6.6 V in the same sweep with the latch removed). The
+power pads therefore take no part in a zap on a powered chip below the
+6.0 V limit. The slice inverter has no latch and a weak NMOS, so a slice
+gate passes 1 V at a rail of 4.9 V, 1.6 V above ESD_RC. The zap is then
+carried by the eight slice clamps alone (2560 of the bank's 4960 um)
+from a local rail above 5 V, where the unpowered zap on pad 1 runs near
+2 V. With the up-path's 2.3 V at 0.6 A on top, you should expect the
+buffer voltage of a 1 kV zap on a powered chip to reach about 7.5 V, over
+the 6.0 V limit, on this estimate.
+
+The slow release of the slices matters there as well. A slice lets go
+only as its rail comes within about 1.3 to 1.5 V of ESD_RC (the same DC
+sweep). After a zap on a powered chip the slices therefore stop
+conducting with the rail still that far above ESD_RC, which sits near
+your supply, and the rail comes
+back to your supply only as your core draws current from it, since
+ESD_RC then rises towards the rail and turns the slices further off. For
+that time your core sees more than the 3.6 V of the operating range.
+
+**Fast power-up.** The ramp bench (3.6 V in 20 us) keeps every clamp off.
+A supply switched on much faster fires the clamps as the hold test does.
+In ``hold.png`` (tt, 27 C, schematic) the rail is then held near 1.4 to
+1.6 V for about 1 us, and the slices let it rise over about 4 us more,
+carrying whatever your supply switch delivers (about 0.36 A from 5 V
+through 10 ohm there). Edges between the two have not been simulated.
+
+What changed from the classic RC clamp
+---------------------------------------
+
+The classic bulk-CMOS rail clamp puts one RC trigger, one inverter and a
+large NMOS at each power pad, and gives each I/O pad a pair of diodes to
+the rails. It counts on the NMOS's parasitic bipolar to snap back and
+carry what the channel cannot. lisca differs in these ways, and for these
+reasons.
+
+- Every clamp stays in MOSFET conduction. The kit's models have no
+  parasitic bipolar and no snapback, so a design that relied on them could
+  not be simulated, let alone signed off. Every clamp is therefore sized to
+  carry the whole zap with its gate driven, and the peak drain current is
+  held to 1.0 mA/um (0.181 mA/um at most, schematic and extracted).
+- The up-path is the output PMOS drain junctions, not a separate diode.
+  In the kit's model each instance's well and bulk resistance scales as
+  ng/W, so a 100 um PMOS would drop 12.5 V at 0.6 A. The output PMOS is
+  therefore 1200 um as 48 single-finger instances, only 4 of them driven,
+  and drops 2.30 V at 0.6 A (``runs/upath.md``, schematic). The output
+  NMOS is 48 single-finger instances for the same reason, as the path of
+  a negative zap.
+- Every output finger has its own well or substrate tap. The schematic
+  and a capacitance-only extraction give each finger its own well
+  resistance whatever the layout, so the drawn slice puts an ntap strip
+  beside every PMOS finger and a ptap strip beside every NMOS finger, and
+  ``make layout`` fails if one is missing.
+- The trigger is local and the time-out remote. Each slice fires from its
+  own capacitor and inverter, so it does not wait for a trigger signal to
+  cross the bank, and the rppd resistors in the two power pads set one
+  time-out for all ten clamps through ESD_RC.
+- The power pads have a release latch. The three-inverter buffer, timed
+  out under a held supply, fired again each time the rail jumped as its
+  clamp let go, and every gate chattered 47 to 211 times
+  (``doc/design_notes.rst``). An NMOS gated by the second stage's output
+  now holds the first stage's output low once the buffer has released,
+  and the slice inverter's weak NMOS (2 um / 1.2 um) makes the slices
+  release after both power pads. ESD_RC itself is not latched, so the
+  clamps do not all let go at once while a zap's charge remains.
+- Each clamp gate has an rhigh pull-down, because at fast transistors and
+  85 C a slow supply ramp left the inverters without gain and lifted the
+  power clamps to 4.85 mA before it was added (``doc/design_notes.rst``).

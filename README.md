@@ -250,6 +250,7 @@ early keeps it, so the deck then prints failed figures.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, a user guide with pins, results, curves, area and limits.
 - `doc/design_review.rst`: the findings of the plan's review, with the test
   that covers each.
 - `doc/design_notes.rst`: design failures met, with their cause and fix.
