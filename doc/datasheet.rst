@@ -535,7 +535,8 @@ PAD 1 peaks at 4.41 V at 17.2 ns, with the tester current (0.61 A). The
 buffer voltage, taken to the local VSS of slice 1, is 4.39 V
 (``vbuf_tt``, schematic). VDD at slice 1 is about 2.0 V, so the up-path
 through the output PMOS takes about 2.4 V of it. The slice clamp gate
-follows VDD within 3 ns, while ESD_RC at the slice stays near 0.1 V.
+passes 1 V within 3 ns and then follows VDD, while ESD_RC at the slice
+stays near 0.1 V.
 
 .. figure:: hold.png
 
@@ -548,19 +549,17 @@ follows VDD within 3 ns, while ESD_RC at the slice stays near 0.1 V.
 
 The clamps hold the local rails at 1.39 V (position 0) to 1.57 V
 (position 9) until the trigger times out. The VSS pad's clamp releases
-first, at 1010 ns, which sets ``hold_ns`` (1010 ns in this run), and the
-VDD pad's at 1549 ns.
-Each power-pad gate falls within about 10 ns, and the rail's jump as the
-VDD pad lets go (1.72 to 2.03 V) overshoots once by about 60 mV and
-settles. The slices then let the rail rise to 5 V at about 0.9 V/us,
-while their gates sit between 0.7 and 2.4 V and carry the source's
-current, and they
-fall below half their rails from 2069 ns (slice 1) to 3947 ns (slice 8).
-No gate rises above half its rail again, and the highest gate over the
-last 2 us is 27 uV (``hold_measure.py`` on this run). Note that slice 1's
-gate had come down to 0.70 of its rail when the VDD pad released, which
-lifted it back to 0.94. That is the order of release that the slice
-inverter's weak NMOS is sized for.
+first, at 1010 ns, which sets ``hold_ns`` in this run, and the VDD pad's
+follows at 1549 ns. Each power-pad gate falls within about 10 ns, and the
+rail's jump as the VDD pad lets go (1.72 to 2.03 V) overshoots once by
+about 60 mV and settles. The slices then let the rail rise to 5 V at
+about 0.9 V/us, while their gates sit between 0.7 and 2.4 V and carry the
+source's current, and they fall below half their rails from 2069 ns
+(slice 1) to 3947 ns (slice 8). No gate rises above half its rail again,
+and the highest gate over the last 2 us is 27 uV (``hold_measure.py`` on
+this run). Note that slice 1's gate had come down to 0.70 of its rail
+when the VDD pad released, which lifted it back to 0.94. The slice
+inverter's weak NMOS is sized for this order of release.
 
 .. figure:: slice_pulse.png
 
