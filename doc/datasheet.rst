@@ -687,10 +687,10 @@ The slow release of the slices matters there as well. A slice lets go
 only as its rail comes within about 1.3 to 1.5 V of ESD_RC (the same DC
 sweep). After a zap on a powered chip the slices therefore stop
 conducting with the rail still that far above ESD_RC, which sits near
-your supply, and the rail comes
-back to your supply only as your core draws current from it, since
-ESD_RC then rises towards the rail and turns the slices further off. For
-that time your core sees more than the 3.6 V of the operating range.
+your supply. The rail comes back to your supply only as your core draws
+current from it, since ESD_RC then rises towards the rail and turns the
+slices further off. For that time your core sees more than the 3.6 V of
+the operating range.
 
 **Fast power-up.** The ramp bench (3.6 V in 20 us) keeps every clamp off.
 A supply switched on much faster fires the clamps as the hold test does.
@@ -737,6 +737,9 @@ reasons.
   and the slice inverter's weak NMOS (2 um / 1.2 um) makes the slices
   release after both power pads. ESD_RC itself is not latched, so the
   clamps do not all let go at once while a zap's charge remains.
-- Each clamp gate has an rhigh pull-down, because at fast transistors and
-  85 C a slow supply ramp left the inverters without gain and lifted the
-  power clamps to 4.85 mA before it was added (``doc/design_notes.rst``).
+- Each clamp gate has an rhigh pull-down to its local VSS, and each power
+  pad's first-stage output another, because early in a slow supply ramp
+  the inverters have no gain. Before the second was added, a ramp at fast
+  transistors, 85 C, wcs passives and 3.0 V lifted both power clamps to
+  4.85 mA against the 1 mA limit (hand run, schematic,
+  ``doc/design_notes.rst``).
