@@ -45,7 +45,8 @@ module lisca_model;
   real gcap[0:N-1];                // chip capacitors' companion conductance
   real iup[0:N-1];                 // up-path current into each local VDD
   real prev_u[0:M-1], g[0:N-1], vab0[0:N-1];
-  real ga[0:N-1], gb[0:N-1];       // this step's gate: ga + gb * local rail
+  real ga[0:N-1], gb[0:N-1];
+  real c0[0:N-1];                  // clamps' linearised currents: c0 + g vab       // this step's gate: ga + gb * local rail
 
   // ---------------------------------------------------------------- reading
   reg [8*40-1:0] key;
@@ -356,48 +357,36 @@ module lisca_model;
   endfunction
   int kind_of[0:N-1];
 
-  // Clamp k behind its straps: the current for a bus voltage vab, and
-  // its slope, by Newton's method on i = law(vg, v) with the local rail
-  // v = vab - R i + r_vdd iup and the gate vg = ga + gb v of this step.
-  task clamp_at(input int k, input real vab, input real iup, inout real i, output real g);
-    real r, v, slope, step;
-    int kind;
-    kind = kind_of[k];
+  // Clamp k behind its straps, linearised for one Newton iteration: its
+  // current is i = c + g vab in the bus voltage vab. The law is taken at
+  // the local rail v0 = vab0 - R i0 + r_vdd iup of the last iterate, with
+  // the gate vg = ga + gb v of this step; with f = f0 + s (v - v0) and
+  // v = vab - R i + r_vdd iup, i = (f0 + s (r_vdd iup - v0) + s vab)/(1 + s R).
+  task clamp_at(input int k, input real vab0, input real iup, input real i0, output real c, output real g);
+    real r, v0, slope;
     r = strap_vdd[k] + strap_vss[k];
-    for (int it = 0; it < 60; it++) begin
-      v = vab - r * i + strap_vdd[k] * iup;
-      law_eval(kind, ga[k] + gb[k] * v, v);
-      slope = law_gd + law_gg * gb[k];
-      if (r == 0.0) begin
-        i = law_i; g = slope;
-        return;
-      end
-      step = (i - law_i) / (1.0 + r * slope);
-      i = i - step;
-      if ($abs(step) < 1e-9 + 1e-7 * $abs(i)) begin
-        g = slope / (1.0 + r * slope);
-        return;
-      end
-    end
-    $fatal(1, "lisca_model: clamp %0d does not converge at t = %g", k, t);
+    v0 = vab0 - r * i0 + strap_vdd[k] * iup;
+    law_eval(kind_of[k], ga[k] + gb[k] * v0, v0);
+    slope = law_gd + law_gg * gb[k];
+    g = slope / (1.0 + slope * r);
+    c = (law_i + slope * (strap_vdd[k] * iup - v0)) / (1.0 + slope * r);
   endtask
 
   // One step of the rails: Newton's method on the whole network, with the
   // chip capacitors as backward-Euler companions and the gates held.
 
   task rails_step(input real vsrc, input real ipad);
-    real inow, delta, worst;
+    real delta, worst;
     int p, n;
     // sources of the step: supply, capacitor history, ESD_RC charging
     // (from the step before), the zap's up-path current
-    for (int r = 0; r < M; r++) blin[r] = 0.0;
     for (int k = 0; k < N; k++) iup[k] = (k == zap_pad) ? ipad : 0.0;
     for (int r = 0; r < M; r++) b[r] = 0.0;
     if (src_r > 0.0) inject(vdd_at(N - 1), -1, vsrc / src_r);
     for (int k = 0; k < N; k++) begin
       p = vdd_at(k); n = vss_at(k);
       inject(p, n, gcap[k] * vc[k]);
-      if (kind_at(k) == PC) inject(-1, p, (volt(p) - vrc) / pc_r1);
+      if (kind_of[k] == PC) inject(-1, p, (volt(p) - vrc) / pc_r1);
       inject(p, -1, iup[k]);
     end
     for (int r = 0; r < M; r++) blin[r] = b[r];
@@ -409,11 +398,9 @@ module lisca_model;
       for (int k = 0; k < N; k++) begin
         p = vdd_at(k); n = vss_at(k);
         vab0[k] = volt(p) - volt(n);
-        inow = ic[k];
-        clamp_at(k, vab0[k], iup[k], inow, g[k]);
-        ic[k] = inow;
+        clamp_at(k, vab0[k], iup[k], ic[k], c0[k], g[k]);
         conductance(p, n, g[k]);
-        inject(n, p, inow - g[k] * vab0[k]);
+        inject(n, p, c0[k]);
       end
       worst = 0.0;
       for (int r = 0; r < M; r++) prev_u[r] = u[r];
@@ -423,12 +410,14 @@ module lisca_model;
         if (delta > worst) worst = delta;
       end
       newton_total++;
-      if (worst < 1e-6) begin
-        // currents at the solution, to first order from the last iterate
+      for (int k = 0; k < N; k++) ic[k] = c0[k] + g[k] * (volt(vdd_at(k)) - volt(vss_at(k)));
+      // Newton's method converges quadratically: on a law whose voltage
+      // scale is 2 n Ut (about 65 mV) a last change d leaves an error near
+      // 8 d^2, so a change under 2 mV leaves 30 uV
+      if (worst < 2e-3) begin
         for (int k = 0; k < N; k++) begin
           p = vdd_at(k); n = vss_at(k);
           delta = volt(p) - volt(n);
-          ic[k] = ic[k] + g[k] * (delta - vab0[k]);
           vc[k] = delta - chip_r[k] * gcap[k] * (delta - vc[k]);
           rail[k] = delta - (strap_vdd[k] + strap_vss[k]) * ic[k] + strap_vdd[k] * iup[k];
           vsl[k] = volt(n) + strap_vss[k] * ic[k];
