@@ -31,6 +31,10 @@ VRI8 ri8 0 0
 IRI9 0 ri9 PWL(0 0 4u 0 8u 30m 16u 40m 18u 0)
 VRI9 ri9 0 0
 
+* stand-in supply: 2 mA into a 1k load from 2 V
+VSUP vsup 0 2
+RSUP vsup 0 1k
+
 * stand-in rails for the waveform file
 VVDD9 vdd9 0 3.3
 VVDD0 vdd0 0 3.3
@@ -39,10 +43,11 @@ VVDD0 vdd0 0 3.3
 .control
 set num_threads=1
 save i(vri0) i(vri1) i(vri2) i(vri3) i(vri4) i(vri5) i(vri6) i(vri7) i(vri8) i(vri9)
-save v(vdd9) v(vdd0)
+save v(vdd9) v(vdd0) i(vsup)
 
 * sentinel: a run that stops short keeps -1
 let ipeak = -1
+let speak = -1
 
 tran 10n $&tstop 0 10n
 let tend = time[length(time) - 1]
@@ -63,6 +68,10 @@ if tend > 0.999 * tstop
   if lost = 0
     let ipeak = vecmax(isum) * 1e3
 
+    * supply current into the VDD pad, for the model's record
+    let isupply = -1 * i(vsup)
+    let speak = vecmax(isupply) * 1e3
+
     * waveforms for scripts/plot_ramp.py
     set wr_singlescale
     set wr_vecnames
@@ -75,6 +84,11 @@ if ipeak < 0
   echo "clamp_ipeak_ma = failed"
 else
   echo "clamp_ipeak_ma = $&ipeak"
+end
+if speak < 0
+  echo "supply_ipeak_ma = failed"
+else
+  echo "supply_ipeak_ma = $&speak"
 end
 .endc
 
