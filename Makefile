@@ -124,5 +124,12 @@ compare: layout
 	  --within 0.2 --unit V -j $(JOBS) $(if $(REREAD),--no-run) --runs build/records/compare \
 	  --out runs/extracted.md --command '$(strip make compare $(call given,JOBS REREAD))'
 
+# the model beside the transistors at each corner: hold time, the pad 1 zap
+# and the supply ramp, with run times, into runs/model.md
+model-compare: layout
+	$(PYTHON) scripts/records.py model --config signoff/lisca.toml -j $(JOBS) \
+	  $(if $(REREAD),--no-run) --runs build/records/model --out runs/model.md \
+	  --command '$(strip make model-compare $(call given,JOBS REREAD))'
+
 clean:
 	rm -rf build

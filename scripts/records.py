@@ -1,4 +1,4 @@
-"""lisca crossing, mismatch and extraction records"""
+"""lisca crossing, mismatch, extraction and model records"""
 
 import argparse
 import csv
@@ -135,7 +135,7 @@ def finite(text):
 def read_figures(folder, names):
     """name = value lines of one run's deck and post logs: name -> list of texts"""
     found = {name: [] for name in names}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.exists():
             continue
@@ -555,6 +555,105 @@ def compare(args):
     return 1 if problems else 0
 
 
+# the model against the transistors
+
+MODEL_FIGURES = ("hold_model_ns", "hold_ns", "hold_error_pct", "vbuf_model_pad1", "vbuf_pad1",
+                 "ramp_isup_model_ma", "ramp_iclamp_model_ma", "blocks_s", "model_hold_s",
+                 "model_zap_s", "model_ramp_s", "hold_s", "zap_s")
+RAMP_FIGURES = ("supply_ipeak_ma", "clamp_ipeak_ma")
+MODEL_CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def error_pct(model, transistors):
+    """the model's error against the transistors, in percent of the latter"""
+    if transistors == 0:
+        raise InputError("a transistor figure of 0 leaves no error to compute")
+    return (model - transistors) / abs(transistors) * 100
+
+
+def held_at(folder, corner, temp):
+    """hold_ns of the hold bench at a corner and temperature, or None if it did not run there"""
+    path = folder / f"{corner}_temp_{temp:g}"
+    if not path.is_dir():
+        return None
+    return view_figures(path, ["hold_ns"])["hold_ns"]
+
+
+def model(args):
+    state, origin = provenance()
+    start = time.monotonic()
+    config = load_config(args.config)
+    temps = {corner["name"]: corner.get("temp") for corner in config["corner"]}
+    runs = Path(args.runs)
+    rows, times, same, problems, commands = [], [], [], [], []
+    for corner in args.corners.split():
+        if corner not in temps or temps[corner] is None:
+            problems.append(f"{corner}: no such corner with a temperature in {args.config}")
+            continue
+        folder = runs / corner
+        command = ["signoff", "sim", args.config, "model", "ramp", "hold", "--corner", corner,
+                   "--samples", "0", "-j", str(args.jobs), "--out", str(folder)]
+        status, minutes, began = run_signoff(command, runs / f"{corner}.log", args.no_run, origin)
+        commands.append((corner, command, minutes, began))
+        if status not in (None, 0, 1):
+            problems.append(f"{corner}: signoff sim exited {status}, see {runs / corner}.log")
+        try:
+            m = view_figures(folder / "spec" / "model" / corner, MODEL_FIGURES)
+            r = view_figures(folder / "spec" / "ramp" / corner, RAMP_FIGURES)
+            held = held_at(folder / "spec" / "hold", corner, temps[corner])
+        except InputError as error:
+            problems.append(f"{corner}: {error}")
+            continue
+        where = f"{corner}, {temps[corner]:g} C"
+        for figure, unit, mod, tra in (
+                ("Hold time", "ns", m["hold_model_ns"], m["hold_ns"]),
+                ("Zap on pad 1, peak buffer voltage", "V", m["vbuf_model_pad1"], m["vbuf_pad1"]),
+                ("Ramp, peak supply current", "mA", m["ramp_isup_model_ma"], r["supply_ipeak_ma"]),
+                ("Ramp, peak clamp current", "mA", m["ramp_iclamp_model_ma"], r["clamp_ipeak_ma"])):
+            error = error_pct(mod, tra)
+            rows.append(f"| {where} | {figure} | {mod:.4g} {unit} | {tra:.4g} {unit} | {error:+.1f}% |")
+            if figure == "Hold time" and abs(error) > args.within:
+                problems.append(f"{corner}: the model's hold time is {error:+.1f}% off, "
+                                f"beyond {args.within:g}%")
+        times.append(f"| {where} | {m['model_hold_s']:.1f} | {m['hold_s']:.1f} | "
+                     f"{m['model_zap_s']:.1f} | {m['zap_s']:.1f} | {m['model_ramp_s']:.1f} | "
+                     f"{m['blocks_s']:.1f} |")
+        if held is None:
+            same.append(f"- {where}: the hold bench does not run at this temperature "
+                        f"(it runs at -20 and 85 C), so there is nothing to compare")
+        else:
+            apart = error_pct(m["hold_ns"], held)
+            same.append(f"- {where}: model bench {m['hold_ns']:.4f} ns, hold bench "
+                        f"{held:.4f} ns ({apart:+.3f}%)")
+            if abs(apart) > 0.1:
+                problems.append(f"{corner}: the model bench's own hold deck reads {apart:+.3f}% "
+                                f"off the hold bench")
+    out = head("model", args, state, start) + [
+        f"- Configuration: `{args.config}`, benches model, ramp and hold; the transistors "
+        f"are the extracted slice in all eight positions with the power clamps as "
+        f"schematics; the model's figures come from `model/lisca_model.sv` with "
+        f"parameters fitted at the same corner",
+        f"- Bound: the model's hold time within {args.within:g}% of the transistors' "
+        f"(the specification's model_hold); the other figures are recorded only", "",
+        "| Corner | Figure | Model | Transistors | Model error |",
+        "| --- | --- | --- | --- | --- |", *rows, "",
+        "## Run times (s, one thread each)", "",
+        "| Corner | Model hold | Transistor hold | Model zap | Transistor zap, pad 1 | "
+        "Model ramp | Block benches and fit |", "| --- | --- | --- | --- | --- | --- | --- |",
+        *times, "",
+        "## The model bench's hold deck against the hold bench (review W1)", "", *same, "",
+        f"- Problems: {'; '.join(problems) or 'none'}", "", "## Runs", ""]
+    for corner, command, minutes, began in commands:
+        took = f"{minutes:.1f} min" if minutes is not None else "unknown"
+        out += [f"- {corner}: run {began}, {took}", f"    {quoted(command)}"]
+    write(args.out, out)
+    for problem in problems:
+        print(f"records: {problem}", file=sys.stderr)
+    print(f"records: wrote {args.out}: {len(problems)} problems")
+    return 1 if problems else 0
+
+
+
 def sample_folders(folder, corner, count):
     """(sample number, folder) of each sample run, in number order"""
     if not folder.is_dir():
@@ -584,9 +683,9 @@ def write(path, lines):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="lisca crossing and mismatch records")
+    parser = argparse.ArgumentParser(description="lisca crossing, mismatch, extraction and model records")
     commands = parser.add_subparsers(dest="record", required=True)
-    for name in ("crossings", "mismatch", "compare"):
+    for name in ("crossings", "mismatch", "compare", "model"):
         sub = commands.add_parser(name)
         sub.add_argument("--config", required=True)
         sub.add_argument("--out", required=True, help="the record, a .md file")
@@ -610,8 +709,11 @@ def main():
     sub.add_argument("--figures", required=True, help="figure names, with spaces")
     sub.add_argument("--within", type=float, required=True, help="largest difference allowed")
     sub.add_argument("--unit", required=True)
+    sub = commands.choices["model"]
+    sub.add_argument("--corners", default=" ".join(MODEL_CORNERS), help="corner names, with spaces")
+    sub.add_argument("--within", type=float, default=10.0, help="hold time error allowed, %%")
     args = parser.parse_args()
-    records = {"crossings": crossings, "mismatch": mismatch, "compare": compare}
+    records = {"crossings": crossings, "mismatch": mismatch, "compare": compare, "model": model}
     try:
         status = records[args.record](args)
     except InputError as error:
