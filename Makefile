@@ -19,7 +19,7 @@ MISMATCH_SETS ?= tt:27:$(SAMPLES_TT) fast_hot:-20:$(SAMPLES_FAST)
 MISMATCH_FIGURES ?= hold_ns gate_refires
 given = $(strip $(foreach v,$(1),$(if $(filter command line environment,$(origin $(v))),$(v)="$($(v))")))
 
-.PHONY: all zap test upath plot plot-hold plot-pulse plot-ramp crossings mismatch compare clean layout busres slice layout-png
+.PHONY: all zap test upath plot plot-hold plot-pulse plot-ramp crossings mismatch compare model-compare clean layout busres slice layout-png
 
 all: zap
 
