@@ -40,9 +40,13 @@ brings it, and the item stands in ``signoff/pending``.
      - A lumped single-rail model reads the hold time about 12% long,
        because the bus drop lowers the far rails.
      - serious
-     - The model integrates the ten rail nodes with the bus resistances.
-     - Not built yet: the model and its bench come in a later part of the
-       work (``lisca:spec:model_hold`` is pending).
+     - The model integrates the ten rail nodes with the bus resistances,
+       read from the bank's netlist, and takes each power pad's own rail
+       for the trigger.
+     - The model bench at all three corners (row ``model_hold``); the
+       model's case ``tests/cases/model_bus.case`` (the VDD and VSS bus
+       drops of a known current) and ``make model-compare``
+       (``runs/model.md``).
    * - R4
      - At fast transistors and 85 C the slow supply ramp leaves ESD_RC
        behind the rail while the inverters have no gain, and the gates float
@@ -154,10 +158,14 @@ V4 come from the first, W1 to W4 from the second.
        libraries and the schematic cells, so the model would be compared
        with the wrong corner and view.
      - serious
-     - The hold stimulus and probes move to one include file that the model
-       bench's own deck shares.
-     - Not built yet: comes with the real-number model and its bench
-       (``lisca:spec:model_hold`` is pending).
+     - The hold stimulus, probes and control are one include,
+       ``benches/hold_stimulus.spice``, shared by ``benches/hold.sp`` and
+       the deck that ``model/bench.py`` builds from the sign-off's header
+       and netlist, the bank and the environment.
+     - The model bench at all three corners; ``make model-compare`` sets
+       the model bench's ``hold_ns`` beside the hold bench's where both run
+       at one temperature; ``tests/cases/hold_sections.case`` keeps the
+       hold cases' probe and control sections equal to the include.
    * - W2
      - With 48 output NMOS fingers, zap decks at 13 points and about 38
        chattering hold runs would take CI over an hour.
@@ -179,5 +187,11 @@ V4 come from the first, W1 to W4 from the second.
      - 20 pF rails joined by 0.25 ohm are too stiff for a forward Euler step
        near 1 ns.
      - moderate
-     - The model solves the resistive bus algebraically at each step.
-     - Not built yet: comes with the real-number model.
+     - The model solves the whole resistive network by Newton's method at
+       each 1 ns step, with the chip capacitors as backward-Euler
+       companions; only ESD_RC and the gates are stepped, each exactly
+       for its time constant.
+     - ``tests/cases/model_bus.case`` and ``model_rail.case`` (a 5 ns step,
+       1000 times the rails' time constant, lands on the known answers);
+       ``runs/model.md`` gives the model's run time beside the
+       transistors'.
