@@ -26,22 +26,36 @@ at every step, with the chip capacitors as backward-Euler companions, so
 the 100 ps rail time constants do not limit the step (review W4).
 
 ESD_RC. One node, charged through the two power pads' trigger resistors
-from their rails::
+from their rails and pulled along by each block's capacitance from its
+VDD::
 
-    C_rc dV_rc/dt = (V_rail,0 - V_rc)/R1 + (V_rail,9 - V_rc)/R1
+    C_rc dV_rc/dt = (V_dd,0 - V_rc)/R1 + (V_dd,9 - V_rc)/R1
+                    + sum_k C_rail,k dV_dd,k/dt
 
 with ``C_rc = 2 C_pc + 8 C_sl + C_ext``: the power clamp's and the slice's
-ESD_RC capacitance from their benches, and the bank's own capacitors at the
-two ends. It is stepped exactly for the step's rails.
+whole ESD_RC capacitance from their benches (with VDD held), and the bank's
+own capacitors at the two ends. ``C_rail`` is the part of each block's
+capacitance that is tied to its VDD (the buffer's PMOS gates): without it
+ESD_RC starts about 5% of the rail late, which read the hold time 6% long
+at tt. It is stepped exactly for the step's rails.
 
 Gates. Each clamp gate, referred to its local VSS, follows a target set by
 its buffer's static transfer curve ``g(v, x)``, a table of gate/rail
 against the local rail ``v`` and ``x = V_rc,local / v``, through a first
-order lag with a rise or fall time constant that depends on the rail. The
-power pad's buffer has two curves: fired (rising ``x`` from a gate at the
-rail) and latched (falling ``x`` from a released buffer); it latches when
-the fired curve falls below half the rail and unlatches when the latched
-curve rises above half.
+order lag with a rise or fall time constant that depends on the rail. Within
+a step the target is taken to first order in the local rail,
+``(g - x dg/dx) v + dg/dx (V_rc - V_ss)``, so that the gate and its rail are
+solved together: a gate taken a step behind its rail made the clamps and
+rails swing from step to step.
+
+The power pad's buffer has two curves: fired (rising ``x`` from a gate at
+the rail) and latched (falling ``x`` from a released buffer). It is
+regenerative, so its fired curve drops from the rail to VSS within one
+``x`` step of the table: the model latches as soon as the fired curve
+leaves the rail (below 0.9) and lets go as soon as the latched curve
+leaves VSS (above 0.1). Taken at half the rail, the interpolated curve and
+the rail's rise as the clamp lets go held the gate part-way down for
+about 150 ns.
 
 Clamp current. A charge-based law in gate and drain voltage, with the
 source at the local VSS::
@@ -68,7 +82,8 @@ Parameter and stimulus files
 
 Both are plain text: one entry a line, ``name count v1 v2 ...``, SI units,
 ``#`` starts a comment. A table ``g(v, x)`` is three entries,
-``NAME_rails``, ``NAME_x`` and ``NAME`` (row after row, one row a rail).
+``NAME_rails``, ``NAME_x`` and ``NAME`` (row after row, one row a rail); its
+rails and ``x`` must rise, not evenly.
 
 ============== ===== ===================================================
 name           count meaning
@@ -86,6 +101,8 @@ rc_cext        1     the bank's own capacitance on ESD_RC, F
 pc_r1          1     one power clamp's trigger resistor, ohm
 pc_crc         1     one power clamp's capacitance on ESD_RC, F
 sl_crc         1     one slice's capacitance on ESD_RC, F
+pc_crail       1     the part of pc_crc tied to the power clamp's VDD, F
+sl_crail       1     the part of sl_crc tied to the slice's VDD, F
 pc_law         5     power clamp: beta (A/V^2), Vth (V), n, theta (1/V),
                      lambda (1/V)
 sl_law         5     slice clamp, the same
@@ -110,7 +127,7 @@ dt             1     time step, s
 tstop          1     end, s
 tout           1     output interval, s
 src_pwl        2m    supply at the VDD pad: m pairs of time (s), volt (V)
-src_r          1     supply's source resistance, ohm
+src_r          1     supply's source resistance, ohm, or 0 for no supply
 zap_pad        1     zapped pad 1 to 8, or 0 for none
 zap_v          1     tester voltage, V
 zap_c          1     tester capacitance, F

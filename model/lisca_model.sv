@@ -11,14 +11,14 @@ module lisca_model;
   localparam int BAND = 2;         // half bandwidth of that ordering
   localparam int PC = 0, SL = 1;   // clamp kinds
   localparam int TF_UP = 0, TF_DN = 1, TF_SL = 2;
-  localparam int MAXR = 64, MAXX = 256, MAXL = 16, MAXP = 64;
+  localparam int MAXR = 160, MAXX = 256, MAXL = 16, MAXP = 64;
 
   // ---------------------------------------------------------------- inputs
   real temp, ut;
   real bus_vdd[0:N-2], bus_vss[0:N-2];
   real strap_pad[0:N-1], strap_vdd[0:N-1], strap_vss[0:N-1];
   real chip_r[0:N-1], chip_c[0:N-1];
-  real rc_cext, pc_r1, pc_crc, sl_crc;
+  real rc_cext, pc_r1, pc_crc, sl_crc, pc_crail, sl_crail;
   real law[0:1][0:4];              // beta, vth, n, theta, lambda
   real up[0:2];                    // n_up, is_up, r_up
   int  tf_nr[0:2], tf_nx[0:2];
@@ -46,11 +46,13 @@ module lisca_model;
   real iup[0:N-1];                 // up-path current into each local VDD
   real prev_u[0:M-1], g[0:N-1], vab0[0:N-1];
   real ga[0:N-1], gb[0:N-1];
-  real c0[0:N-1];                  // clamps' linearised currents: c0 + g vab       // this step's gate: ga + gb * local rail
+  real c0[0:N-1];
+  real vdd_last[0:N-1];            // each local VDD at the step before                  // clamps' linearised currents: c0 + g vab       // this step's gate: ga + gb * local rail
 
   // ---------------------------------------------------------------- reading
   reg [8*40-1:0] key;
-  int  count, seen, newton_total;
+  int  count, newton_total;
+  bit [63:0] seen;
 
   function real next_real(input int fd, input string what);
     real v;
@@ -152,6 +154,8 @@ module lisca_model;
           "sl_lag_rails":   begin lag_table(f, SL, 0, "sl_lag_rails"); seen[28] = 1; end
           "sl_tau_rise":    begin lag_table(f, SL, 1, "sl_tau_rise"); seen[29] = 1; end
           "sl_tau_fall":    begin lag_table(f, SL, 2, "sl_tau_fall"); seen[30] = 1; end
+          "pc_crail":   begin vector(f, 1, "pc_crail"); pc_crail = vals[0]; seen[31] = 1; end
+          "sl_crail":   begin vector(f, 1, "sl_crail"); sl_crail = vals[0]; seen[32] = 1; end
           default: $fatal(1, "lisca_model: %s: unknown entry %0s", fname, key);
         endcase
       end else begin
@@ -221,39 +225,55 @@ module lisca_model;
   endfunction
 
   // ---------------------------------------------------------------- tables
-  // Grids are uniform (checked as they are read), so a point's cell is
-  // found by division.
-  real tf_r0[0:2], tf_dr[0:2], tf_x0[0:2], tf_dx[0:2];
+  // Grids need only rise. A point's cell is found from a map of MAPN
+  // even bins over each grid, each bin holding the cell its start lies
+  // in, then a step or two along the grid.
+  localparam int MAPN = 1024;
+  int  map_r[0:2][0:MAPN-1], map_x[0:2][0:MAPN-1];
+  real tf_r0[0:2], tf_rs[0:2], tf_x0[0:2], tf_xs[0:2];
 
-  task check_grid(input int id);
+  task build_map(input int id);
+    int i, j;
+    real v;
+    for (i = 1; i < tf_nr[id]; i++)
+      if (tf_rail[id][i] <= tf_rail[id][i-1]) $fatal(1, "lisca_model: table %0d: rails do not rise", id);
+    for (j = 1; j < tf_nx[id]; j++)
+      if (tf_x[id][j] <= tf_x[id][j-1]) $fatal(1, "lisca_model: table %0d: x does not rise", id);
     tf_r0[id] = tf_rail[id][0];
-    tf_dr[id] = (tf_rail[id][tf_nr[id]-1] - tf_r0[id]) / (tf_nr[id] - 1);
+    tf_rs[id] = MAPN / (tf_rail[id][tf_nr[id]-1] - tf_r0[id]);
     tf_x0[id] = tf_x[id][0];
-    tf_dx[id] = (tf_x[id][tf_nx[id]-1] - tf_x0[id]) / (tf_nx[id] - 1);
-    if (tf_dr[id] <= 0.0 || tf_dx[id] <= 0.0) $fatal(1, "lisca_model: table %0d: grid does not rise", id);
-    for (int i = 0; i < tf_nr[id]; i++)
-      if ($abs(tf_rail[id][i] - (tf_r0[id] + i * tf_dr[id])) > 1e-6 * tf_dr[id])
-        $fatal(1, "lisca_model: table %0d: rails are not evenly spaced", id);
-    for (int j = 0; j < tf_nx[id]; j++)
-      if ($abs(tf_x[id][j] - (tf_x0[id] + j * tf_dx[id])) > 1e-6 * tf_dx[id])
-        $fatal(1, "lisca_model: table %0d: x is not evenly spaced", id);
+    tf_xs[id] = MAPN / (tf_x[id][tf_nx[id]-1] - tf_x0[id]);
+    i = 0;
+    for (int m = 0; m < MAPN; m++) begin
+      v = tf_r0[id] + m / tf_rs[id];
+      while (i < tf_nr[id] - 2 && tf_rail[id][i+1] <= v) i++;
+      map_r[id][m] = i;
+    end
+    j = 0;
+    for (int m = 0; m < MAPN; m++) begin
+      v = tf_x0[id] + m / tf_xs[id];
+      while (j < tf_nx[id] - 2 && tf_x[id][j+1] <= v) j++;
+      map_x[id][m] = j;
+    end
   endtask
 
   // gate/rail at a rail v and x, bilinear, held at the table's edges
   function real transfer(input int id, input real v, input real x);
-    int i, j, nx;
+    int i, j, nx, m;
     real fv, fx;
     nx = tf_nx[id];
-    fv = (v - tf_r0[id]) / tf_dr[id];
-    fx = (x - tf_x0[id]) / tf_dx[id];
-    if (fv < 0.0) fv = 0.0;
-    if (fv > tf_nr[id] - 1) fv = tf_nr[id] - 1;
-    if (fx < 0.0) fx = 0.0;
-    if (fx > nx - 1) fx = nx - 1;
-    i = $rtoi(fv); if (i > tf_nr[id] - 2) i = tf_nr[id] - 2;
-    j = $rtoi(fx); if (j > nx - 2) j = nx - 2;
-    fv = fv - i;
-    fx = fx - j;
+    if (v < tf_rail[id][0]) v = tf_rail[id][0];
+    if (v > tf_rail[id][tf_nr[id]-1]) v = tf_rail[id][tf_nr[id]-1];
+    if (x < tf_x[id][0]) x = tf_x[id][0];
+    if (x > tf_x[id][nx-1]) x = tf_x[id][nx-1];
+    m = $rtoi((v - tf_r0[id]) * tf_rs[id]); if (m > MAPN - 1) m = MAPN - 1;
+    i = map_r[id][m];
+    while (i < tf_nr[id] - 2 && tf_rail[id][i+1] <= v) i++;
+    m = $rtoi((x - tf_x0[id]) * tf_xs[id]); if (m > MAPN - 1) m = MAPN - 1;
+    j = map_x[id][m];
+    while (j < nx - 2 && tf_x[id][j+1] <= x) j++;
+    fv = (v - tf_rail[id][i]) / (tf_rail[id][i+1] - tf_rail[id][i]);
+    fx = (x - tf_x[id][j]) / (tf_x[id][j+1] - tf_x[id][j]);
     return (1 - fv) * ((1 - fx) * tf_g[id][i*nx + j] + fx * tf_g[id][i*nx + j + 1])
          + fv * ((1 - fx) * tf_g[id][(i+1)*nx + j] + fx * tf_g[id][(i+1)*nx + j + 1]);
   endfunction
@@ -431,39 +451,59 @@ module lisca_model;
 
   // ---------------------------------------------------------------- gates
   task gates_step();
-    real x, target, tau, ratio;
+    real x, tau, ratio, slope, e, h;
     int kind;
     for (int k = 0; k < N; k++) begin
       kind = kind_of[k];
       x = (rail[k] > 1e-3) ? (vrc - vsl[k]) / rail[k] : 0.0;
+      slope = 0.0;
       if (kind == PC) begin
-        // the fired curve until it falls below half, then the latched one
-        // until it rises above half
+        // The power pad's buffer is regenerative: its fired curve drops
+        // from the rail to VSS within one x step of the table. It latches
+        // as soon as that curve leaves the rail (below 0.9), and lets go
+        // as soon as the latched curve leaves VSS (above 0.1); between
+        // table points an interpolated value is no state of the buffer.
         ratio = transfer(latched[k] ? TF_DN : TF_UP, rail[k], x);
-        if (!latched[k] && ratio < 0.5) begin
+        if (!latched[k] && ratio < 0.9) begin
           latched[k] = 1;
           ratio = transfer(TF_DN, rail[k], x);
-        end else if (latched[k] && ratio > 0.5) begin
+        end else if (latched[k] && ratio > 0.1) begin
           latched[k] = 0;
           ratio = transfer(TF_UP, rail[k], x);
         end
-      end else
+      end else begin
+        // The slice's inverter has gain: its curve is taken with its slope
+        // in x, so that the gate answers its own rail within the step
         ratio = transfer(TF_SL, rail[k], x);
-      // The gate of this step is ga + gb v in its local rail v, which
-      // the rails' solution sets: a gate that follows its rail within a
-      // step is then solved with the rail, not a step behind it.
+        h = 0.5 * (tf_x[TF_SL][1] - tf_x[TF_SL][0]);
+        slope = (transfer(TF_SL, rail[k], x + h) - transfer(TF_SL, rail[k], x - h)) / (2.0 * h);
+      end
+      // The gate of this step is ga + gb v in its local rail v, which the
+      // rails' solution sets. The target, ratio(x) v with x = (Vrc - Vss)/v
+      // taken to first order about this x, is (ratio - slope x) v +
+      // slope (Vrc - Vss); the gate moves towards it by the lag's share.
       tau = lag(kind, rail[k], ratio * rail[k] > gate[k]);
-      ga[k] = gate[k] * $exp(-dt / tau);
-      gb[k] = ratio * (1.0 - $exp(-dt / tau));
+      e = $exp(-dt / tau);
+      ga[k] = gate[k] * e + (1.0 - e) * slope * (vrc - vsl[k]);
+      gb[k] = (1.0 - e) * (ratio - slope * x);
     end
   endtask
 
-  // ESD_RC, stepped exactly for the step's rails
+  // ESD_RC: charged through the two trigger resistors, stepped exactly
+  // for the step's rails, and pulled along by each block's capacitance
+  // from its VDD, which couples a share of each VDD's change
   task rc_step();
-    real vinf, tau;
+    real vinf, tau, ctot, q, vdd_now;
+    ctot = 2.0 * pc_crc + (N - 2) * sl_crc + rc_cext;
+    q = 0.0;
+    for (int k = 0; k < N; k++) begin
+      vdd_now = rail[k] + vsl[k];
+      q += (kind_of[k] == PC ? pc_crail : sl_crail) * (vdd_now - vdd_last[k]);
+      vdd_last[k] = vdd_now;
+    end
     vinf = 0.5 * (volt(vdd_at(0)) + volt(vdd_at(N - 1)));
-    tau = 0.5 * pc_r1 * (2.0 * pc_crc + (N - 2) * sl_crc + rc_cext);
-    vrc = vinf + (vrc - vinf) * $exp(-dt / tau);
+    tau = 0.5 * pc_r1 * ctot;
+    vrc = vinf + (vrc + q / ctot - vinf) * $exp(-dt / tau);
   endtask
 
   // ---------------------------------------------------------------- run
@@ -491,14 +531,14 @@ module lisca_model;
     if (!$value$plusargs("out=%s", ofile)) $fatal(1, "lisca_model: +out=FILE is missing");
     seen = 0;
     read_file(pfile, 0);
-    if (seen != 32'h7fff_ffff) $fatal(1, "lisca_model: %s lacks entries (found %b)", pfile, seen);
+    if (seen != 64'h1_ffff_ffff) $fatal(1, "lisca_model: %s lacks entries (found %b)", pfile, seen);
     seen = 0;
     read_file(sfile, 1);
-    if (seen != 32'h0000_03ff) $fatal(1, "lisca_model: %s lacks entries (found %b)", sfile, seen);
+    if (seen != 64'h3ff) $fatal(1, "lisca_model: %s lacks entries (found %b)", sfile, seen);
     if (dt <= 0 || tstop <= dt || tout < dt) $fatal(1, "lisca_model: bad dt, tstop or tout");
     if (zap_pad < 0 || zap_pad > N - 2) $fatal(1, "lisca_model: zap_pad %0d is not 0 to %0d", zap_pad, N - 2);
 
-    for (int id = 0; id < 3; id++) check_grid(id);
+    for (int id = 0; id < 3; id++) build_map(id);
     for (int k = 0; k < N; k++) kind_of[k] = kind_at(k);
     for (int k = 0; k < N; k++) gcap[k] = 1.0 / (chip_r[k] + dt / chip_c[k]);
     build_linear();
@@ -506,6 +546,7 @@ module lisca_model;
     // unpowered start
     for (int r = 0; r < M; r++) u[r] = 0.0;
     for (int k = 0; k < N; k++) begin
+      vdd_last[k] = 0.0;
       vc[k] = 0.0; gate[k] = 0.0; ic[k] = 0.0; rail[k] = 0.0; vsl[k] = 0.0; latched[k] = 0;
       ga[k] = 0.0; gb[k] = 0.0;
     end

@@ -20,7 +20,7 @@ bus      as rail, but the slices are off (1e-15) and the buses are 0.2 ohm
          vss9/iclamp9 = 0.45 ohm.
 
 --break drops an entry (missing:NAME), garbles a number (garbled:NAME)
-or makes a table's x uneven (uneven).
+or makes a table's x fall between two points (falling).
 """
 
 import sys
@@ -57,6 +57,8 @@ def params(case):
     out.append(("pc_r1", [200e3]))
     out.append(("pc_crc", [4e-12]))
     out.append(("sl_crc", [0.5e-12]))
+    out.append(("pc_crail", [0.0]))
+    out.append(("sl_crail", [0.0]))
     if case == "timing":
         pc, sl = 1e-15, 1e-15
     elif case == "rail":
@@ -102,8 +104,8 @@ def main():
     case = sys.argv[1]
     broken = sys.argv[3] if len(sys.argv) > 3 and sys.argv[2] == "--break" else None
     entries = params(case)
-    if broken == "uneven":
-        entries = [(k, [x + (0.003 if k == "sl_tf_x" and i == 7 else 0) for i, x in enumerate(v)])
+    if broken == "falling":
+        entries = [(k, [x - (0.015 if k == "sl_tf_x" and i == 7 else 0) for i, x in enumerate(v)])
                    for k, v in entries]
     write("params.txt", entries, broken)
     stimulus = [("dt", [5e-9]), ("tstop", [10e-6]), ("tout", [5e-9]),
