@@ -275,3 +275,44 @@ strip's ends by an amount that follows its length: 0.18 um for the old
 the sides' Metal1 0.08 um in from their inner edge, the corners left
 0.26 um before and 0.14 um now. Each tap ring now has a Metal1 patch over
 each corner that joins the two strips' Metal1.
+
+Model: clamps and rails swinging from step to step
+--------------------------------------------------
+
+The first cut of ``model/lisca_model.sv`` set each clamp gate from its
+buffer's curve at the rails of the step before. On a synthetic parameter
+file with every gate held at its rail (``tests/cases/model_files.py
+rail``), the supply current read 0.123 A against the known 0.281 A, and
+every gate crossed half its rail on every step: a diode-connected clamp's
+gate follows its rail with no delay, and taken a step late it turns the
+clamp fully on and off in turn. The gate of a step is now ``ga + gb v`` in
+its local rail ``v``, solved with the rails: the case reads 0.281379 A.
+With the fitted slice curves at tt the slices then swung after the power
+pads let go (about 500 re-fires each), because the curve's steep part in
+``x = V_rc / v`` was still taken a step late; the target is now taken to
+first order in ``x`` as well (``doc/model.rst``, Gates), and no gate
+re-fires.
+
+Model: the power pad's release stalled at half the rail
+-------------------------------------------------------
+
+With fitted curves at tt the model's hold time read 1245 ns against the
+transistors' 1025 ns (+21%). The power pad's fired curve drops from the
+rail to VSS between two ``x`` points of its table, about 0.455 and 0.46 at
+a 1.4 V rail. Latching at half the rail let the gate sit on the
+interpolated slope: as it fell, the clamp let the rail rise, ``x`` fell
+back, and the gate crept down over about 150 ns, where the transistors'
+buffer, which is regenerative, snaps in 17 ns. The model now latches as
+soon as the fired curve leaves the rail (below 0.9) and lets go as soon as
+the latched curve leaves VSS (above 0.1): 1088 ns, +6.2%.
+
+Model: ESD_RC started late
+--------------------------
+
+The transistors' ESD_RC stood at 0.076 V 20 ns into the hold test, where
+the model's stood at 0.014 V: the rail's 1.4 V edge couples about 4% of
+itself onto ESD_RC through the capacitance of the buffers' PMOS gates
+to VDD, and the model charged ESD_RC only through R1. From there both rise
+at 0.47 mV/ns, so the model read about 100 ns late. The model now carries
+each block's capacitance from ESD_RC to its VDD, measured by the fit; with
+an estimate in its place the hold time read 1000 ns at tt, -2.4%.
