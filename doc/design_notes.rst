@@ -309,10 +309,15 @@ the latched curve leaves VSS (above 0.1): 1088 ns, +6.2%.
 Model: ESD_RC started late
 --------------------------
 
-The transistors' ESD_RC stood at 0.076 V 20 ns into the hold test, where
-the model's stood at 0.014 V: the rail's 1.4 V edge couples about 4% of
-itself onto ESD_RC through the capacitance of the buffers' PMOS gates
-to VDD, and the model charged ESD_RC only through R1. From there both rise
-at 0.47 mV/ns, so the model read about 100 ns late. The model now carries
-each block's capacitance from ESD_RC to its VDD, measured by the fit; with
-an estimate in its place the hold time read 1000 ns at tt, -2.4%.
+The transistors' ESD_RC stood at 0.067 V 10 ns into the hold test at tt,
+where the model's stood near 0.01 V; from there both rose at 0.47 mV/ns,
+so the model read about 100 ns late (+6%). The rail's edge couples only
+1.2% of itself onto ESD_RC (the fit's ``crail`` benches: 8 fF a power
+clamp, 18 fF a slice). The rest is the VSS bus: the 0.33 A of the held
+test lifts each slice's VSS by up to about 0.07 V, and ESD_RC's capacitors,
+tied to those local VSS nodes, carry it up with them, where the model had
+them on the VSS pad. The model now ties each block's ESD_RC capacitance to
+its own local VSS, and the fitted part to its local VDD: ESD_RC reads
+0.069 V at 10 ns, 0.135 V at 100 ns and 0.657 V at 1000 ns against the
+transistors' 0.067, 0.137 and 0.653 V, and the hold time 1000 ns against
+1025 ns (-2.4%), at tt on the extracted slice.

@@ -26,18 +26,18 @@ at every step, with the chip capacitors as backward-Euler companions, so
 the 100 ps rail time constants do not limit the step (review W4).
 
 ESD_RC. One node, charged through the two power pads' trigger resistors
-from their rails and pulled along by each block's capacitance from its
-VDD::
+from their rails; each block's capacitance on it ties it to that block's
+local rails::
 
     C_rc dV_rc/dt = (V_dd,0 - V_rc)/R1 + (V_dd,9 - V_rc)/R1
-                    + sum_k C_rail,k dV_dd,k/dt
+                    + sum_k [C_rail,k dV_dd,k/dt + (C_k - C_rail,k) dV_ss,k/dt]
 
-with ``C_rc = 2 C_pc + 8 C_sl + C_ext``: the power clamp's and the slice's
-whole ESD_RC capacitance from their benches (with VDD held), and the bank's
-own capacitors at the two ends. ``C_rail`` is the part of each block's
-capacitance that is tied to its VDD (the buffer's PMOS gates): without it
-ESD_RC starts about 5% of the rail late, which read the hold time 6% long
-at tt. It is stepped exactly for the step's rails.
+with ``C_rc = sum_k C_k + C_ext = 2 C_pc + 8 C_sl + C_ext``: the power
+clamp's and the slice's whole ESD_RC capacitance from their benches, and
+the bank's own capacitors at the two ends. ``C_rail`` is the part tied to
+the block's VDD (the buffers' PMOS gates), the rest is tied to its local
+VSS, which the held supply's bus current lifts by up to about 0.07 V. It is
+stepped exactly for the step's rails.
 
 Gates. Each clamp gate, referred to its local VSS, follows a target set by
 its buffer's static transfer curve ``g(v, x)``, a table of gate/rail

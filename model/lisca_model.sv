@@ -47,7 +47,8 @@ module lisca_model;
   real prev_u[0:M-1], g[0:N-1], vab0[0:N-1];
   real ga[0:N-1], gb[0:N-1];
   real c0[0:N-1];
-  real vdd_last[0:N-1];            // each local VDD at the step before                  // clamps' linearised currents: c0 + g vab       // this step's gate: ga + gb * local rail
+  real vdd_last[0:N-1];            // each local VDD and VSS at the step before
+  real vss_last[0:N-1];                  // clamps' linearised currents: c0 + g vab       // this step's gate: ga + gb * local rail
 
   // ---------------------------------------------------------------- reading
   reg [8*40-1:0] key;
@@ -490,16 +491,20 @@ module lisca_model;
   endtask
 
   // ESD_RC: charged through the two trigger resistors, stepped exactly
-  // for the step's rails, and pulled along by each block's capacitance
-  // from its VDD, which couples a share of each VDD's change
+  // for the step's rails. Each block's capacitance on ESD_RC ties it to
+  // the block's local rails: C_rail to its VDD and the rest to its VSS,
+  // so a change of either carries ESD_RC with it in that share.
   task rc_step();
-    real vinf, tau, ctot, q, vdd_now;
+    real vinf, tau, ctot, q, c, vdd_now;
     ctot = 2.0 * pc_crc + (N - 2) * sl_crc + rc_cext;
     q = 0.0;
     for (int k = 0; k < N; k++) begin
+      c = (kind_of[k] == PC) ? pc_crail : sl_crail;
       vdd_now = rail[k] + vsl[k];
-      q += (kind_of[k] == PC ? pc_crail : sl_crail) * (vdd_now - vdd_last[k]);
+      q += c * (vdd_now - vdd_last[k]);
+      q += ((kind_of[k] == PC ? pc_crc : sl_crc) - c) * (vsl[k] - vss_last[k]);
       vdd_last[k] = vdd_now;
+      vss_last[k] = vsl[k];
     end
     vinf = 0.5 * (volt(vdd_at(0)) + volt(vdd_at(N - 1)));
     tau = 0.5 * pc_r1 * ctot;
@@ -546,7 +551,7 @@ module lisca_model;
     // unpowered start
     for (int r = 0; r < M; r++) u[r] = 0.0;
     for (int k = 0; k < N; k++) begin
-      vdd_last[k] = 0.0;
+      vdd_last[k] = 0.0; vss_last[k] = 0.0;
       vc[k] = 0.0; gate[k] = 0.0; ic[k] = 0.0; rail[k] = 0.0; vsl[k] = 0.0; latched[k] = 0;
       ga[k] = 0.0; gb[k] = 0.0;
     end
