@@ -1,0 +1,460 @@
+"""lisca fit: block benches and the model's parameter file
+
+    python3 model/fit.py run --header H --netlist N --dir D
+    python3 model/fit.py fit --dir D --temp T --bank B --env E --out P
+
+run writes the block bench decks of model/blocks into D with the corner's
+model header H and cells netlist N, and runs each with ngspice one after
+another. fit reads their outputs in D, fits the laws and tables of
+doc/model.rst at temperature T (C), reads the bus, strap, chip and ESD_RC
+values from the bank netlist B and the bench environment E, and writes the
+parameter file P.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from fit_bank import bank_values  # noqa: E402
+from fit_data import FitError, read_blocks, read_provenance, read_single  # noqa: E402
+import fit_math as fm  # noqa: E402
+
+BLOCKS = Path(__file__).resolve().parent / "blocks"
+DECKS = (
+    ("law_pc", ("law_pc.dat",)),
+    ("law_sl", ("law_sl.dat",)),
+    ("tf_pc", ("tf_pc.dat", "tf_pc_check.dat")),
+    ("tf_sl", ("tf_sl.dat", "tf_sl_check.dat")),
+    ("lag_pc", ("lag_pc.dat",)),
+    ("lag_sl", ("lag_sl.dat",)),
+    ("rc_pc", ("rc_pc_op.dat", "rc_pc.dat")),
+    ("rc_sl", ("rc_sl.dat",)),
+    ("upath_sl", ("upath_sl.dat",)),
+)
+DONE = "fit_bench_done"
+# ngspice -b exits 0 after most of these, so the log is read for them.
+TROUBLE = re.compile(r"error|fatal|abort|failed|not available|no such|not found|singular|"
+                     r"too small|iteration limit|interrupted|couldn't", re.IGNORECASE)
+# A DC sweep point that dynamic gmin stepping misses goes on to true gmin
+# and source stepping, which print their own failures.
+HARMLESS = re.compile(r"^Warning: Dynamic gmin stepping failed$")
+
+# x grids and sweep paths of the transfer benches (model/blocks/tf_*.sp):
+# the path s of each sweep, and the rows of x falling and of x rising
+PC_X = 0.01 * np.arange(121)
+SL_X = np.concatenate([0.01 * np.arange(45), 0.45 + 0.0025 * np.arange(100),
+                       0.70 + 0.01 * np.arange(51)])
+PATHS = {
+    ("pc", "table"): (0.01 * np.arange(441), slice(0, 121), slice(320, 441)),
+    ("pc", "check"): (0.01 * np.arange(441), slice(0, 121), slice(320, 441)),
+    ("sl", "table"): (195.0 + np.arange(196), None, slice(0, 196)),
+    ("sl", "check"): (np.arange(391.0), slice(0, 196), slice(195, 391)),
+}
+SLICE_HALVES = 0.01        # the slice's two halves agree within this, of the rail
+BRANCH_SLACK = 0.01        # the fired curve never below the latched one by more
+LAG_SETTLED = 0.01         # of the rail, over the last fifth of each window
+LAG_SWING = 0.2            # least swing of a gate step, of the rail
+RC_SETTLED = 0.002         # share of the charge in the last quarter of the window
+UP_REACH = 0.01            # the forced up-path current reaches VDD within this
+REPORT_RAIL = 1.6          # rail of the thresholds printed, V
+
+
+def fail(message):
+    print(f"fit.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ---------------------------------------------------------------- run
+
+def substitute(template, header, netlist):
+    """The deck with its two include placeholders replaced."""
+    lines = template.read_text().splitlines()
+    out, seen = [], {"HEADER": 0, "NETLIST": 0}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1] in seen:
+            seen[fields[1]] += 1
+            line = f".include {header if fields[1] == 'HEADER' else netlist}"
+        out.append(line)
+    for token, count in seen.items():
+        if count != 1:
+            raise FitError(f"{template} has {count} '.include {token}' lines, expected one")
+    return "\n".join(out) + "\n"
+
+
+def run(args):
+    header = Path(args.header).resolve()
+    netlist = Path(args.netlist).resolve()
+    for what, path in (("header", header), ("netlist", netlist)):
+        if not path.is_file():
+            raise FitError(f"no {what} file {path}")
+        if re.search(r"\s", str(path)):
+            raise FitError(f"the {what} path {path} holds white space")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise FitError("ngspice is not on the PATH")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise FitError(f"no kit .spiceinit at {spiceinit}")
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "fit_run.txt").write_text(f"header {header}\nnetlist {netlist}\n")
+    env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
+    total = time.monotonic()
+    for deck, outputs in DECKS:
+        text = substitute(BLOCKS / f"{deck}.sp", header, netlist)
+        (folder / f"{deck}.sp").write_text(text)
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        start = time.monotonic()
+        with open(folder / f"{deck}.log", "w") as log:
+            result = subprocess.run([ngspice, "-b", f"{deck}.sp"], cwd=folder, env=env,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        took = time.monotonic() - start
+        lines = (folder / f"{deck}.log").read_text(errors="replace").replace("\r", "\n").splitlines()
+        trouble = [line.strip() for line in lines
+                   if TROUBLE.search(line) and not HARMLESS.match(line.strip())]
+        if result.returncode != 0:
+            raise FitError(f"{deck}: ngspice exited with {result.returncode}, see {folder / deck}.log")
+        if trouble:
+            raise FitError(f"{deck}: {trouble[0]} (see {folder / deck}.log)")
+        if not any(line.strip() == DONE for line in lines):
+            raise FitError(f"{deck}: the deck stopped before its end, see {folder / deck}.log")
+        for output in outputs:
+            path = folder / output
+            if not path.is_file() or path.stat().st_size == 0:
+                raise FitError(f"{deck}: wrote no {output}")
+        print(f"fit run: {deck} {took:.1f} s", flush=True)
+    print(f"fit run: all {len(DECKS)} decks in {time.monotonic() - total:.1f} s")
+
+
+# ---------------------------------------------------------------- fit: benches
+
+def law_bench(folder, block, ut):
+    path = folder / f"law_{block}.dat"
+    gate = "v(xsl.gate)" if block == "sl" else "v(xpc.gate)"
+    data = read_single(path, ["v-sweep", "v(vdd)", gate, "idrain", "igate"])
+    vd, vg, current, igate = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    fm.check_law_grid(vd, vg, path)
+    probe = (np.abs(vd - 3.0) < 1e-9) & (np.abs(vg - 3.0) < 1e-9)
+    if not igate[probe][0] > 1e-6:
+        raise FitError(f"{path}: the gate source draws {igate[probe][0]:.3g} A at 3 V, "
+                       f"so it does not reach the clamp gate")
+    try:
+        return fm.fit_law(vd, vg, current, ut)
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from None
+
+
+def transfer_curves(path, block, kind):
+    """Rails, and gate/rail on the block's x grid: x falling (None for the
+    slice's table) and x rising, rows by rail."""
+    rail_name = "v(r)" if block == "pc" else "v(vdd)"
+    blocks = read_blocks(path, ["v-sweep", rail_name, "v(s)", "v(rc)", "v(gate)"])
+    path_s, falling_rows, rising_rows = PATHS[(block, kind)]
+    xs = PC_X if block == "pc" else SL_X
+    rails, falling, rising = [], [], []
+    for number, data in enumerate(blocks, start=1):
+        if len(data) != len(path_s):
+            raise FitError(f"{path}: rail block {number} has {len(data)} points, "
+                           f"expected {len(path_s)}")
+        if np.any(np.abs(data[:, 2] - path_s) > 1e-6):
+            raise FitError(f"{path}: rail block {number} does not sweep s as the bench does")
+        rail = data[0, 1]
+        if rail <= 0 or np.any(np.abs(data[:, 1] - rail) > 1e-9 * rail):
+            raise FitError(f"{path}: rail block {number} has no single positive rail")
+        x, ratio = data[:, 3] / rail, data[:, 4] / rail
+        if np.any(np.abs(x[rising_rows] - xs) > 1e-6) or (
+                falling_rows is not None and np.any(np.abs(x[falling_rows] - xs[::-1]) > 1e-6)):
+            raise FitError(f"{path}: rail {rail:g}: ESD_RC does not follow the bench's x")
+        rails.append(rail)
+        rising.append(ratio[rising_rows])
+        if falling_rows is not None:
+            falling.append(ratio[falling_rows][::-1])
+    rails = np.array(rails)
+    order = np.argsort(rails)
+    rails = rails[order]
+    if np.any(np.diff(rails) <= 0):
+        raise FitError(f"{path}: a rail appears twice")
+    falling = np.array(falling)[order] if falling else None
+    return rails, falling, np.array(rising)[order]
+
+
+def transfer_bench(folder, block):
+    """Rails, x, the tables and their checks of one block."""
+    path = folder / f"tf_{block}.dat"
+    check_path = folder / f"tf_{block}_check.dat"
+    rails, falling, rising = transfer_curves(path, block, "table")
+    check_rails, check_falling, check_rising = transfer_curves(check_path, block, "check")
+    if len(rails) < 2:
+        raise FitError(f"{path}: {len(rails)} rails, expected two or more")
+    if check_rails[0] < rails[0] or check_rails[-1] > rails[-1]:
+        raise FitError(f"{check_path}: a rail lies outside the table's")
+    xs = PC_X if block == "pc" else SL_X
+    result = {"rails": rails, "x": xs}
+    if block == "sl":
+        apart = float(np.max(np.abs(check_rising - check_falling)))
+        if apart > SLICE_HALVES:
+            raise FitError(f"{check_path}: the slice's falling and rising sweeps differ by "
+                           f"{apart:.3g} of the rail")
+        result["sl_tf"] = rising
+        result["checks"] = {"sl_tf": fm.interpolation_check(rails, rising, check_rails,
+                                                            check_rising, xs)}
+        return result
+    for name, all_rails, down, up in ((path, rails, falling, rising),
+                                      (check_path, check_rails, check_falling, check_rising)):
+        if np.any(down[:, -1] >= 0.5):
+            rail = all_rails[np.argmax(down[:, -1] >= 0.5)]
+            raise FitError(f"{name}: rail {rail:g}: the latched branch does not start released")
+        below = down - up
+        if np.any(below > BRANCH_SLACK):
+            row, col = np.unravel_index(np.argmax(below), below.shape)
+            raise FitError(f"{name}: rail {all_rails[row]:g}, x {xs[col]:.2f}: the fired branch "
+                           f"lies {below[row, col]:.3g} of the rail below the latched one")
+    result["pc_tf_up"] = rising
+    result["pc_tf_dn"] = falling
+    result["checks"] = {
+        "pc_tf_up": fm.interpolation_check(rails, rising, check_rails, check_rising, xs),
+        "pc_tf_dn": fm.interpolation_check(rails, falling, check_rails, check_falling, xs),
+    }
+    return result
+
+
+def lag_bench(folder, block, curve_of, latch):
+    """Rails and rise and fall time constants of one block."""
+    path = folder / f"lag_{block}.dat"
+    blocks = read_blocks(path, ["time", "v(vdd)", "v(rc)", "v(gate)"])
+    rails, rises, falls = [], [], []
+    for number, data in enumerate(blocks, start=1):
+        times, rail = data[:, 0], data[0, 1]
+        if rail <= 0 or np.any(np.abs(data[:, 1] - rail) > 1e-9 * rail):
+            raise FitError(f"{path}: block {number} has no single positive rail")
+        if np.any(np.diff(times) <= 0):
+            raise FitError(f"{path}: block {number}: time does not run forward")
+        x, g = data[:, 2] / rail, data[:, 3] / rail
+        where = f"{path}: rail {rail:g}"
+        low = np.nonzero(x < 0.999)[0]
+        if low.size == 0 or low[0] == 0:
+            raise FitError(f"{where}: ESD_RC does not step down from the rail")
+        rise_at = low[0] - 1
+        zero = np.nonzero((x < 0.001) & (np.arange(len(x)) > rise_at))[0]
+        if zero.size == 0:
+            raise FitError(f"{where}: ESD_RC does not reach 0")
+        up = np.nonzero((x > 0.001) & (np.arange(len(x)) > zero[0]))[0]
+        if up.size == 0 or x[-1] < 0.999:
+            raise FitError(f"{where}: ESD_RC does not step back up to the rail")
+        fall_at = up[0] - 1
+        taus = []
+        for rising, first, last, latched in ((True, rise_at, fall_at, True if latch else None),
+                                             (False, fall_at, len(times) - 1,
+                                              False if latch else None)):
+            span = times[last] - times[first]
+            settle = np.nonzero(times >= times[last] - 0.2 * span)[0][0]
+            if np.max(np.abs(g[settle:last + 1] - g[last])) > LAG_SETTLED:
+                raise FitError(f"{where}: the gate has not settled before the "
+                               f"{'fall' if rising else 'end'}")
+            start, end = g[first], g[last]
+            if (end - start) * (1 if rising else -1) < LAG_SWING:
+                raise FitError(f"{where}: the gate {'rises' if rising else 'falls'} by only "
+                               f"{abs(end - start):.3g} of the rail")
+            level = 0.5 * (start + end)
+            measured = fm.first_crossing(times[first:], g[first:], level, rising)
+            window = 3 * (measured - times[first]) + 5e-9
+            step = max(1e-12, (measured - times[first]) / 500)
+            fine = fm.fine_times(times, times[first], min(times[first] + window, times[last]), step)
+            targets = fm.lag_targets(fine, np.interp(fine, times, x), rail, curve_of, latched)
+            tau = fm.fit_tau(fine, targets, start, level, rising, measured)
+            if tau is None:
+                raise FitError(f"{where}: the gate {'rises' if rising else 'falls'} before its "
+                               f"static transfer curve does")
+            taus.append(tau)
+        rails.append(rail)
+        rises.append(taus[0])
+        falls.append(taus[1])
+    order = np.argsort(rails)
+    rails = np.array(rails)[order]
+    if np.any(np.diff(rails) <= 0):
+        raise FitError(f"{path}: a rail appears twice")
+    return rails, np.array(rises)[order], np.array(falls)[order]
+
+
+def rc_capacitance(path, r1):
+    """Charge into ESD_RC over its ramp, over the ramp's height."""
+    data = read_single(path, ["time", "v(vdd)", "v(rc)", "irc"])
+    times, vdd, vrc, current = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if np.any(np.diff(times) <= 0):
+        raise FitError(f"{path}: time does not run forward")
+    height = vrc[-1] - vrc[0]
+    if height < 0.5:
+        raise FitError(f"{path}: ESD_RC rises by only {height:.3g} V")
+    moving = np.nonzero(vrc > vrc[0] + 1e-6 * height)[0]
+    first = max(moving[0] - 1, 0)
+    if r1 is not None:
+        current = current + (vdd - vrc) / r1
+    total = fm.charge(times[first:], current[first:])
+    late = np.nonzero(times >= times[-1] - 0.25 * (times[-1] - times[first]))[0][0]
+    tail = fm.charge(times[late:], current[late:])
+    if total <= 0:
+        raise FitError(f"{path}: the charge into ESD_RC is not positive")
+    if abs(tail) > RC_SETTLED * total:
+        raise FitError(f"{path}: {abs(tail) / total:.3g} of the charge comes in the last "
+                       f"quarter of the window")
+    return total / height
+
+
+def rc_benches(folder):
+    path = folder / "rc_pc_op.dat"
+    op = read_single(path, [None, "v(vdd)", "v(rc)", "irc"])
+    if len(op) != 1:
+        raise FitError(f"{path}: {len(op)} rows, expected one")
+    vdd, vrc, current = op[0, 1], op[0, 2], op[0, 3]
+    if vdd <= 0.5 or abs(vrc) > 1e-6:
+        raise FitError(f"{path}: VDD {vdd:g} V and ESD_RC {vrc:g} V, expected the hold rail and 0")
+    if current >= 0:
+        raise FitError(f"{path}: ESD_RC at 0 takes {current:.3g} A from its source; "
+                       f"R1 should draw current into it from VDD")
+    r1 = (vdd - vrc) / -current
+    return r1, rc_capacitance(folder / "rc_pc.dat", r1), rc_capacitance(folder / "rc_sl.dat", None)
+
+
+def upath_bench(folder, ut):
+    path = folder / "upath_sl.dat"
+    data = read_single(path, ["i-sweep", "v(pad)", "v(vdd)", "ivdd"])
+    forced, vpad, vdd, reached = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if np.any(np.diff(forced) <= 0) or forced.max() < 0.5:
+        raise FitError(f"{path}: the forced current does not rise to 0.5 A or more")
+    big = forced >= 0.01
+    off = np.max(np.abs(reached[big] / forced[big] - 1))
+    if off > UP_REACH:
+        raise FitError(f"{path}: the current reaching VDD differs from the forced one by "
+                       f"{off:.3g} of it")
+    try:
+        return fm.fit_upath(forced, vpad - vdd, ut)
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from None
+
+
+# ---------------------------------------------------------------- fit: output
+
+def entry(name, values):
+    values = list(values)
+    return f"{name} {len(values)} " + " ".join(f"{value:.7g}" for value in values)
+
+
+def threshold_text(rails, xs, table, rail):
+    """x where the table crosses half the rail at rail, as text."""
+    curve = fm.interpolate(rails, xs, table, rail, xs)
+    x = fm.half_crossing(xs, curve)
+    return "none" if x is None else f"{x:.3f}"
+
+
+def fit(args):
+    folder = Path(args.dir)
+    temp = args.temp
+    if not -60 <= temp <= 200:
+        raise FitError(f"temperature {temp} C is out of range")
+    ut = fm.thermal_voltage(temp)
+    source = read_provenance(folder)
+    bank = bank_values(args.bank, args.env)
+
+    laws = {block: law_bench(folder, block, ut) for block in ("pc", "sl")}
+    tf = {block: transfer_bench(folder, block) for block in ("pc", "sl")}
+
+    pc, sl = tf["pc"], tf["sl"]
+
+    def pc_curve(latched, rail, x):
+        table = pc["pc_tf_dn"] if latched else pc["pc_tf_up"]
+        return fm.interpolate(pc["rails"], pc["x"], table, rail, x)
+
+    def sl_curve(_latched, rail, x):
+        return fm.interpolate(sl["rails"], sl["x"], sl["sl_tf"], rail, x)
+
+    lags = {"pc": lag_bench(folder, "pc", pc_curve, True),
+            "sl": lag_bench(folder, "sl", sl_curve, False)}
+    r1, c_pc, c_sl = rc_benches(folder)
+    up, up_error = upath_bench(folder, ut)
+
+    c_rc = 2 * c_pc + 8 * c_sl + bank["rc_cext"][0]
+    lines = [
+        f"# model/fit.py generated this file from the block benches in {folder.resolve()} "
+        f"(header {source['header']}, netlist {source['netlist']}), bank {args.bank}, "
+        f"environment {args.env}, at {temp:g} C",
+        entry("temp", [temp]),
+        entry("ut", [ut]),
+    ]
+    for name in ("bus_vdd", "bus_vss", "strap_pad", "strap_vdd", "strap_vss", "chip_r", "chip_c",
+                 "rc_cext"):
+        lines.append(entry(name, bank[name]))
+    lines += [entry("pc_r1", [r1]), entry("pc_crc", [c_pc]), entry("sl_crc", [c_sl]),
+              entry("pc_law", laws["pc"][0]), entry("sl_law", laws["sl"][0])]
+    for name, result in (("pc_tf_up", pc), ("pc_tf_dn", pc), ("sl_tf", sl)):
+        lines += [entry(f"{name}_rails", result["rails"]), entry(f"{name}_x", result["x"]),
+                  entry(name, result[name].ravel())]
+    for block in ("pc", "sl"):
+        rails, rises, falls = lags[block]
+        lines += [entry(f"{block}_lag_rails", rails), entry(f"{block}_tau_rise", rises),
+                  entry(f"{block}_tau_fall", falls)]
+    lines.append(entry("sl_up", up))
+
+    notes = []
+    for block in ("pc", "sl"):
+        params, figures = laws[block]
+        hold, zap, region = figures["hold"], figures["zap"], figures["region"]
+        notes.append(f"{block}_law worst error: hold {100 * hold[0]:+.2f}% at {hold[1]:.2f} V, "
+                     f"zap {100 * zap[0]:+.2f}% at {zap[1]:.2f} V (gate = drain); "
+                     f"fit region {100 * region[0]:+.1f}% at gate {region[1]:.2f} V, "
+                     f"drain {region[2]:.2f} V")
+    for name, (g_check, x_check) in list(pc["checks"].items()) + list(sl["checks"].items()):
+        notes.append(f"{name} bilinear check at withheld rails: gate/rail within "
+                     f"{g_check[0]:.4f} (worst at {g_check[1]:g} V), half-rail x within "
+                     f"{x_check[0]:.4f} (worst at {x_check[1]:g} V)")
+    notes.append(f"half-rail x at {REPORT_RAIL:g} V: pc fired "
+                 f"{threshold_text(pc['rails'], pc['x'], pc['pc_tf_up'], REPORT_RAIL)}, pc latched "
+                 f"{threshold_text(pc['rails'], pc['x'], pc['pc_tf_dn'], REPORT_RAIL)}, slice "
+                 f"{threshold_text(sl['rails'], sl['x'], sl['sl_tf'], REPORT_RAIL)}")
+    notes.append(f"up-path worst error {100 * up_error['all'][0]:+.2f}% at "
+                 f"{up_error['all'][1]:.3f} A, from {fm.UP_ZAP:g} A {100 * up_error['zap'][0]:+.2f}% "
+                 f"at {up_error['zap'][1]:.3f} A")
+    notes.append(f"ESD_RC: C_rc = 2 C_pc + 8 C_sl + C_ext = {c_rc:.4g} F; "
+                 f"(R1/2) C_rc = {r1 / 2 * c_rc * 1e6:.4g} us")
+    lines += [f"# {note}" for note in notes]
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    for note in notes:
+        print(f"fit: {note}")
+    print(f"fit: wrote {args.out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="fit.py", description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    run_parser = commands.add_parser("run", help="write and run the block benches")
+    run_parser.add_argument("--header", required=True)
+    run_parser.add_argument("--netlist", required=True)
+    run_parser.add_argument("--dir", required=True)
+    fit_parser = commands.add_parser("fit", help="fit the bench outputs into a parameter file")
+    fit_parser.add_argument("--dir", required=True)
+    fit_parser.add_argument("--temp", required=True, type=float)
+    fit_parser.add_argument("--bank", required=True)
+    fit_parser.add_argument("--env", required=True)
+    fit_parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+    try:
+        (run if args.command == "run" else fit)(args)
+    except FitError as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()
