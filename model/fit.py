@@ -45,9 +45,9 @@ DONE = "fit_bench_done"
 # ngspice -b exits 0 after most of these, so the log is read for them.
 TROUBLE = re.compile(r"error|fatal|abort|failed|not available|no such|not found|singular|"
                      r"too small|iteration limit|interrupted|couldn't", re.IGNORECASE)
-# A DC sweep point that dynamic gmin stepping misses goes on to true gmin
-# and source stepping, which print their own failures.
-HARMLESS = re.compile(r"^Warning: Dynamic gmin stepping failed$")
+# A DC sweep point that gmin stepping misses goes on to source stepping,
+# whose failure ends the sweep with errors of its own.
+HARMLESS = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
 
 # x grids and sweep paths of the transfer benches (model/blocks/tf_*.sp):
 # the path s of each sweep, and the rows of x falling and of x rising

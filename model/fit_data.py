@@ -28,11 +28,13 @@ def read_blocks(path, names):
         fields = line.split()
         if not fields:
             continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = None
-        if values is None:
+        values = []
+        for field in fields:
+            try:
+                values.append(float(field))
+            except ValueError:
+                values.append(None)
+        if all(value is None for value in values):
             if len(fields) != len(names) or any(
                     want is not None and got != want for got, want in zip(fields, names)):
                 raise FitError(f"{path} line {number}: header '{' '.join(fields)}', "
@@ -44,6 +46,9 @@ def read_blocks(path, names):
             raise FitError(f"{path} line {number}: data before the header")
         if len(values) != len(names):
             raise FitError(f"{path} line {number}: {len(values)} columns, expected {len(names)}")
+        if None in values:
+            bad = fields[values.index(None)]
+            raise FitError(f"{path} line {number}: '{bad}' is not a number")
         if not all(math.isfinite(value) for value in values):
             raise FitError(f"{path} line {number}: not a finite number")
         rows.append(values)

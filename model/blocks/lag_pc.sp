@@ -14,6 +14,13 @@ lisca fit bench: power clamp gate lag
 * fit.py checks that it has.
 * At x = 1 the buffer is released whichever branch it came from, so the
 * transient's operating point is unique.
+* The rails stop at 4 V: above it the kit's model of the 1200 um clamp,
+* one instance of 120 fingers, has a step in current and charge as the gate
+* passes about 0.5 to 0.7 V, and the transient stops there with 'timestep
+* too small' at slow_cold (5 to 6 V) and fast_hot (4.5, 5.5 and 6 V). The
+* model holds the 4 V values above it. They start at 1.2 V: at 1 V, at
+* slow_cold, the latched buffer lets go only at x = 0 in the transfer bench
+* and not within the window here.
 .param trise=10n tfall=500n tstop=1u tedge=1n
 
 * sources
@@ -33,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-foreach rail 1 1.5 2 3 4 5 6
+foreach rail 1.2 1.5 2 3 4
   alter VDD dc = $rail
   tran 0.1n 1u 0 2n
   wrdata lag_pc.dat v(vdd) v(rc) v(gate)
