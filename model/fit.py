@@ -274,7 +274,7 @@ def lag_bench(folder, block, curve_of, latch):
             window = 3 * (measured - times[first]) + 5e-9
             step = max(1e-12, (measured - times[first]) / 500)
             fine = fm.fine_times(times, times[first], min(times[first] + window, times[last]), step)
-            targets = fm.lag_targets(fine, np.interp(fine, times, x), rail, curve_of, latched)
+            targets = fm.lag_targets(np.interp(fine, times, x), rail, curve_of, latched)
             tau = fm.fit_tau(fine, targets, start, level, rising, measured)
             if tau is None:
                 raise FitError(f"{where}: the gate {'rises' if rising else 'falls'} before its "

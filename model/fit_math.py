@@ -106,7 +106,10 @@ ZAP_REGION = (2.5, 5.0)
 
 
 def law_from_q(q):
-    return (math.exp(q[0]), q[1], math.exp(q[2]), math.exp(q[3]), math.exp(q[4]))
+    """Law parameters from the fit's variables: logs of all but Vth."""
+    with np.errstate(over="ignore"):
+        return (float(np.exp(q[0])), float(q[1]), float(np.exp(q[2])), float(np.exp(q[3])),
+                float(np.exp(q[4])))
 
 
 def fit_law(vd, vg, current, ut):
@@ -190,7 +193,8 @@ def fit_upath(current, voltage, ut):
         raise FitError("the up-path voltage is not positive above 1 mA")
 
     def residual(q):
-        model = upath_voltage((math.exp(q[0]), math.exp(q[1]), math.exp(q[2])), ir, ut)
+        with np.errstate(over="ignore"):
+            model = upath_voltage(tuple(np.exp(q)), ir, ut)
         return model / vr - 1
 
     top = ir >= 0.5 * ir.max()
@@ -198,7 +202,7 @@ def fit_upath(current, voltage, ut):
     starts = [[math.log(n), math.log(is_up), math.log(max(0.5 * slope, 1e-3))]
               for n in (1.0, 2.0, 4.0) for is_up in (1e-15, 1e-12, 1e-9, 1e-6)]
     q = best_of(residual, starts)
-    params = (math.exp(q[0]), math.exp(q[1]), math.exp(q[2]))
+    params = tuple(float(value) for value in np.exp(q))
     error = upath_voltage(params, ir, ut) / vr - 1
     figures = {}
     for name, pick in (("all", ir >= UP_FLOOR), ("zap", ir >= UP_ZAP)):
@@ -265,7 +269,7 @@ def interpolation_check(rails, table, check_rails, check_curves, xs):
 
 # ---------------------------------------------------------------- gate lag
 
-def lag_targets(times, x, rail, curve_of, latched):
+def lag_targets(x, rail, curve_of, latched):
     """The model's static target gate/rail along x(t), with its latch.
 
     curve_of(latched, rail, x) is the transfer curve for the state; the state
@@ -273,31 +277,43 @@ def lag_targets(times, x, rail, curve_of, latched):
     latched curve rises above half. None for latched means a block without
     a latch.
     """
+    if latched is None:
+        return curve_of(None, rail, x)
+    curves = {True: curve_of(True, rail, x), False: curve_of(False, rail, x)}
     targets = np.empty_like(x)
     state = latched
-    for k, xk in enumerate(x):
-        value = curve_of(state, rail, xk)
-        if state is not None:
-            if state and value > 0.5:
-                state = False
-                value = curve_of(state, rail, xk)
-            elif not state and value < 0.5:
-                state = True
-                value = curve_of(state, rail, xk)
-        targets[k] = value
+    for k in range(len(x)):
+        if state and curves[True][k] > 0.5:
+            state = False
+        elif not state and curves[False][k] < 0.5:
+            state = True
+        targets[k] = curves[state][k]
     return targets
 
 
 def lag_response(times, targets, start, tau):
-    """First-order lag of a piecewise-linear target, exact on each step."""
-    g = np.empty_like(targets)
-    g[0] = start
-    for k in range(1, len(times)):
-        h = times[k] - times[k - 1]
-        slope = (targets[k] - targets[k - 1]) / h if h > 0 else 0.0
-        decay = math.exp(-h / tau)
-        g[k] = targets[k] - slope * tau + (g[k - 1] - targets[k - 1] + slope * tau) * decay
-    return g
+    """First-order lag of a piecewise-linear target, exact on each step.
+
+    With e = gate - target, e_k = d_k e_(k-1) + b_k over each step, solved
+    in stretches of up to 600 tau so that no factor overflows.
+    """
+    h = np.diff(times)
+    slope = np.diff(targets) / h
+    decay = np.exp(-h / tau)
+    forced = slope * tau * (decay - 1)
+    e = np.empty_like(targets)
+    e[0] = start - targets[0]
+    k, n = 1, len(times)
+    while k < n:
+        m = min(int(np.searchsorted(times, times[k - 1] + 600 * tau, side="right")), n)
+        if m <= k + 1:
+            e[k] = decay[k - 1] * e[k - 1] + forced[k - 1]
+            k += 1
+            continue
+        growth = np.exp(-(times[k:m] - times[k - 1]) / tau)
+        e[k:m] = growth * (e[k - 1] + np.cumsum(forced[k - 1:m - 1] / growth))
+        k = m
+    return targets + e
 
 
 def first_crossing(times, values, level, rising):
