@@ -39,6 +39,8 @@ DECKS = (
     ("lag_sl", ("lag_sl.dat",)),
     ("rc_pc", ("rc_pc_op.dat", "rc_pc.dat")),
     ("rc_sl", ("rc_sl.dat",)),
+    ("crail_pc", ("crail_pc.dat",)),
+    ("crail_sl", ("crail_sl.dat",)),
     ("upath_sl", ("upath_sl.dat",)),
 )
 DONE = "fit_bench_done"
@@ -329,6 +331,31 @@ def rc_benches(folder):
     return r1, rc_capacitance(folder / "rc_pc.dat", r1), rc_capacitance(folder / "rc_sl.dat", None)
 
 
+def rail_capacitance(path, r1):
+    """Charge that VDD's step pushes into ESD_RC, held at 0, over the step's
+    height, less what R1 (if any) carries from VDD."""
+    data = read_single(path, ["time", "v(vdd)", "v(rc)", "irc"])
+    times, vdd, vrc, current = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    if np.any(np.diff(times) <= 0):
+        raise FitError(f"{path}: time does not run forward")
+    height = vdd[-1] - vdd[0]
+    if height < 0.5 or np.max(np.abs(vrc)) > 1e-6:
+        raise FitError(f"{path}: VDD rises by {height:.3g} V with ESD_RC at up to "
+                       f"{np.max(np.abs(vrc)):.3g} V; expected a step with ESD_RC held at 0")
+    pushed = -current
+    if r1 is not None:
+        pushed = pushed - vdd / r1
+    total = fm.charge(times, pushed)
+    late = np.nonzero(times >= times[-1] - 0.25 * (times[-1] - times[0]))[0][0]
+    tail = fm.charge(times[late:], pushed[late:])
+    if total <= 0:
+        raise FitError(f"{path}: VDD's step pushes no charge into ESD_RC")
+    if abs(tail) > RC_SETTLED * total:
+        raise FitError(f"{path}: {abs(tail) / total:.3g} of the charge comes in the last "
+                       f"quarter of the window")
+    return total / height
+
+
 def upath_bench(folder, ut):
     path = folder / "upath_sl.dat"
     data = read_single(path, ["i-sweep", "v(pad)", "v(vdd)", "ivdd"])
@@ -384,6 +411,8 @@ def fit(args):
     lags = {"pc": lag_bench(folder, "pc", pc_curve, True),
             "sl": lag_bench(folder, "sl", sl_curve, False)}
     r1, c_pc, c_sl = rc_benches(folder)
+    k_pc = rail_capacitance(folder / "crail_pc.dat", r1)
+    k_sl = rail_capacitance(folder / "crail_sl.dat", None)
     up, up_error = upath_bench(folder, ut)
 
     c_rc = 2 * c_pc + 8 * c_sl + bank["rc_cext"][0]
@@ -398,6 +427,7 @@ def fit(args):
                  "rc_cext"):
         lines.append(entry(name, bank[name]))
     lines += [entry("pc_r1", [r1]), entry("pc_crc", [c_pc]), entry("sl_crc", [c_sl]),
+              entry("pc_crail", [k_pc]), entry("sl_crail", [k_sl]),
               entry("pc_law", laws["pc"][0]), entry("sl_law", laws["sl"][0])]
     for name, result in (("pc_tf_up", pc), ("pc_tf_dn", pc), ("sl_tf", sl)):
         lines += [entry(f"{name}_rails", result["rails"]), entry(f"{name}_x", result["x"]),
@@ -428,7 +458,9 @@ def fit(args):
                  f"{up_error['all'][1]:.3f} A, from {fm.UP_ZAP:g} A {100 * up_error['zap'][0]:+.2f}% "
                  f"at {up_error['zap'][1]:.3f} A")
     notes.append(f"ESD_RC: C_rc = 2 C_pc + 8 C_sl + C_ext = {c_rc:.4g} F; "
-                 f"(R1/2) C_rc = {r1 / 2 * c_rc * 1e6:.4g} us")
+                 f"(R1/2) C_rc = {r1 / 2 * c_rc * 1e6:.4g} us; of it tied to VDD: "
+                 f"{k_pc:.4g} F a power clamp, {k_sl:.4g} F a slice, "
+                 f"{(2 * k_pc + 8 * k_sl) / c_rc:.3%} in all")
     lines += [f"# {note}" for note in notes]
     Path(args.out).write_text("\n".join(lines) + "\n")
     for note in notes:

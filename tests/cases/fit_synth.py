@@ -6,7 +6,7 @@ Writes into the current folder every file that model/fit.py fit reads, in
 the block benches' formats, from the laws of doc/model.rst written out here
 again, and expected.json with the values that fit should give back with
 the case netlists fit_bank.spice and fit_env.spice at 27 C. --double doubles
-one input: the law's currents, R1's current (halving R1), the ESD_RC charges,
+one input: the law's currents, R1's current (halving R1), the ESD_RC charges (and the charges that VDD's step couples),
 the gate time constants or the up-path's resistance. --swap exchanges the
 power clamp's fired and latched branches; --flat keeps the slice's gate from
 switching in the lag bench.
@@ -23,6 +23,7 @@ UT = 1.380649e-23 * (TEMP + 273.15) / 1.602176634e-19
 PC_LAW = [1.2, 0.75, 2.5, 0.8, 0.02]
 SL_LAW = [0.8, 0.85, 3.5, 1.5, 0.03]
 R1, C_PC, C_SL, VHOLD = 3.0e5, 4.2e-12, 5.0e-13, 1.6
+K_PC, K_SL = 8e-15, 1.8e-14
 UP = [2.5, 1e-9, 2.0]
 TABLE_RAILS = [0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0]
 CHECK_RAILS = [0.625, 1.25, 2.5, 5.0]
@@ -170,6 +171,22 @@ def rc_file(path, capacitance, r1):
           [[[t, VHOLD, v, i] for t, v, i in zip(times, vrc, current)]])
 
 
+def crail_file(path, capacitance, r1):
+    """VDD steps to VHOLD in 1 ns with ESD_RC held at 0: the coupled charge
+    and R1's current leave ESD_RC through its source"""
+    times = np.unique(np.concatenate([np.arange(0, 10e-9, 0.5e-9), 10e-9 + np.arange(0, 1e-9, 1e-12),
+                                      np.arange(11e-9, 110e-9, 1e-9), [110e-9]]).round(14))
+    phase = np.clip((times - 10e-9) / 1e-9, 0, 1)
+    vdd = VHOLD * 0.5 * (1 - np.cos(math.pi * phase))
+    rate = np.where((phase > 0) & (phase < 1),
+                    VHOLD * 0.5 * math.pi / 1e-9 * np.sin(math.pi * phase), 0.0)
+    current = -capacitance * rate
+    if r1:
+        current = current - vdd / r1
+    write(path, ["time", "v(vdd)", "v(rc)", "irc"],
+          [[[t, v, 0.0, i] for t, v, i in zip(times, vdd, current)]])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--double", choices=["law", "r1", "crc", "tau", "upath"])
@@ -209,6 +226,8 @@ def main():
     write("rc_pc_op.dat", ["vdd", "v(vdd)", "v(rc)", "irc"], [[[VHOLD, VHOLD, 0.0, -VHOLD / r1]]])
     rc_file("rc_pc.dat", C_PC * two["crc"], r1)
     rc_file("rc_sl.dat", C_SL * two["crc"], None)
+    crail_file("crail_pc.dat", K_PC * two["crc"], r1)
+    crail_file("crail_sl.dat", K_SL * two["crc"], None)
 
     up = [UP[0], UP[1], UP[2] * two["upath"]]
     currents = 0.005 * np.arange(161)
@@ -226,6 +245,8 @@ def main():
         "pc_r1": {"values": [r1], "rel": 0.01},
         "pc_crc": {"values": [C_PC * two["crc"]], "rel": 0.01},
         "sl_crc": {"values": [C_SL * two["crc"]], "rel": 0.01},
+        "pc_crail": {"values": [K_PC * two["crc"]], "rel": 0.01},
+        "sl_crail": {"values": [K_SL * two["crc"]], "rel": 0.01},
         "pc_law": {"values": [PC_LAW[0] * two["law"]] + PC_LAW[1:], "rel": 0.01},
         "sl_law": {"values": [SL_LAW[0] * two["law"]] + SL_LAW[1:], "rel": 0.01},
         "sl_up": {"values": up, "rel": 0.01},
