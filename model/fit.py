@@ -12,7 +12,6 @@ parameter file P.
 """
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -21,7 +20,11 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# one thread for numpy's linear algebra: the machine's cores are shared
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 

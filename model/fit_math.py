@@ -170,6 +170,7 @@ def check_law_grid(vd, vg, path):
 
 
 def grid_of(values, step, path, what):
+    """Integer indices of values on a grid of step, or a FitError."""
     index = np.rint(values / step)
     if np.any(np.abs(values - index * step) > 1e-6):
         raise FitError(f"{path}: {what} is off its {step:g} V grid")
