@@ -45,11 +45,13 @@ foreach rail
 + 0.725 0.7375 0.75 0.7625 0.775 0.7875 0.8 0.8125 0.825 0.8375 0.85
 + 0.8625 0.875 0.8875 0.9 0.9125 0.925 0.9375 0.95 0.9625 0.975 0.9875
 + 1 1.025 1.05 1.075 1.1 1.125 1.15 1.175 1.2 1.225 1.25 1.275 1.3
-+ 1.325 1.35 1.375 1.4 1.425 1.45 1.475 1.5 1.525 1.55 1.575 1.6 1.65
-+ 1.7 1.75 1.8 1.85 1.9 1.95 2 2.05 2.1 2.15 2.2 2.25 2.3 2.35 2.4
-+ 2.45 2.5 2.55 2.6 2.65 2.7 2.75 2.8 2.85 2.9 2.95 3 3.05 3.1 3.15
-+ 3.2 3.25 3.3 3.35 3.4 3.45 3.5 3.55 3.6 3.75 3.9 4.05 4.2 4.35 4.5
-+ 4.65 4.8 4.95 5.1 5.25 5.4 5.55 5.7 5.85 6
++ 1.325 1.35 1.375 1.4 1.425 1.45 1.475 1.5 1.525 1.55 1.575 1.6 1.625
++ 1.65 1.675 1.7 1.725 1.75 1.775 1.8 1.825 1.85 1.875 1.9 1.925 1.95
++ 1.975 2 2.025 2.05 2.075 2.1 2.125 2.15 2.175 2.2 2.225 2.25 2.275
++ 2.3 2.325 2.35 2.375 2.4 2.45 2.5 2.55 2.6 2.65 2.7 2.75 2.8 2.85
++ 2.9 2.95 3 3.05 3.1 3.15 3.2 3.25 3.3 3.35 3.4 3.45 3.5 3.55 3.6
++ 3.75 3.9 4.05 4.2 4.35 4.5 4.65 4.8 4.95 5.1 5.25 5.4 5.55 5.7 5.85
++ 6
   alter VDD dc = $rail
   dc VS 195 390 1
   wrdata tf_sl.dat v(vdd) v(s) v(rc) v(gate)
@@ -58,8 +60,8 @@ end
 foreach rail
 + 0.34375 0.51875 0.56875 0.61875 0.66875 0.71875 0.76875 0.81875
 + 0.86875 0.91875 0.96875 1.0375 1.1375 1.2375 1.3375 1.4375 1.5375
-+ 1.675 1.875 2.075 2.275 2.475 2.675 2.875 3.075 3.275 3.475 3.825
-+ 4.425 5.025 5.625
++ 1.6375 1.7375 1.8375 1.9375 2.0375 2.1375 2.2375 2.3375 2.475 2.675
++ 2.875 3.075 3.275 3.475 3.825 4.425 5.025 5.625
   alter VDD dc = $rail
   dc VS 0 390 1
   wrdata tf_sl_check.dat v(vdd) v(s) v(rc) v(gate)
