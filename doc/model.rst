@@ -117,3 +117,117 @@ zap_c          1     tester capacitance, F
 zap_r          1     tester resistance, ohm
 zap_l          1     tester inductance, H
 ============== ===== ===================================================
+
+Fits
+----
+
+``model/fit.py run --header H --netlist N --dir D`` writes the block
+benches of ``model/blocks`` into the run folder ``D``, each with the
+corner's model header and cells netlist in place of its ``.include HEADER``
+and ``.include NETLIST`` lines, copies the kit's ``.spiceinit`` beside them
+and runs them with ``ngspice -b`` one after another. It fails when ngspice
+exits non-zero, when a log holds an error (ngspice exits 0 after most), when
+a deck stops before its last line or when an output is missing or empty.
+``model/fit.py fit --dir D --temp T --bank cells/lisca_bank.spice --env
+benches/env.spice --out P`` reads the outputs, fits and writes the parameter
+file. The bus, strap, chip and ESD_RC values are read from the two netlists
+by their nets: the resistor between VDDk and VDDk+1, the one between a
+slice's pins and the bank's ports (none at a power pad that sits on its
+ports), the chip capacitor on VSSk and its resistor to VDDk, and every
+capacitor from an ESD_RC pin net to another net. ``ut`` is kT/q at ``T``.
+Every bench output is read strictly: a missing file, a garbled or short line,
+a sweep that is not the bench's, or a gate that does not switch fails the
+fit with a message.
+
+Clamp current (``law_pc.sp``, ``law_sl.sp``). A voltage source forces the
+block's internal gate net (``VG xsl.gate 0``: ngspice joins a top-level
+source to a subcircuit's internal node, and the source's current shows it,
+since the buffer's pull-down and rhigh draw from it; fit.py checks that).
+ESD_RC sits on VDD, so the buffer holds its PMOS off and the VDD source's
+current is the clamp's drain current. Drain and gate are swept from 0 to
+6 V in 50 mV steps. The five parameters are fitted by Levenberg-Marquardt on
+ln(I_model/I), over gate at most 0.2 V above the drain and currents of 1 mA
+and more, with a weight exp(-(Vd - Vg)/0.5 V) below the diagonal. The fired
+clamps of the bank sit near gate = drain; with equal weights over the whole
+region the form misses gate = drain by 11% (slice) and 31% (power clamp) at
+tt, because it has no term for the current's rise with drain voltage far
+into saturation (at a 6 V drain and a gate near threshold the fitted law
+reads 65% and 98% low at tt). That region is what the fit neglects. The
+power clamp, one kit instance of 120 fingers, also has a step of 20 to
+40 mA in its current at a drain of 3.5 to 5.3 V that moves with the gate
+(the slice's single-finger devices have none); the law smooths it.
+
+Static transfer (``tf_pc.sp``, ``tf_sl.sp``). The gate over the rail, with
+the rail held and ESD_RC = x * rail from a B-source, at each rail of the
+table and at check rails between them. Each rail is one DC sweep of a path
+that continues from point to point. The power clamp's path takes x from 1.2
+down to 0 from a released buffer (the latched branch), raises the rail to
+6 V at x = 0, where the buffer fires for certain, lowers it back and takes
+x from 0 up to 1.2 with the gate at the rail (the fired branch): below about
+0.8 V a latched buffer does not fire at x = 0 although a fired one stays
+fired. fit.py checks that the latched branch starts released and that the
+fired branch never lies below it. The slice's one inverter is swept x up
+at the table's rails, and down and up at the check rails, where the two
+halves must agree within 1% of the rail. x steps by 0.01, and by 0.0025 from
+0.45 to 0.70 for the slice, whose gain is highest there; the rails are
+closest where the transition moves fastest with the rail. fit.py reports
+the bilinear error at the check rails: for the slice, gate/rail; for the
+power clamp's steps, the x where the curve crosses half the rail. What the
+fit neglects: these are DC curves, and all dynamics is left to the lag.
+
+Gate lag (``lag_pc.sp``, ``lag_sl.sp``). At each rail, ESD_RC steps from the
+rail to 0 with a 1 ns edge (the gate rises) and back after 490 ns (it falls).
+The time constant is the one whose first-order lag, driven by the table's
+target along the same ESD_RC waveform and with the latch of the model,
+crosses the middle of the gate's swing at the same time as the transistors.
+The transistors' gate waits and then slews, so the lag is ahead of it early
+in the swing and behind it late (at a 1.5 V rail the power clamp's gate
+falls from 90% to 10% in 17 ns at tt, the lag in 46 ns). The power clamp's
+rails are 1.2 to 4 V: at 1 V and slow_cold its latched buffer lets go only
+at x = 0 and not within the window, and above 4 V the transient of the
+120-finger clamp stops with 'timestep too small' at slow_cold and fast_hot,
+as its gate crosses the current step above. The model holds the end values
+outside the rails.
+
+ESD_RC (``rc_pc.sp``, ``rc_sl.sp``). R1 is the rail of the hold test,
+``vhold`` = 1.6 V on VDD, over the current that ESD_RC, held at 0, draws
+through it. Each capacitance is the charge into ESD_RC over a 1 ns ramp
+from 0 to ``vhold`` and the 200 ns after it, with VDD held at ``vhold``, over
+``vhold``; for the power clamp the charge that R1 carries during the ramp is
+added back. Neglected: the capacitance's change with voltage (the benches
+give its mean from 0 to 1.6 V), the coupling to VDD, PAD and the buffer
+gates, which are held here but move in the bank, the 8 ohm of ESD_RC wire
+per pitch (the model has one ESD_RC node), and the buffers' gate leakage.
+
+Up-path (``upath_sl.sp``). A current of 0 to 0.8 A in 5 mA steps forced into
+one slice's PAD with every other port at 0; fit.py checks that it all
+reaches VDD. n_up, Is_up and R_up are fitted by Levenberg-Marquardt on the
+relative error of V(PAD) - V(VDD) over 1 mA and more. Neglected: heating,
+and the PMOS gate and well following VDD in the bank (here all sit at 0).
+
+Figures of the runs of ``model/fit.py run`` and ``fit`` on commit 9f292df,
+2026-12-23, with the sign-off's model headers and cells netlist of each
+corner (extracted slice, schematic power clamp), at 27, -20 and 85 C. Law
+errors are the worst of model over transistors minus one at gate = drain,
+in the hold region (1.2 to 2.5 V) and the zap region (2.5 to 5 V).
+
+================================ ============ ============ ============
+figure                           tt           slow_cold    fast_hot
+================================ ============ ============ ============
+power clamp law, hold / zap      +3.6 / -2.4% +4.5 / -3.5% +3.3 / -1.7%
+slice law, hold / zap            +2.7 / -1.5% +3.4 / -2.1% +2.5 / -1.3%
+R1                               308 kohm     337 kohm     281 kohm
+C_pc, C_sl                       4.17, 0.538  4.57, 0.585  3.77, 0.493
+                                 pF           pF           pF
+(R1/2)(2 C_pc + 8 C_sl + C_ext)  1.95 us      2.33 us      1.61 us
+half-rail x at 1.6 V: fired,     0.465,       0.465,       0.475,
+latched, slice                   0.115, 0.534 0.055, 0.505 0.185, 0.565
+slice table, worst bilinear      1.1%         1.8%         0.7%
+error at the check rails
+up-path error from 0.1 A         +0.6%        +0.7%        +0.5%
+================================ ============ ============ ============
+
+Below 0.1 A the up-path fit is off by up to 6% (at 5 mA). ``model/fit.py
+run`` took 130 s at tt on one thread on a machine shared with other jobs
+(the slice's transfer bench 74 s, its law bench 31 s; 85 s in a quieter
+earlier run), and ``fit`` takes about 3 s.
