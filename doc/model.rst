@@ -186,8 +186,8 @@ falls from 90% to 10% in 17 ns at tt, the lag in 46 ns). The power clamp's
 rails are 1.2 to 4 V: at 1 V and slow_cold its latched buffer lets go only
 at x = 0 and not within the window, and above 4 V the transient of the
 120-finger clamp stops with 'timestep too small' at slow_cold and fast_hot,
-as its gate crosses the current step above. The model holds the end values
-outside the rails.
+as its gate crosses the current step above. The model is to hold the end
+values outside the rails.
 
 ESD_RC (``rc_pc.sp``, ``rc_sl.sp``). R1 is the rail of the hold test,
 ``vhold`` = 1.6 V on VDD, over the current that ESD_RC, held at 0, draws
