@@ -211,10 +211,14 @@ ESD_RC (``rc_pc.sp``, ``rc_sl.sp``). R1 is the rail of the hold test,
 through it. Each capacitance is the charge into ESD_RC over a 1 ns ramp
 from 0 to ``vhold`` and the 200 ns after it, with VDD held at ``vhold``, over
 ``vhold``; for the power clamp the charge that R1 carries during the ramp is
-added back. Neglected: the capacitance's change with voltage (the benches
-give its mean from 0 to 1.6 V), the coupling to VDD, PAD and the buffer
-gates, which are held here but move in the bank, the 8 ohm of ESD_RC wire
-per pitch (the model has one ESD_RC node), and the buffers' gate leakage.
+added back. The part tied to VDD (``crail_pc.sp``, ``crail_sl.sp``) is the
+charge that a 1 ns step of VDD from 0 to ``vhold`` pushes into ESD_RC, held
+at 0, over ``vhold``, less what R1 carries; at tt it is 8 fF a power clamp
+and 18 fF a slice, 1.2% of the whole. The rest of each block's capacitance
+is taken as tied to its local VSS. Neglected: the capacitance's change with
+voltage (the benches give its mean from 0 to 1.6 V), the coupling to PAD
+and to the buffers' inner nodes, the 8 ohm of ESD_RC wire per pitch (the
+model has one ESD_RC node), and the buffers' gate leakage.
 
 Up-path (``upath_sl.sp``). A current of 0 to 0.8 A in 5 mA steps forced into
 one slice's PAD with every other port at 0; fit.py checks that it all
