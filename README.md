@@ -80,7 +80,8 @@ is missed. The last two rows are the project's own, beside the locked ones.
 | Gate re-fires after release, own row (`gate_refires`) | at most 0 | extracted | 0 (-20 C) | 0 (-20 C) | 0 (-20 C) |
 | Negative zap, local VSS to pad, own row (`vneg_max`) | at most 6.0 V | schematic | 4.28 V (85 C) | 4.45 V (85 C) | 4.11 V (85 C) |
 | Negative zap, local VSS to pad, own row (`vneg_max`) | at most 6.0 V | extracted | 4.28 V (85 C) | 4.45 V (85 C) | 4.11 V (85 C) |
-| Model hold time against transistors (`model_hold`) | within 10% | model | not built | not built | not built |
+| Model hold time against transistors (`model_hold`) | within 10% | model | -2.4% (1000 against 1025 ns) | -2.0% (1124 against 1147 ns) | -2.5% (841 against 863 ns) |
+| Model hold time, own row (`model_hold_ns`) | at least 600 ns | model | 1000 ns | 1124 ns | 841 ns |
 
 Note that signoff's own table marks the lisca rows "met on the schematic"
 in both views, because the power clamps stay schematics; each run's
@@ -141,8 +142,22 @@ layout-png`: output PMOS at the pad edge (bottom), the slice clamp, the
 output NMOS, then the gate pull-down, the local capacitor and the core
 edge.*
 
-What is not met or not built yet is listed in `signoff/pending`: the
-real-number model and its bench, and the two planted circuit faults.
+The two model rows come from `make model-compare` (`runs/model.md`,
+commit d69f235), which runs the model bench at each corner's own
+temperature (27, -20 and 85 C) on the extracted slice; the CI run repeats
+them. The model runs at one corner in 14 to 17 s for the 10 us hold test,
+against 41 to 42 s for the transistors' deck, after about 1.5 to 2 minutes
+of block benches and fit. It also gives the pad 1 zap within 2 to 8% (the
+model reads high) and the ramp's peak supply current within 14%; its
+sub-microampere clamp current in the ramp is 2 to 17 times the
+transistors', so that figure is not the model's to give.
+
+Nothing of the specification is left in `signoff/pending`. The planted
+faults are `[[fault]]` entries: the trigger resistor R1 at a quarter of its
+length (caught by `hold_time` and by the model's `model_hold_ns`: 215 ns at
+fast_hot), the slice clamp's gate wired to ESD_RC in the schematic and the
+drawn slice alike (caught by `leakage`: 0.6 A at tt), and the slice's
+clamp drains left off the VDD bus (caught by the slice's `lvs`).
 
 One zap deck (eight pads) takes about 2.5 to 3 minutes, one hold run about
 40 seconds and one negative zap deck about 40 seconds on one core.
@@ -165,6 +180,7 @@ failures too:
 | `make mismatch` | the hold bench over 100 fixed-seed samples at tt, 27 C, and 20 at fast_hot, -20 C, in `runs/mismatch.md` |
 | `make compare` | the tt zap of each pad on the schematic and on the extracted slice, in `runs/extracted.md` |
 | `make upath` | the output PMOS up-path, 0 to 0.7 A at -20, 27 and 85 C, in `runs/upath.md` |
+| `make model-compare` | the model beside the transistors at each corner (hold time, pad 1 zap, supply ramp) with run times, in `runs/model.md` |
 
 `make layout` draws the slice into `build/gds/io_slice.gds` and checks its
 taps, `make busres` prints its drawn bus and strap resistances, `make
@@ -172,11 +188,12 @@ slice` runs its sign-off alone, `make layout-png` draws
 `doc/io_slice_layout.png`, and `make plot` draws `doc/zap_pad1.png` from
 the main job's run. `JOBS` sets the cores of the records (default 2).
 
-Tools: GNU make, Python 3 with the klayout module, KLayout, Magic and
-Netgen (for the sign-off's DRC, LVS and extraction), ngspice 45 with the
-kit's OSDI models, `patch`, and `signoff`, the project's sign-off command.
-`make plot` also needs matplotlib (`python3 -m pip install matplotlib`).
-`.ci/run` installs the Debian packages and the klayout module that it uses.
+Tools: GNU make, Python 3 with NumPy (the model's fits), Matplotlib (the
+plots and their cases) and the klayout module, KLayout, Magic and Netgen
+(for the sign-off's DRC, LVS and extraction), ngspice 45 with the kit's OSDI
+models, Icarus Verilog (`iverilog -g2012`, the model), `patch`, and
+`signoff`, the project's sign-off command. `.ci/run` installs the Debian
+packages and the Python modules that it uses where they are missing.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, each row with its reason.
@@ -188,6 +205,17 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | `io_slice` | `cells/io_slice.spice` | PAD VDD VSS ESD_RC PGATE NGATE |
 | `power_clamp` | `cells/power_clamp.spice` | VDD VSS ESD_RC |
 | `lisca_bank` | `cells/lisca_bank.spice` | VDD0..VDD9 VSS0..VSS9 PAD1..PAD8 PGATE1..PGATE8 NGATE1..NGATE8 |
+
+The real-number model, `model/lisca_model.sv` (SystemVerilog, not for
+synthesis, run in Icarus Verilog at a fixed step), gives each clamp's state
+and current and the supply current for a supply waveform through a source
+resistance or for an HBM zap on one pad. It solves the ten positions' VDD
+and VSS bus nodes with their chip capacitance at every 1 ns step, steps
+ESD_RC and each gate through its buffer's fitted transfer curve and lag,
+and takes the clamps' current and the up-path from fitted laws. Every
+parameter comes at run time from a file that `model/fit.py` writes from
+block benches (`model/blocks/`) run on the transistors at the same corner.
+`doc/model.rst` gives its equations, files and fits.
 
 `io_slice` is drawn by `layout/io_slice.py` (`doc/slice_layout.rst`) and
 judged by `signoff/io_slice.toml`, alone and as `io_slice_row`
@@ -236,10 +264,11 @@ clamp's terminal voltages, so the probes survive extraction.
 | `zap.sp` | unpowered bank, each pad zapped in turn for 2 us | `vbuf_max`, `vbuf_spread_pct`, `clamp_jd_max`, `vbuf_padN`, `jd_padN` |
 | `zap_negative.sp` | unpowered bank, pads 1 and 8 zapped in turn at -1 kV for 2 us | `vneg_max`, `vneg_padN` |
 | `hold.sp` | unpowered, VDD pad to 5.0 V through 10 ohm with a 10 ns edge, 10 us | `hold_ns`, `gate_late_max`, `gate_refires` |
-| `ramp.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply | `clamp_ipeak_ma` |
+| `ramp.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply | `clamp_ipeak_ma`, `supply_ipeak_ma` |
 | `step.sp` | 300 mV supply step with a 1 ns edge | `gate_max` |
 | `leak.sp` | settled at the corner's supply | `bank_na` |
 | `slice_pulse.sp` | the slice alone, unpowered, ESD_RC at VSS: 150 mA for 100 ns from 50 ohm into PAD | `vpad_peak` |
+| `model` (`model/bench.py`) | block benches and fit, then the model and the transistors on the hold test (`benches/hold_stimulus.spice`, shared with `hold.sp`), a 1 kV zap on pad 1 and the supply ramp | `hold_model_ns`, `hold_ns`, `hold_error_pct`, `vbuf_model_pad1`, `vbuf_pad1` |
 
 The buffer voltage is V(PAD) minus the VSS bus node of the same slice. A
 gate's hold time runs from the start of the supply edge to its first fall
@@ -250,11 +279,12 @@ early keeps it, so the deck then prints failed figures.
 
 ## Documents
 
-- `doc/datasheet.rst`: the datasheet, a user guide with pins, results, curves, area and limits.
+- [`doc/datasheet.rst`](doc/datasheet.rst): the datasheet, a user guide with pins, results, curves, area and limits.
 - `doc/design_review.rst`: the findings of the plan's review, with the test
   that covers each.
 - `doc/design_notes.rst`: design failures met, with their cause and fix.
 - `doc/slice_layout.rst`: the layout rules and the drawn slice.
+- `doc/model.rst`: the real-number model's equations, its files and its fits.
 - `runs/upath.md`, `runs/crossings.md`, `runs/mismatch.md`,
-  `runs/extracted.md`: the records above.
-- `signoff/pending`: every row, cell and fault not yet met or built.
+  `runs/extracted.md`, `runs/model.md`: the records above.
+- `signoff/pending`: every row, cell and fault not yet met or built (empty now).
