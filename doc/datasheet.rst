@@ -14,8 +14,9 @@ thick-oxide 3.3 V device of the kit, and every clamp is an
 Every figure below names the run that made it and its view: schematic
 (the hand-written cells), extracted (the drawn slice, extracted for
 capacitance, in all eight positions, with the power clamps as schematics)
-or drawn (measured on the layout). The real-number model's figures are
-not in this first cut and are marked "model figures: to come".
+or drawn (measured on the layout), or model (the real-number model,
+``model/lisca_model.sv``, with parameters fitted on the transistors at the
+same corner).
 
 How it works
 ------------
@@ -428,10 +429,17 @@ project's own, beside the specification's.
    * - Model hold time against the transistors (``model_hold``)
      - within 10%
      - model
-     - model figures: to come
-     - model figures: to come
-     - model figures: to come
-     - to come
+     - -2.4% (27 C)
+     - -2.0% (-20 C)
+     - -2.5% (85 C)
+     - 7.5 points
+   * - Model hold time, own (``model_hold_ns``)
+     - at least 600 ns
+     - model
+     - 1000 ns (27 C)
+     - 1124 ns (-20 C)
+     - 841 ns (85 C)
+     - 241 ns
    * - 150 mA pulse, slice alone, PAD to VSS (``slice_pulse``)
      - at most 6.0 V
      - schematic
@@ -514,8 +522,29 @@ the table:
 - ``runs/upath.md`` (``make upath``, schematic): the output PMOS up-path
   of one slice drops 2.30 V at 0.6 A from -20 to 85 C.
 
-Model figures: to come. The real-number model's hold time at each corner,
-its error against the transistors and its run time will be filled in here.
+The two model rows come from ``make model-compare`` (``runs/model.md``,
+commit d69f235), which runs the sign-off's model bench at each corner's
+own temperature: the fit's block benches on the transistors, then the
+model (``model/lisca_model.sv``) and the transistors' own hold deck, with
+the extracted slice in all eight positions. The same record gives, model
+against transistors:
+
+- hold time: 1000 against 1025 ns (tt, 27 C), 1124 against 1147 ns
+  (slow_cold, -20 C), 841 against 863 ns (fast_hot, 85 C);
+- peak buffer voltage of a 1 kV zap on pad 1: 4.58 against 4.39 V, 4.79
+  against 4.46 V, 4.44 against 4.35 V (the model reads 2 to 8% high, on
+  the safe side);
+- peak supply current of the ramp: 0.042 against 0.041 mA, 0.040 against
+  0.041 mA, 0.047 against 0.041 mA. The clamps' own current in the ramp is
+  below a microampere in the transistors, and the model's law reads it 2
+  to 17 times high: do not use the model for sub-microampere currents;
+- run time on one thread: 14 to 17 s for the 10 us hold test against 41 to
+  42 s for the transistors' deck, after 1.5 to 2 minutes of block benches
+  and fit, which a run makes once a corner.
+
+You can use the model for supply sequences and zaps of your own: write a
+stimulus file (``doc/model.rst``) and run it with the parameter file of
+your corner.
 
 Main curves
 -----------
