@@ -195,3 +195,58 @@ V4 come from the first, W1 to W4 from the second.
        1000 times the rails' time constant, lands on the known answers);
        ``runs/model.md`` gives the model's run time beside the
        transistors'.
+
+Findings while the model was built
+----------------------------------
+
+These were found in the model's first runs against the transistors, at tt
+on the extracted slice, and are written up with their figures in
+``doc/design_notes.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Each gate taken from the rails of the step before: a
+       diode-connected clamp turned fully on and off on alternate steps
+       (0.123 A against a known 0.281 A), and the slices re-fired about 500
+       times each after the power pads let go.
+     - serious
+     - The gate of a step is solved with its local rail, to first order in
+       the rail and in ``x``.
+     - ``tests/cases/model_rail.case`` (known rail and supply current);
+       ``gate_refires_model`` of the model bench, 0 at every corner.
+   * - M2
+     - The power pad latched at half the rail on an interpolated curve and
+       crept down over 150 ns: hold time +21%.
+     - serious
+     - The buffer latches as its fired curve leaves the rail.
+     - ``tests/cases/model_timing.case``; ``model_hold`` at every corner.
+   * - M3
+     - ESD_RC's capacitors taken on the VSS pad, where the held supply's
+       bus current lifts the slices' VSS by up to 0.07 V: ESD_RC started
+       late and the hold time read +6%.
+     - moderate
+     - Each block's ESD_RC capacitance is tied to its own local VSS, and
+       the part that the ``crail`` benches measure to its VDD.
+     - ``model_hold`` at every corner (-2.0 to -2.5% in ``runs/model.md``);
+       ``tests/cases/fit_double_crc.case``.
+   * - M4
+     - The kit's model of the 120-finger power clamp, one instance with
+       ``ng=120``, steps by 20 to 40 mA at a drain of 3.5 to 5.3 V; the
+       slice's single-finger devices have no such step. The power clamp's
+       lag bench stops with 'timestep too small' above 4 V at slow_cold and
+       fast_hot.
+     - moderate
+     - Not fixed in the circuit: the lag is fitted from 1.2 to 4 V and held
+       outside, and the law smooths the step. Writing the power clamp as
+       single fingers, as the slice is, would remove it; it is left for a
+       review of the power clamp.
+     - ``doc/model.rst`` (Fits) records it; the zap rows run the clamp as
+       it is.
