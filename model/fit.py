@@ -295,6 +295,20 @@ def lag_bench(folder, block, curve_of, latch):
     return rails, np.array(rises)[order], np.array(falls)[order]
 
 
+def settled_charge(path, times, current, what):
+    """The charge of a current over its window, which must be positive and
+    have settled: at most RC_SETTLED of it in the window's last quarter."""
+    total = fm.charge(times, current)
+    late = np.nonzero(times >= times[-1] - 0.25 * (times[-1] - times[0]))[0][0]
+    tail = fm.charge(times[late:], current[late:])
+    if total <= 0:
+        raise FitError(f"{path}: the charge {what} is not positive")
+    if abs(tail) > RC_SETTLED * total:
+        raise FitError(f"{path}: {abs(tail) / total:.3g} of the charge comes in the last "
+                       f"quarter of the window")
+    return total
+
+
 def rc_capacitance(path, r1):
     """Charge into ESD_RC over its ramp, over the ramp's height."""
     data = read_single(path, ["time", "v(vdd)", "v(rc)", "irc"])
@@ -308,15 +322,7 @@ def rc_capacitance(path, r1):
     first = max(moving[0] - 1, 0)
     if r1 is not None:
         current = current + (vdd - vrc) / r1
-    total = fm.charge(times[first:], current[first:])
-    late = np.nonzero(times >= times[-1] - 0.25 * (times[-1] - times[first]))[0][0]
-    tail = fm.charge(times[late:], current[late:])
-    if total <= 0:
-        raise FitError(f"{path}: the charge into ESD_RC is not positive")
-    if abs(tail) > RC_SETTLED * total:
-        raise FitError(f"{path}: {abs(tail) / total:.3g} of the charge comes in the last "
-                       f"quarter of the window")
-    return total / height
+    return settled_charge(path, times[first:], current[first:], "into ESD_RC") / height
 
 
 def rc_benches(folder):
@@ -348,15 +354,7 @@ def rail_capacitance(path, r1):
     pushed = -current
     if r1 is not None:
         pushed = pushed - vdd / r1
-    total = fm.charge(times, pushed)
-    late = np.nonzero(times >= times[-1] - 0.25 * (times[-1] - times[0]))[0][0]
-    tail = fm.charge(times[late:], pushed[late:])
-    if total <= 0:
-        raise FitError(f"{path}: VDD's step pushes no charge into ESD_RC")
-    if abs(tail) > RC_SETTLED * total:
-        raise FitError(f"{path}: {abs(tail) / total:.3g} of the charge comes in the last "
-                       f"quarter of the window")
-    return total / height
+    return settled_charge(path, times, pushed, "that VDD's step pushes into ESD_RC") / height
 
 
 def upath_bench(folder, ut):

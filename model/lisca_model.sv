@@ -72,21 +72,16 @@ module lisca_model;
     count = n;
   endtask
 
-  // Tables are longer than a vector, so they are read in place.
-  task table_rows(input int fd, input int id, input string name);
+  // Tables are longer than a vector, so they are read in place: a
+  // table's rails (of_x 0) or its x points (of_x 1)
+  task table_grid(input int fd, input int id, input bit of_x, input string name);
     int n;
     if ($fscanf(fd, "%d", n) != 1) $fatal(1, "lisca_model: %s: no count", name);
-    if (n < 2 || n > MAXR) $fatal(1, "lisca_model: %s: %0d rails", name, n);
-    tf_nr[id] = n;
-    for (int i = 0; i < n; i++) tf_rail[id][i] = next_real(fd, name);
-  endtask
-
-  task table_x(input int fd, input int id, input string name);
-    int n;
-    if ($fscanf(fd, "%d", n) != 1) $fatal(1, "lisca_model: %s: no count", name);
-    if (n < 2 || n > MAXX) $fatal(1, "lisca_model: %s: %0d points", name, n);
-    tf_nx[id] = n;
-    for (int i = 0; i < n; i++) tf_x[id][i] = next_real(fd, name);
+    if (n < 2 || n > (of_x ? MAXX : MAXR)) $fatal(1, "lisca_model: %s: %0d points", name, n);
+    if (of_x) tf_nx[id] = n; else tf_nr[id] = n;
+    for (int i = 0; i < n; i++)
+      if (of_x) tf_x[id][i] = next_real(fd, name);
+      else tf_rail[id][i] = next_real(fd, name);
   endtask
 
   task table_values(input int fd, input int id, input string name);
@@ -140,14 +135,14 @@ module lisca_model;
           "pc_law":     begin vector(f, 5, "pc_law"); for (int i = 0; i < 5; i++) law[PC][i] = vals[i]; seen[13] = 1; end
           "sl_law":     begin vector(f, 5, "sl_law"); for (int i = 0; i < 5; i++) law[SL][i] = vals[i]; seen[14] = 1; end
           "sl_up":      begin vector(f, 3, "sl_up"); for (int i = 0; i < 3; i++) up[i] = vals[i]; seen[15] = 1; end
-          "pc_tf_up_rails": begin table_rows(f, TF_UP, "pc_tf_up_rails"); seen[16] = 1; end
-          "pc_tf_up_x":     begin table_x(f, TF_UP, "pc_tf_up_x"); seen[17] = 1; end
+          "pc_tf_up_rails": begin table_grid(f, TF_UP, 0, "pc_tf_up_rails"); seen[16] = 1; end
+          "pc_tf_up_x":     begin table_grid(f, TF_UP, 1, "pc_tf_up_x"); seen[17] = 1; end
           "pc_tf_up":       begin table_values(f, TF_UP, "pc_tf_up"); seen[18] = 1; end
-          "pc_tf_dn_rails": begin table_rows(f, TF_DN, "pc_tf_dn_rails"); seen[19] = 1; end
-          "pc_tf_dn_x":     begin table_x(f, TF_DN, "pc_tf_dn_x"); seen[20] = 1; end
+          "pc_tf_dn_rails": begin table_grid(f, TF_DN, 0, "pc_tf_dn_rails"); seen[19] = 1; end
+          "pc_tf_dn_x":     begin table_grid(f, TF_DN, 1, "pc_tf_dn_x"); seen[20] = 1; end
           "pc_tf_dn":       begin table_values(f, TF_DN, "pc_tf_dn"); seen[21] = 1; end
-          "sl_tf_rails":    begin table_rows(f, TF_SL, "sl_tf_rails"); seen[22] = 1; end
-          "sl_tf_x":        begin table_x(f, TF_SL, "sl_tf_x"); seen[23] = 1; end
+          "sl_tf_rails":    begin table_grid(f, TF_SL, 0, "sl_tf_rails"); seen[22] = 1; end
+          "sl_tf_x":        begin table_grid(f, TF_SL, 1, "sl_tf_x"); seen[23] = 1; end
           "sl_tf":          begin table_values(f, TF_SL, "sl_tf"); seen[24] = 1; end
           "pc_lag_rails":   begin lag_table(f, PC, 0, "pc_lag_rails"); seen[25] = 1; end
           "pc_tau_rise":    begin lag_table(f, PC, 1, "pc_tau_rise"); seen[26] = 1; end

@@ -1,7 +1,5 @@
 """lisca hold plot"""
 
-import argparse
-import shlex
 import sys
 import textwrap
 
@@ -18,15 +16,8 @@ SPAN_US = 10.0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the hold test's gates and rails.")
-    parser.add_argument("dat", help="hold.dat written by benches/hold.sp")
-    parser.add_argument("-o", "--out", default="doc/hold.png")
-    parser.add_argument("--run", default="tt, 27 C, schematic",
-                        help="corner, temperature and view for the caption")
-    parser.add_argument("--commit", default=None, help="commit of the circuits for the caption")
-    parser.add_argument("--command", default=None, help="command named in the caption")
-    args = parser.parse_args()
-    command = args.command or shlex.join(["python3", "scripts/plot_hold.py"] + sys.argv[1:])
+    args, command = waveforms.arguments("Plot the hold test's gates and rails.", "benches/hold.sp",
+                                        "doc/hold.png", "scripts/plot_hold.py")
 
     # read and check
     print(f"{TOOL}: reading {args.dat}", flush=True)

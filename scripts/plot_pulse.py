@@ -1,8 +1,5 @@
 """lisca slice pulse plot"""
 
-import argparse
-import shlex
-import sys
 import textwrap
 
 import waveforms
@@ -20,15 +17,8 @@ SPAN_NS = 200.0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the slice pulse.")
-    parser.add_argument("dat", help="slice_pulse.dat written by benches/slice_pulse.sp")
-    parser.add_argument("-o", "--out", default="doc/slice_pulse.png")
-    parser.add_argument("--run", default="tt, 27 C, schematic",
-                        help="corner, temperature and view for the caption")
-    parser.add_argument("--commit", default=None, help="commit of the circuits for the caption")
-    parser.add_argument("--command", default=None, help="command named in the caption")
-    args = parser.parse_args()
-    command = args.command or shlex.join(["python3", "scripts/plot_pulse.py"] + sys.argv[1:])
+    args, command = waveforms.arguments("Plot the slice pulse.", "benches/slice_pulse.sp",
+                                        "doc/slice_pulse.png", "scripts/plot_pulse.py")
 
     # read and check
     print(f"{TOOL}: reading {args.dat}", flush=True)

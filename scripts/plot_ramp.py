@@ -1,8 +1,5 @@
 """lisca supply ramp plot"""
 
-import argparse
-import shlex
-import sys
 import textwrap
 
 import waveforms
@@ -15,15 +12,8 @@ LIMIT_MA = 1.0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the supply ramp.")
-    parser.add_argument("dat", help="ramp.dat written by benches/ramp.sp")
-    parser.add_argument("-o", "--out", default="doc/ramp.png")
-    parser.add_argument("--run", default="tt, 3.3 V, 27 C, schematic",
-                        help="corner, supply, temperature and view for the caption")
-    parser.add_argument("--commit", default=None, help="commit of the circuits for the caption")
-    parser.add_argument("--command", default=None, help="command named in the caption")
-    args = parser.parse_args()
-    command = args.command or shlex.join(["python3", "scripts/plot_ramp.py"] + sys.argv[1:])
+    args, command = waveforms.arguments("Plot the supply ramp.", "benches/ramp.sp",
+                                        "doc/ramp.png", "scripts/plot_ramp.py")
 
     # read and check
     print(f"{TOOL}: reading {args.dat}", flush=True)

@@ -1,6 +1,8 @@
 """lisca waveform files and plot captions"""
 
+import argparse
 import math
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -87,3 +89,18 @@ def save_png(tool, fig, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     image.quantize(colors=128, method=Image.Quantize.MEDIANCUT).save(out, optimize=True)
     print(f"{tool}: wrote {out} ({out.stat().st_size // 1024} kB)", flush=True)
+
+
+def arguments(description, written_by, out, script):
+    """the plot scripts' command line: the data file, the PNG and the
+    caption's run, commit and command; returns the arguments and the
+    command to name in the caption"""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("dat", help=f"the data file written by {written_by}")
+    parser.add_argument("-o", "--out", default=out)
+    parser.add_argument("--run", default="tt, 27 C, schematic",
+                        help="corner, temperature and view for the caption")
+    parser.add_argument("--commit", default=None, help="commit of the circuits for the caption")
+    parser.add_argument("--command", default=None, help="command named in the caption")
+    args = parser.parse_args()
+    return args, args.command or shlex.join(["python3", script] + sys.argv[1:])
