@@ -321,3 +321,18 @@ its own local VSS, and the fitted part to its local VDD: ESD_RC reads
 0.069 V at 10 ns, 0.135 V at 100 ns and 0.657 V at 1000 ns against the
 transistors' 0.067, 0.137 and 0.653 V, and the hold time 1000 ns against
 1025 ns (-2.4%), at tt on the extracted slice.
+
+Model bench: the power clamp's lag bench stopped under the trigger fault
+------------------------------------------------------------------------
+
+The first whole CI run with the model (commit cc32c8c) passed every row,
+but the trigger resistor fault's model entry found no value: with R1 at a
+quarter of its length, the power clamp's lag bench stopped at tt with
+'timestep too small' 1.3 ns into its first 1 ns step of ESD_RC, as the
+1200 um clamp snapped on, so the model bench failed at every corner. A
+maximum step of 0.5 ns cured the fault's run but made the nominal tt run
+stop instead; a 5 ns edge runs at all three corners, with and without the
+fault, in hand runs of the bench on the sign-off's corner headers. The
+lag's fit drives its target along the bench's own ESD_RC waveform, so the
+slower edge is taken into account: the model's hold time at tt is
+1000.02 ns against 1000.21 ns before.

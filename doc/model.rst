@@ -193,7 +193,8 @@ power clamp's steps, the x where the curve crosses half the rail. What the
 fit neglects: these are DC curves, and all dynamics is left to the lag.
 
 Gate lag (``lag_pc.sp``, ``lag_sl.sp``). At each rail, ESD_RC steps from the
-rail to 0 with a 1 ns edge (the gate rises) and back after 490 ns (it falls).
+rail to 0 with a 1 ns edge, 5 ns for the power clamp (the gate rises), and
+back after 490 ns (it falls).
 The time constant is the one whose first-order lag, driven by the table's
 target along the same ESD_RC waveform and with the latch of the model,
 crosses the middle of the gate's swing at the same time as the transistors.

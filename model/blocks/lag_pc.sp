@@ -9,7 +9,9 @@ lisca fit bench: power clamp gate lag
 
 * parameters
 * ESD_RC = x * rail, with x stepping from 1 to 0 at trise (the gate rises)
-* and back to 1 at tfall (the gate falls), each with a 1 ns edge. Each
+* and back to 1 at tfall (the gate falls), each with a 5 ns edge (with a
+* 1 ns edge the clamp's snap stopped the transient with 'timestep too small'
+* at tt when R1 is at a quarter of its length, the trigger resistor fault). Each
 * window is long enough for the slowest gate, at the lowest rail, to settle;
 * fit.py checks that it has.
 * At x = 1 the buffer is released whichever branch it came from, so the
@@ -21,7 +23,7 @@ lisca fit bench: power clamp gate lag
 * model holds the 4 V values above it. They start at 1.2 V: at 1 V, at
 * slow_cold, the latched buffer lets go only at x = 0 in the transfer bench
 * and not within the window here.
-.param trise=10n tfall=500n tstop=1u tedge=1n
+.param trise=10n tfall=500n tstop=1u tedge=5n
 
 * sources
 VDD vdd 0 1
