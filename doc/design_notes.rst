@@ -336,3 +336,16 @@ fault, in hand runs of the bench on the sign-off's corner headers. The
 lag's fit drives its target along the bench's own ESD_RC waveform, so the
 slower edge is taken into account: the model's hold time at tt is
 1000.02 ns against 1000.21 ns before.
+
+Model: a long comment line in the parameter file
+------------------------------------------------
+
+The second whole CI run (commit fb9d584) passed every row, but the trigger
+resistor fault's model entry still found no value: in the fault's copy,
+under a long temporary path, the fit's first comment line ran past the 400
+characters that the model read of a comment, and the model took the rest
+of the line for entries ('unknown entry'). The model now reads a comment
+to its line's end in pieces, and the model cases' synthetic files begin
+with a comment of 1404 characters, on which the model before the fix stops.
+Run on the fault's own parameter file from that CI run, the model gives a
+hold time of about 215 ns, under the 600 ns of ``model_hold_ns``.

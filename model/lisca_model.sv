@@ -106,7 +106,7 @@ module lisca_model;
   // Every entry of a file: name, count, values. '#' starts a comment line.
   task read_file(input string fname, input bit stimulus);
     int f, got;
-    reg [8*400-1:0] rest;
+    reg [8*256-1:0] rest;
     f = $fopen(fname, "r");
     if (f == 0) $fatal(1, "lisca_model: cannot open %s", fname);
     while (!$feof(f)) begin
@@ -114,7 +114,12 @@ module lisca_model;
       got = $fscanf(f, "%s", key);
       if (got != 1) break;
       if (first_char(key) == "#") begin
-        got = $fgets(rest, f);
+        // the rest of the comment line, however long: $fgets stops at the
+        // line's end or when its buffer is full
+        do begin
+          rest = 0;
+          got = $fgets(rest, f);
+        end while (got > 0 && rest[7:0] != 8'h0a);
         continue;
       end
       if (!stimulus) begin

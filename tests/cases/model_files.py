@@ -86,7 +86,9 @@ def params(case):
 
 def write(path, entries, broken):
     kind, _, name = (broken or "").partition(":")
-    lines = ["# synthetic test file, written by tests/cases/model_files.py"]
+    lines = ["# synthetic test file, written by tests/cases/model_files.py; this comment runs "
+             "on past a thousand characters, as a parameter file's first line does when it "
+             "names long paths:" + " /a/long/path/of/a/run/folder/params.txt," * 30]
     for key, values in entries:
         if kind == "missing" and key == name:
             continue
