@@ -348,4 +348,4 @@ of the line for entries ('unknown entry'). The model now reads a comment
 to its line's end in pieces, and the model cases' synthetic files begin
 with a comment of 1404 characters, on which the model before the fix stops.
 Run on the fault's own parameter file from that CI run, the model gives a
-hold time of about 215 ns, under the 600 ns of ``model_hold_ns``.
+hold time of 254 ns at tt, under the 600 ns of ``model_hold_ns``.
