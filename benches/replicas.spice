@@ -8,7 +8,7 @@ ERD0 rd0 0 vdd0 0 1
 ERG0 rg0 0 xbank.xp0.gate 0 1
 ERS0 rs0 0 0 0 1
 VRI0 rd0 ri0 0
-XREP0 ri0 rg0 rs0 rs0 sg13_hv_nmos w=1200u l=0.6u ng=120
+XREP0 ri0 rg0 rs0 rs0 sg13_hv_nmos w=10u l=0.6u ng=1 m=120
 ERD1 rd1 0 xbank.vdds1 0 1
 ERG1 rg1 0 xbank.xs1.gate 0 1
 ERS1 rs1 0 xbank.vsss1 0 1
@@ -53,4 +53,4 @@ ERD9 rd9 0 vdd9 0 1
 ERG9 rg9 0 xbank.xp9.gate 0 1
 ERS9 rs9 0 vss9 0 1
 VRI9 rd9 ri9 0
-XREP9 ri9 rg9 rs9 rs9 sg13_hv_nmos w=1200u l=0.6u ng=120
+XREP9 ri9 rg9 rs9 rs9 sg13_hv_nmos w=10u l=0.6u ng=1 m=120

@@ -14,20 +14,22 @@ lisca step: 300 mV and 450 mV supply steps, 1 ns edge
 
 * parameters
 * vstep is 0.3 V for gate_max; the control section runs 0.45 V after it
-* for gate_margin_max.
+* for gate_margin_max. The supply ramps from 0 to vlow at the
+* specification's 3.6 V per 20 us, so the run starts from no operating
+* point at all, and settles for eight trigger time constants before the
+* step.
 .param vdd=3.3
 .param vstep=0.3
 .param vlow={vdd-vstep}
-.param tstep=12u
+.param tramp={vlow/3.6*20u}
+.param tstep={tramp+12u}
 .param tfall={tstep+5u}
 .param tstop={tfall+10u}
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 
-* supply step of vstep on the VDD pad
-* The transient starts from the operating point at vlow and settles for
-* eight trigger time constants before the step.
-VSUP vsup 0 pwl(0 {vlow} {tstep} {vlow} {tstep+1n} {vdd} {tfall} {vdd} {tfall+1n} {vlow})
+* supply ramp to vlow, then the step of vstep on the VDD pad
+VSUP vsup 0 pwl(0 0 {tramp} {vlow} {tstep} {vlow} {tstep+1n} {vdd} {tfall} {vdd} {tfall+1n} {vlow})
 RSUP vsup vdd9 1
 
 * the bank, powered, with the VSS pad as ground

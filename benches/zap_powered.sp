@@ -13,20 +13,30 @@ lisca zap_powered: 1 kV HBM on pads 1 and 8, powered bank
 .options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13
 
 * parameters
-* The tester steps at tzap, after the operating point; each run ends
-* 6 us later, past the trigger's time-out, for the supply current.
+* The supply ramps from 0 at the specification's 3.6 V per 20 us, so the
+* run starts from no operating point at all, then settles for tsettle
+* (more than five trigger time constants at wcs passives) before the
+* tester steps at tzap; each run ends 6 us later, past the trigger's
+* time-out, for the supply current.
 .param vdd=3.3
 .param zap_pad=1
-.param tzap=2u
-.param tstop=8u
+.param tramp={vdd/3.6*20u}
+.param tsettle=12u
+.param tzap={tramp+tsettle}
+.param tstop={tzap+6u}
 .csparam vsupply={vdd}
 .csparam tzap={tzap}
 .csparam tstop={tstop}
 
-* supply on the VDD pad through 1 ohm and 10 nH
-VSUP vsup 0 {vdd}
+* supply on the VDD pad through 1 ohm and 10 nH, ramped from 0
+VSUP vsup 0 pwl(0 0 {tramp} {vdd})
 RSUP vsup vsupl 1
 LSUP vsupl vdd9 10n
+
+* step clock: a breakpoint every 2 ns from the zap on, the maximum step
+* within the zap's window, while the ramp and settling take long steps
+VCLK clk 0 pulse(0 1 {tzap} 2n 2n 0 4n)
+RCLK clk 0 1k
 
 * the bank, powered, with the VSS pad as ground
 Xbank vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9

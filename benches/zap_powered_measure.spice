@@ -29,18 +29,18 @@ foreach pad 1 8
   alterparam zap_pad = $pad
   reset
 
-  * operating point: where Newton's method and gmin and source stepping
-  * fail (at -20 C), a transient with the supplies ramped over 20 us finds
-  * it, which keeps every clamp off as the ramp bench does
-  optran 1 1 1 100n 40u 20u
-  tran 0.1n $&tstop 0 2n
+  * no operating point: the deck's sources start at 0 and its supply
+  * ramps up within the transient; a deck may bound the step near the
+  * zap with breakpoints of its own
+  tran 0.1n $&tstop 0 100n
   let tend = 0
   let tend = time[length(time) - 1]
   if tend > 0.999 * tstop
     let lost = 0
-    let pre = time lt tzap
+    let pre = (time lt tzap) * (time ge (tzap - 1u))
 
-    * rails before the step: each position's VDD to its VSS, both trigger ends
+    * rails over the microsecond before the step: each position's VDD to
+    * its VSS, both trigger ends
     let drift = 0
     let trace = 0
     let trace = v(vdd0)

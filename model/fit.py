@@ -588,11 +588,12 @@ def threshold_text(rails, xs, table, rail):
 
 
 def device_width(text, path, name):
-    """total width, w times the number of instances, of device line name"""
-    found = re.findall(rf"^{name}\s[^\n]*?\sw=([0-9.]+)u\b", text, re.M | re.I)
-    if len(found) != 1:
-        raise FitError(f"{path}: {len(found)} lines {name} with w=...u, not one")
-    return float(found[0])
+    """total width of device name, the sum of w over its instances, written
+    either as one line name or one line a finger, name_1 to name_N"""
+    found = re.findall(rf"^{name}(?:_[0-9]+)?\s[^\n]*?\sw=([0-9.]+)u\b", text, re.M | re.I)
+    if not found:
+        raise FitError(f"{path}: no line {name} or {name}_N with w=...u")
+    return sum(float(width) for width in found)
 
 
 def mk_share(path):
