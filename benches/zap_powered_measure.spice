@@ -23,6 +23,7 @@ let isup = vector(2) * 0
 let settle = vector(2) * 0
 let ipeak = vector(2) * 0
 let vrail = vector(2) * 0
+let fire = vector(2) * 0 - 1
 
 let j = 0
 foreach pad 1 8
@@ -110,6 +111,52 @@ foreach pad 1 8
       let vr = vecmax(trace)
     end
 
+    * firing delay at the power pad nearer the zapped pad (position 0 for
+    * pad 1, 9 for pad 8): from the rail rising 0.7 V above ESD_RC, about
+    * the detector's threshold at tt, to ESD_RC falling below half the
+    * rail, both after the step and both interpolated between samples;
+    * a run in which either crossing is missing prints it failed
+    let tfire = -1
+    let up = 0
+    let rc = 0
+    let lo = 0
+    if $pad = 1
+      let up = v(vdd0)
+      let rc = v(xbank.rc0)
+      let lo = 0 * up
+    else
+      let up = v(vdd9)
+      let rc = v(xbank.rc9)
+      let lo = v(vss9)
+    end
+    if length(rc) < 2
+      let lost = lost + 1
+    else
+      let n = length(time)
+      let ta = time[0, n - 2]
+      let tb = time[1, n - 1]
+      let after = ta ge tzap
+      * rail minus ESD_RC rising through 0.7 V
+      let d = up - rc - 0.7
+      let d0 = d[0, n - 2]
+      let d1 = d[1, n - 1]
+      let hit = after * (d0 lt 0) * (d1 ge 0)
+      let tc = ta + (0 - d0) * (tb - ta) / (d1 - d0 + 1 - hit)
+      let tthr = vecmin(tc * hit + 1 * (1 - hit))
+      * half the rail minus ESD_RC rising through 0, after that
+      let d = (up - lo) / 2 - (rc - lo)
+      let d0 = d[0, n - 2]
+      let d1 = d[1, n - 1]
+      let hit = (ta ge tthr) * (d0 lt 0) * (d1 ge 0)
+      let tc = ta + (0 - d0) * (tb - ta) / (d1 - d0 + 1 - hit)
+      let thalf = vecmin(tc * hit + 1 * (1 - hit))
+      if tthr < 1
+        if thalf < 1
+          let tfire = (thalf - tthr) * 1e9
+        end
+      end
+    end
+
     * supply current over the last microsecond, trapezoid average
     let ia = 0
     let trace = 0
@@ -134,6 +181,7 @@ foreach pad 1 8
       let vbuf[j] = vb
       let vrail[j] = vr
       let isup[j] = ia * 1e6
+      let fire[j] = tfire
       if drift le 0.01
         if ip ge 0.55
           if ip le 0.67
@@ -160,6 +208,12 @@ foreach pad 1 8
     echo "vbuf_powered_pad$pad = $&shown"
     let shown = isup[j]
     echo "isup_after_ua_pad$pad = $&shown"
+    if fire[j] < 0
+      echo "firing_ns_pad$pad = failed"
+    else
+      let shown = fire[j]
+      echo "firing_ns_pad$pad = $&shown"
+    end
     let shown = passed[j]
     echo "powered_checks_pad$pad = $&shown"
   else
@@ -186,5 +240,11 @@ else
   echo "vbuf_powered = $&shown"
   let shown = vecmax(isup)
   echo "isup_after_ua = $&shown"
+end
+if vecmin(fire) < 0
+  echo "firing_ns = failed"
+else
+  let shown = vecmax(fire)
+  echo "firing_ns = $&shown"
 end
 .endc

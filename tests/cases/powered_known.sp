@@ -3,12 +3,16 @@ lisca zap_powered case: stand-in bank with known figures
 * parameters
 * swap exchanges the two pads' buffer voltage and supply current; ipk1
 * and ipk8 are the tester's peaks; off8 moves VDD5 before the step of
-* pad 8's run; tquit stops the transient.
+* pad 8's run; tquit stops the transient; fall0 is the share of the rail
+* that ESD_RC at position 0 falls by in 10 ns, tf9 the fall time of ESD_RC
+* at position 9.
 .param swap=0
 .param ipk1=0.61
 .param ipk8=0.62
 .param off8=0
 .param tquit=1
+.param fall0=1
+.param tf9=10n
 .param vdd=3.3
 .param zap_pad=1
 .param tzap=2u
@@ -57,8 +61,8 @@ VDD6 vdd6 vss6 PWL(0 {vdd+1m} {tzap} {vdd+1m} {tzap+10n} {vdd+1} {tzap+300n} {vd
 VDD7 vdd7 vss7 PWL(0 {vdd+1m} {tzap} {vdd+1m} {tzap+10n} {vdd+1} {tzap+300n} {vdd+1m})
 VDD8 vdd8 vss8 PWL(0 {vdd+1m} {tzap} {vdd+1m} {tzap+10n} {vdd+1.5} {tzap+300n} {vdd+1m})
 VDD9 vdd9 vss9 PWL(0 {vdd+1m} {tzap} {vdd+1m} {tzap+10n} {vdd+1} {tzap+300n} {vdd+1m})
-VRC0 xbank.rc0 0 {vdd}
-VRC9 xbank.rc9 vss9 PWL(0 {vdd-4m} {tzap} {vdd-4m} {tzap+10n} 0 {tzap+300n} {vdd-4m})
+VRC0 xbank.rc0 0 PWL(0 {vdd} {tzap} {vdd} {tzap+10n} {vdd*(1-fall0)} {tzap+300n} {vdd})
+VRC9 xbank.rc9 vss9 PWL(0 {vdd-4m} {tzap} {vdd-4m} {tzap+tf9} 0 {tzap+300n} {vdd-4m})
 VRC1 xbank.rc1 vss1 {vdd}
 VGS1 xbank.xs1.gate vss1 PWL(0 0 {tzap} 0 {tzap+10n} {vdd+1} {tzap+300n} 0)
 VGP0 xbank.xp0.gate 0 PWL(0 0 {tzap} 0 {tzap+10n} {vdd+1} {tzap+300n} 0)
