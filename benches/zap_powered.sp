@@ -10,7 +10,11 @@ lisca zap_powered: 1 kV HBM on pads 1 and 8, powered bank
 .lib cornerCAP.lib cap_typ
 
 * options
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13
+* vntol 10 uV: with the default 1 uV, Newton's method cycled on the
+* supply's nodes (vdd9, vsupl) while 1 A flowed through the 10 nH, at
+* the firing (ff, 85 C) and at the lock-out's release (ff, -20 C), and the
+* runs stopped with 'timestep too small' (doc/design_notes.rst)
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 vntol=1e-5
 
 * parameters
 * The supply ramps from 0 at the specification's 3.6 V per 20 us, so the
@@ -32,11 +36,6 @@ lisca zap_powered: 1 kV HBM on pads 1 and 8, powered bank
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})
 RSUP vsup vsupl 1
 LSUP vsupl vdd9 10n
-
-* step clock: a breakpoint every 2 ns from the zap on, the maximum step
-* within the zap's window, while the ramp and settling take long steps
-VCLK clk 0 pulse(0 1 {tzap} 2n 2n 0 4n)
-RCLK clk 0 1k
 
 * the bank, powered, with the VSS pad as ground
 Xbank vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9

@@ -31,8 +31,7 @@ foreach pad 1 8
   reset
 
   * no operating point: the deck's sources start at 0 and its supply
-  * ramps up within the transient; a deck may bound the step near the
-  * zap with breakpoints of its own
+  * ramps up within the transient
   tran 0.1n $&tstop 0 100n
   let tend = 0
   let tend = time[length(time) - 1]
