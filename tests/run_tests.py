@@ -1,6 +1,6 @@
 """lisca test runner
 
-    python3 tests/run_tests.py [NAME ...]
+    python3 tests/run_tests.py [-j N] [NAME ...]
 
 Every tests/cases/NAME.case is one case, a TOML file:
 
@@ -15,8 +15,14 @@ temporary folder, with REPO and CASES set to the project's root and to
 tests/cases; the folder is removed when the case passes and kept when it
 fails. A case named in tests/cases/known_misses.txt counts as failed but
 leaves the exit status at 0.
+
+Cases run side by side on N workers (-j, default: the cores that this
+process may use). Each case's lines are printed in the cases' order once
+it and every case before it have finished, so the log reads as a run on
+one core would.
 """
 
+import argparse
 import os
 import re
 import shutil
@@ -24,6 +30,7 @@ import subprocess
 import sys
 import tempfile
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -84,35 +91,61 @@ def run_case(case, folder):
     return problems
 
 
+def check_case(name):
+    """Loads and runs one case; returns its problems and its kept folder."""
+    folder = None
+    try:
+        case = load_case(name)
+        folder = Path(tempfile.mkdtemp(prefix=f"lisca_{name}_"))
+        problems = run_case(case, folder)
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        problems = [f"cannot run: {error}"]
+    if not problems:
+        shutil.rmtree(folder)
+    return problems, folder
+
+
+def workers(text):
+    """A -j value: a whole number of at least 1."""
+    count = int(text)
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"-j must be at least 1, not {count}")
+    return count
+
+
 def main():
-    names = sys.argv[1:] or sorted(path.stem for path in CASES.glob("*.case"))
+    parser = argparse.ArgumentParser(description="Runs the lisca test cases.")
+    parser.add_argument("-j", "--jobs", type=workers, default=len(os.sched_getaffinity(0)),
+                        help="cases run side by side (default: the cores this process may use)")
+    parser.add_argument("names", nargs="*", metavar="NAME", help="cases to run (default: all)")
+    arguments = parser.parse_args()
+    names = arguments.names or sorted(path.stem for path in CASES.glob("*.case"))
     misses = known_misses()
     passed, failed, unexpected = 0, 0, 0
-    for number, name in enumerate(names, start=1):
-        print(f"[{number}/{len(names)}] {name} ... ", end="", flush=True)
-        folder = None
-        try:
-            case = load_case(name)
-            folder = Path(tempfile.mkdtemp(prefix=f"lisca_{name}_"))
-            problems = run_case(case, folder)
-        except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
-            problems = [f"cannot run: {error}"]
-        if not problems:
-            passed += 1
-            shutil.rmtree(folder)
-            note = " (listed in known_misses.txt)" if name in misses else ""
-            print(f"ok{note}", flush=True)
-            continue
-        failed += 1
-        if name in misses:
-            print(f"FAILED, known miss: {misses[name]}")
-        else:
-            unexpected += 1
-            print("FAILED")
-        for problem in problems:
-            print(f"    {problem}")
-        if folder:
-            print(f"    kept {folder}")
+    pool = ThreadPoolExecutor(max_workers=arguments.jobs)
+    results = [pool.submit(check_case, name) for name in names]
+    try:
+        for number, (name, result) in enumerate(zip(names, results), start=1):
+            print(f"[{number}/{len(names)}] {name} ... ", end="", flush=True)
+            problems, folder = result.result()
+            if not problems:
+                passed += 1
+                note = " (listed in known_misses.txt)" if name in misses else ""
+                print(f"ok{note}", flush=True)
+                continue
+            failed += 1
+            if name in misses:
+                print(f"FAILED, known miss: {misses[name]}")
+            else:
+                unexpected += 1
+                print("FAILED")
+            for problem in problems:
+                print(f"    {problem}")
+            if folder:
+                print(f"    kept {folder}")
+    finally:
+        # on an interrupt or a crash, cases not yet started never start
+        pool.shutdown(wait=True, cancel_futures=True)
     print(f"{passed} passed, {failed} failed")
     sys.exit(1 if unexpected else 0)
 
