@@ -121,7 +121,13 @@ The I/O slice, ``io_slice`` (``cells/io_slice.spice``), is drawn at an
      - inout
      - VDD
      - TopMetal2, pad edge
-     - the I/O pad, to the output drains
+     - the I/O pad, to the output drains. Capacitance 2.71 pF at 0 V and
+       2.71 pF at 3.3 V on the pad (small signal, tt, 27 C, bank powered
+       at 3.3 V); leakage at 3.3 V on the pad 4.96 nA out of the pad
+       (fast_hot, 85 C, supply at 3.6 V). Both extracted, from ``signoff
+       sim signoff/lisca.toml pad_cap --corner tt`` and ``--corner
+       fast_hot``, circuits of commit 6327eb1, bench of commit b0bb8ea
+       (``benches/pad_cap.sp``, pad 1)
    * - VDD
      - supply
      - VDD

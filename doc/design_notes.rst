@@ -698,3 +698,24 @@ against the supply, the detector now sees the rail and fires as well.
 Fix: not made; the fault stands in ``signoff/pending`` until the leak
 bench runs through on the faulted copy or the fault is aimed at a row that
 it fails without stopping.
+
+Pad capacitance bench: a charge probe that lost the leakage
+-----------------------------------------------------------
+
+The pad capacitance bench reads the charge into the pad from a 1 pF
+capacitor that a source charges with the pad source's current, with
+1e15 ohm across it for a DC path. Its first form was a current-controlled
+source, on at the operating point too. In the case whose leakage resistor
+goes to 6.6 V, the pad draws 20 nA at the operating point, so the probe
+started at -2e7 V, and at that size ngspice's relative tolerance swamped
+the picocoulombs of the sweeps: the leakage read +10.0 nA instead of
+-10 nA, while the case with the resistor to 0 V (no current at the
+operating point) read the right +10.0 nA. A source gated by ``u(time)``
+read about 0, since ngspice's ``u(0)`` is 0.5. Cause: the probe's
+starting point depended on the pad's current at the operating point.
+Fix: a behavioural source that is off at the operating point
+(``time > 0 ? i(VPAD) : 0``), so the probe starts at 0; the two cases now
+read +10.0 and -10.0 nA (``pad_cap_known``, ``pad_cap_known_out``). A
+first draft also wrote ``let ok[0] = c0 > 0``, which ngspice reads as
+output redirection to a file named 0, so every figure failed; the deck
+uses ``gt``.

@@ -142,6 +142,15 @@ in `doc/design_notes.rst`. The records outside CI add these figures:
 - `runs/upath.md`: the up-path of one slice's output PMOS drops 2.30 V at
   0.6 A from -20 to 85 C (schematic).
 
+The pad's load and leakage (`signoff sim signoff/lisca.toml pad_cap
+--corner tt`, then `--corner fast_hot`, circuits of commit 6327eb1,
+bench of commit b0bb8ea, extracted, bank powered at the corner's
+supply): 2.71 pF at 0 V and 2.71 pF at 3.3 V on the pad at tt, 27 C;
+at fast_hot, 85 C, with the pad at 3.3 V and the supply at 3.6 V,
+4.96 nA flows out of the pad (`pad_leak_3v3_na` = -4.96), since the
+output PMOS's current from the higher supply outweighs the output
+NMOS's off current.
+
 ![Zap on pad 1 of the powered bank](doc/zap_powered_pad1.png)
 
 *Zap on pad 1 of the bank powered at 3.3 V, tt and 27 C, schematic,
@@ -182,7 +191,9 @@ One powered-zap deck (pads 1 and 8, 8 us each) took 4.7 to 9.4 minutes
 on one core, one CDM deck (eight discharges of 10 ns) 8.6 to 9.4 minutes,
 one hold run about 1 to 1.5 minutes and one zap deck about 3 minutes, on
 a machine shared with other runs (`signoff sim`, circuits of commit
-e2632bd).
+e2632bd). The pad capacitance bench took 16 s of CPU a corner with
+`signoff sim` (extracted, tt, slow_cold and fast_hot, circuits of commit
+6327eb1), about 9 s of it in ngspice.
 
 ## Running it
 
@@ -298,6 +309,7 @@ clamp's terminal voltages, so the probes survive extraction.
 | `step.sp` | 300 mV, then 450 mV supply step with a 1 ns edge, each from its own operating point | `gate_max` (300 mV), `gate_margin_max` (450 mV) |
 | `zap_powered.sp` | bank powered at the corner's supply through 1 ohm and 10 nH; pads 1 and 8 zapped in turn at 1 kV from the operating point, 8 us each (`benches/zap_powered_measure.spice` holds its probes and control) | `vbuf_powered`, `isup_after_ua`, `powered_settle_mv`, and per pad `vbuf_powered_padN`, `isup_after_ua_padN`, `powered_ipeak_a_padN`, `vrail_powered_padN` |
 | `leak.sp` | settled at the corner's supply | `bank_na` |
+| `pad_cap.sp` | bank powered by a supply ramp of 3.6 V per 20 us to the corner's supply; pad 1 held by a source at 0 V, then 3.3 V, and ramped 40 mV up and down at 1 mV/ns at each (`benches/pad_cap_measure.spice` holds its stimulus, charge probe and control); no row judges it | `pad_cap_0v_pf`, `pad_cap_3v3_pf` (small-signal capacitance), `pad_leak_3v3_na` (current into the pad at 3.3 V), `pad_leak_drift_na` |
 | `cdm.sp` | unpowered bank, field-induced CDM (`cdm_tester`: 0.5 pF to the field plate at each VSS position, a 3 nH and 74 ohm discharge head) on pads 1 and 8 at +-125 and +-250 V, 10 ns each; `benches/cdm_measure.py` reads the runs | `cdm_vbuf_125`, `cdm_vbuf`, `cdm_rail`, `cdm_jd`, `cdm_ipeak`, and each run's own |
 | `slice_pulse.sp` | the slice alone, unpowered, ESD_RC at VSS: 150 mA for 100 ns from 50 ohm into PAD | `vpad_peak` |
 | `model` (`model/bench.py`) | block benches and fit, then the model and the transistors on the hold test (`benches/hold_stimulus.spice`, shared with `hold.sp`), a 1 kV zap on pad 1 and the supply ramp | `hold_model_ns`, `hold_ns`, `hold_error_pct`, `vbuf_model_pad1`, `vbuf_pad1` |
