@@ -19,8 +19,9 @@
 *
 * The charge is read from CQ, which BQ charges with the pad's current:
 * the simulator integrates both with the same formula at the same time
-* points, so the figure does not depend on the step. The reads fall on
-* the source's breakpoints, which are time points.
+* points, so the figure does not depend on the step. The sweeps' reads
+* fall on the source's breakpoints, which are time points; the leakage
+* windows' reads, where the charge grows linearly, are interpolated.
 
 * parameters
 * h: half the swing; tr: half a ramp; th: hold; tset: settling after the
