@@ -204,6 +204,11 @@ make           # the main job: the eight-pad zap at tt, 27 C, on the schematic, 
 make test      # the test cases, the drawn slice, then signoff run on signoff/io_slice.toml and signoff/lisca.toml
 ```
 
+The test cases (`python3 tests/run_tests.py [-j N] [NAME ...]`) run side
+by side on every core that the process may use unless `-j` says
+otherwise, and print their lines in the cases' order. On this machine all
+194 took 435 s of CPU and 313 s with `-j 2` (commit a0a63d1).
+
 Records too long for CI are make targets whose results are committed,
 failures too:
 
