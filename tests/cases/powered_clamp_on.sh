@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# powered zap deck with the slice 1 clamp gate held at its VDD
+# powered zap deck with the slice 1 clamp gate held at its VDD, pad 1 only,
+# in a short window
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
@@ -16,7 +17,15 @@ cat "$work/on.spice" >> "$work/cells/io_slice.spice"
 sed -i -E 's/^(XS1 .* NGATE1) io_slice$/\1 io_slice_on/' "$work/cells/lisca_bank.spice"
 echo "slices held: $(grep -cE '^XS1 .* io_slice_on$' "$work/cells/lisca_bank.spice")"
 
-# run both zaps at tt, 27 C
+# pad 1 alone, 2 us of settling and 2 us after the zap: the held clamp
+# draws its current from the start, so a short window shows it
+sed -i -E 's/^foreach pad 1 8$/foreach pad 1/' "$work/benches/zap_powered_measure.spice"
+sed -i -E 's/^\.param tsettle=12u$/.param tsettle=2u/; s/^\.param tstop=\{tzap\+6u\}$/.param tstop={tzap+2u}/' \
+  "$work/benches/zap_powered.sp"
+echo "pads run: $(grep -cE '^foreach pad 1$' "$work/benches/zap_powered_measure.spice")"
+echo "short window: $(grep -cE '^\.param (tsettle=2u|tstop=\{tzap\+2u\})$' "$work/benches/zap_powered.sp")"
+
+# run the zap at tt, 27 C
 mkdir "$work/run"
 cp "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/run/"
 echo "powered_clamp_on: running the changed powered zap deck in $work"
