@@ -249,12 +249,9 @@ XMU_2 ESD_RC lkb VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1
 
 * ESD_RC pull-down
 * MK pulls the whole ESD_RC bus low, so every clamp turns on as in an
-* unpowered zap, the power pads through their own buffers. At 200 um it
-* dropped ESD_RC so fast that powered zaps at ff and 85 C stopped with
-* 'timestep too small' at the firing; 100 um costs 0.08 V of pad voltage
-* there. A second pull-down that fired this pad's buffer directly (its
-* node n2) stopped runs in the same way at 8 um and 20 um, and is left
-* out.
+* unpowered zap. At 200 um it dropped ESD_RC so fast that powered zaps at
+* ff and 85 C stopped with 'timestep too small' at the firing; 100 um
+* costs 0.08 V of pad voltage there.
 XMK_1 ESD_RC kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMK_2 ESD_RC kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMK_3 ESD_RC kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
@@ -265,5 +262,14 @@ XMK_7 ESD_RC kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMK_8 ESD_RC kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMK_9 ESD_RC kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 XMK_10 ESD_RC kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+
+* direct drive of this pad's clamp, 20 um as two fingers
+* MKB pulls n2 low from the coupled node kg, so the 120 um last stage
+* drives this pad's clamp gate two stages after the detector's buffer,
+* instead of waiting for ESD_RC to fall through the first stage. It lets
+* go with kg, about 100 ns after a firing, and the trigger then holds the
+* clamp as in an unpowered zap.
+XMKB_1 n2 kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
+XMKB_2 n2 kg VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1
 
 .ends power_clamp
