@@ -58,7 +58,7 @@ the rail's rise as the clamp lets go held the gate part-way down for
 about 150 ns.
 
 Detector. Each power pad's powered-zap detector (``MD`` into ``RD``, its
-buffer to ``db``, the pull-down ``MK``, the lock-out ``lk`` and
+buffer to ``db``, the pull-down ``MK`` and ``MKB``, the lock-out ``lk`` and
 the release PMOS ``XMU``) is stepped after the rails and ESD_RC, with the
 pad's local rail ``v`` and VSS ``V_ss``::
 
@@ -85,8 +85,9 @@ inverter's gain as ``lk`` rises or falls past the trip, and XMU turns on
 and off with it over a span of ``lk``, not at one level. MK and XMU are
 conductances in the ESD_RC equation, whose step then solves
 ``C_rc dV_rc/dt = sum_j G_j (V_j - V_rc) + coupling`` exactly over the
-step for the trigger resistors, MK and XMU together. The power pad's own
-gate follows its buffer from ESD_RC, as in an unpowered zap. When XMU has pulled ESD_RC near the rail the
+step for the trigger resistors, MK and XMU together. From a firing until
+``kg`` first falls below ``off``, MKB holds the buffer's ``n2`` low: that
+pad's gate target is the rail. When XMU has pulled ESD_RC near the rail the
 detector falls, ``lk`` empties, XMU lets go as ``lk`` passes back through
 the trip, and the detector re-arms. A rise of the rail while the detector has fired
 lifts ``db`` and so ``kg`` again, as in the circuit.
@@ -167,7 +168,7 @@ pc_mk          1     MK's width over the power clamp's (must be positive)
 ============== ===== ===================================================
 
 Each detector table is held at its end values outside its rails. The
-model's output table adds ``kg``, ``lk``, ``mk`` (from a firing until ``kg`` falls below ``off``) and ``mu``
+model's output table adds ``kg``, ``lk``, ``mk`` (MKB holding) and ``mu``
 (XMU's share of its conductance) of positions 0 and 9.
 
 The stimulus file:
@@ -279,7 +280,7 @@ ESD_RC = rail - d from a B-source, d swept up from 0 to 1.5 V in 2 mV steps,
 a DC sweep, the limit of a slow ramp of ESD_RC down from the rail. The
 threshold is d where ``db`` crosses half the rail. fit.py checks that
 ``db`` starts below 0.1 of the rail and ends above 0.9. In DC ``kg`` sits
-at 0, so MK does not act.
+at 0, so MK and MKB do not act.
 
 Pull-down (``kg_pc.sp``). VDD rises from 0 to the rail (1.2 to 4 V) in
 10 ns, as the hold test's edge, with ESD_RC free on the power clamp's own
@@ -293,7 +294,9 @@ there. ``off`` is found by bisection so that ESD_RC, stepped as the model
 steps it (R1 and ``C_pc`` from the ESD_RC benches, MK's conductance from
 that ``kg``), first reaches 0.1 of the rail when the transistors' ESD_RC
 does. The fit takes MK's exponential alone; the model bounds it by
-MK's device law (above).
+MK's device law (above). Neglected: the gradual turn-on of MKB, which the
+model takes as the pad's gate driven from the firing until ``kg`` falls
+below ``off``.
 
 Lock-out (``lk_pc.sp``). The rail held at 1.2 to 4 V and ESD_RC forced from
 the rail down to 0 in 5 ns at 10 ns (the detector fires) and back at 3 us,
@@ -315,7 +318,8 @@ in its drain (a conductance at ESD_RC = 0 stands for it up to the rail).
 The power clamp's other transient benches hold the detector's timers:
 ``kg_pc.sp`` holds ``lk`` at 0, ``rc_pc.sp`` holds ``lk`` and ``kg`` at 0 (ESD_RC held at 0 fires the
 detector, and XMU and MK would draw from VRC), ``crail_pc.sp`` and
-``lag_pc.sp`` hold ``kg`` at 0 (so that the lag times the buffer alone). In DC, the transfer and law
+``lag_pc.sp`` hold ``kg`` at 0 (so that the lag times the buffer alone; the
+model drives the gate through MKB separately). In DC, the transfer and law
 benches of the power clamp at slow_cold and fast_hot meet a few points
 where ngspice's source stepping fails and a transient operating point
 finds the point; ``fit.py run`` accepts that only when the log says the

@@ -525,7 +525,11 @@ module lisca_model;
         // as soon as the latched curve leaves VSS (above 0.1); between
         // table points an interpolated value is no state of the buffer.
         ratio = transfer(latched[k] ? TF_DN : TF_UP, rail[k], x);
-        if (!latched[k] && ratio < 0.9) begin
+        if (mk_on[k]) begin
+          // MKB holds the buffer's n2 low: the gate is driven to the rail
+          latched[k] = 0;
+          ratio = 1.0;
+        end else if (!latched[k] && ratio < 0.9) begin
           latched[k] = 1;
           ratio = transfer(TF_DN, rail[k], x);
         end else if (latched[k] && ratio > 0.1) begin
@@ -599,8 +603,8 @@ module lisca_model;
   //             being the same device; at most the clamp law's current
   //             at gate kg and drain ESD_RC, times MK's width share pc_mk,
   //             over ESD_RC
-  //   mk_on     from a firing until kg first falls below off (recorded
-  //             in the output table only)
+  //   MKB       from a firing until kg first falls below off, the pad's
+  //             gate is driven to its rail
   //   lk        charges towards the rail with tau_lk while fired, else
   //             empties as exp(-dt / tau_empty)       (XMPL, XRUP, XCL, XMLD)
   //   release   ESD_RC tied to the pad's VDD through the release PMOS
