@@ -10,8 +10,8 @@ lisca step: 300 mV and 450 mV supply steps, 1 ns edge
 .lib cornerCAP.lib cap_typ
 
 * options
-* vntol 10 uV, as in the powered zap and the hold test (doc/design_notes.rst)
-.options method=gear reltol=1e-4 vntol=1e-5
+* vntol 100 uV, as in the powered zap and the hold test (doc/design_notes.rst)
+.options method=gear reltol=1e-4 vntol=1e-4
 
 * parameters
 * vstep is 0.3 V for gate_max; the control section runs 0.45 V after it

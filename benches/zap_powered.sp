@@ -10,11 +10,12 @@ lisca zap_powered: 1 kV HBM on pads 1 and 8, powered bank
 .lib cornerCAP.lib cap_typ
 
 * options
-* vntol 10 uV: with the default 1 uV, Newton's method cycled on the
-* supply's nodes (vdd9, vsupl) while 1 A flowed through the 10 nH, at
-* the firing (ff, 85 C) and at the lock-out's release (ff, -20 C), and the
-* runs stopped with 'timestep too small' (doc/design_notes.rst)
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 vntol=1e-5
+* vntol 100 uV: with amperes in the bank, Newton's method could not meet
+* the default 1 uV (nor 10 uV) on nodes that sit near VSS, so runs
+* stopped with 'timestep too small' at the firing (ff, 85 C) and as a
+* power pad's buffer flipped at the lock-out's release (ff and tt, -20 C);
+* 100 uV is far below every figure's resolution (doc/design_notes.rst)
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 vntol=1e-4
 
 * parameters
 * The supply ramps from 0 at the specification's 3.6 V per 20 us, so the
