@@ -73,10 +73,18 @@ XRPD8 rpd8 opg8 ov8 ov8 sg13_hv_pmos w=25u l=0.5u ng=1
 
 * control
 * Each run writes cdm_padP_LEVEL.dat; benches/cdm_measure.py reads them
-* and prints the figures, failed for any run that is missing, short or
-* lacks a trace.
+* and prints the figures, failed for any run that is missing, short, lacks
+* a trace or has not settled.
+* Each run lasts 4 ns. The tester's 74 ohm and the chip's 5 pF discharge it
+* in about 2 ns, and every figure peaks within 0.7 ns. The measure script
+* holds a run's figures only if, over its last nanosecond, the tester
+* current stays within 1% of its peak, the buffer voltage, the rail and the
+* density within half of theirs, and none of the four rises by more than 1%
+* of its peak. The 10 ns runs at every sign-off point met that from 1.92 ns
+* on at the latest (slow_cold, 85 C, -125 V), so 4 ns leaves 1.08 ns.
 .control
 set num_threads=1
+set window = 4n
 set wr_singlescale
 set wr_vecnames
 save v(xbank.padi1) v(xbank.padi8) v(vdd0) v(vdd9) v(vss9)
@@ -100,7 +108,7 @@ foreach pad 1 8
     alterparam cdm_pad = $pad
     alterparam cdm_level = $level
     reset
-    tran 5p 10n 0 5p uic
+    tran 5p $window 0 5p uic
     wrdata cdm_pad{$pad}_{$level}.dat v(xbank.padi{$pad}) i(l.xcdm.lpogo) v(vdd0) v(xbank.vdds1) v(xbank.vdds2) v(xbank.vdds3) v(xbank.vdds4)
     + v(xbank.vdds5) v(xbank.vdds6) v(xbank.vdds7) v(xbank.vdds8) v(vdd9)
     + v(xbank.vsss1) v(xbank.vsss2) v(xbank.vsss3) v(xbank.vsss4)

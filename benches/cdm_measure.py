@@ -5,8 +5,20 @@ import sys
 
 PADS = (1, 8)
 LEVELS = (125, 250)     # V; cdm_top adds 500 V, as the deck does
-WINDOW = 10e-9          # transient length in cdm.sp, s
+WINDOW = 4e-9           # transient length in cdm.sp, s
 POSITIONS = 10
+# A run's figures stand only if its discharge has settled within the window:
+# over the last SETTLE of the run, the tester current stays within 1% of its
+# peak, the buffer voltage, the rail and the density within half of theirs,
+# and none of the four rises by more than 1% of its peak. At the slowest point
+# of the 10 ns runs (slow_cold, 85 C, -125 V) the last excursion beyond those
+# bounds ended at 1.92 ns; with the 1 ns checked after it, a 4 ns window
+# leaves 1.08 ns of margin (design notes, "CDM: the window ended once the
+# discharge has settled").
+SETTLE = 1e-9           # s
+QUIET = {"vbuf": 0.5, "rail": 0.5, "jd": 0.5, "ipeak": 0.01}
+RISE = 0.01
+ABOUT = {"vbuf": "buffer voltage", "rail": "rail", "jd": "density", "ipeak": "tester current"}
 # drain widths, um: the clamps by position, one output finger of each kind
 CLAMP_WIDTH = [1200] + [320] * 8 + [1200]
 FINGERS = {"vrn": 10, "vrnd": 10, "vrp": 25, "vrpd": 25}
@@ -63,20 +75,52 @@ def rails(columns):
     return vdd + [columns["v(vdd9)"]], vss + [columns["v(vss9)"]]
 
 
-def run_figures(columns, pad):
-    """buffer voltage, rail, current density (mA/um) and tester peak of one run"""
+def run_traces(columns, pad):
+    """buffer voltage, rail, current density (mA/um) and tester current
+    magnitude of one run, at each time point"""
     padv = columns[f"v(xbank.padi{pad})"]
     vdd = columns[f"v(xbank.vdds{pad})"]
     vss = columns[f"v(xbank.vsss{pad})"]
-    vbuf = max(max(abs(p - s), abs(d - p)) for p, d, s in zip(padv, vdd, vss))
+    vbuf = [max(abs(p - s), abs(d - p)) for p, d, s in zip(padv, vdd, vss)]
     vdds, vsss = rails(columns)
-    rail = max(abs(d - s) for k in range(POSITIONS) for d, s in zip(vdds[k], vsss[k]))
-    densities = [max(abs(i) for i in columns[f"i(vri{k})"]) / CLAMP_WIDTH[k]
-                 for k in range(POSITIONS)]
-    densities += [max(abs(i) for i in columns[f"i({kind}{pad})"]) / width
-                  for kind, width in FINGERS.items()]
-    ipeak = max(abs(i) for i in columns["i(l.xcdm.lpogo)"])
-    return {"vbuf": vbuf, "rail": rail, "jd": max(densities) * 1e3, "ipeak": ipeak}
+    rail = [max(abs(vdds[k][n] - vsss[k][n]) for k in range(POSITIONS))
+            for n in range(len(columns["time"]))]
+    devices = [(columns[f"i(vri{k})"], CLAMP_WIDTH[k]) for k in range(POSITIONS)]
+    devices += [(columns[f"i({kind}{pad})"], width) for kind, width in FINGERS.items()]
+    jd = [max(abs(current[n]) / width for current, width in devices) * 1e3
+          for n in range(len(columns["time"]))]
+    ipeak = [abs(i) for i in columns["i(l.xcdm.lpogo)"]]
+    return {"vbuf": vbuf, "rail": rail, "jd": jd, "ipeak": ipeak}
+
+
+def run_figures(columns, pad):
+    """buffer voltage, rail, current density (mA/um) and tester peak of one run"""
+    return {name: max(trace) for name, trace in run_traces(columns, pad).items()}
+
+
+def unsettled(columns, pad):
+    """why the run's discharge has not settled in the last SETTLE of its
+    window, or None"""
+    times = columns["time"]
+    start = times[-1] - SETTLE * (1 + 1e-6)
+    last = [n for n, time in enumerate(times) if time >= start]
+    reasons = []
+    for name, trace in run_traces(columns, pad).items():
+        peak = max(trace)
+        tail = [trace[n] for n in last]
+        high = max(tail)
+        low, rise = tail[0], 0.0
+        for value in tail:
+            low = min(low, value)
+            rise = max(rise, value - low)
+        if high > QUIET[name] * peak:
+            reasons.append(f"the {ABOUT[name]} reaches {high / peak:.1%} of its peak")
+        if rise > RISE * peak:
+            reasons.append(f"the {ABOUT[name]} rises by {rise / peak:.1%} of its peak")
+    if reasons:
+        return (f"not settled in the last {SETTLE * 1e9:g} ns of the window: "
+                + ", ".join(reasons))
+    return None
 
 
 def level_name(level):
@@ -101,7 +145,12 @@ def main():
         for level in levels:
             for sign in (1, -1):
                 name = f"pad{pad}_{level_name(sign * level)}"
-                columns, reason = read_run(os.path.join(folder, f"cdm_pad{pad}_{sign * level}.dat"), pad)
+                path = os.path.join(folder, f"cdm_pad{pad}_{sign * level}.dat")
+                columns, reason = read_run(path, pad)
+                if columns is not None:
+                    reason = unsettled(columns, pad)
+                    if reason is not None:
+                        columns, reason = None, f"{path}: {reason}"
                 if columns is None:
                     print(f"cdm_measure: {reason}", file=sys.stderr)
                     lost[level] += 1

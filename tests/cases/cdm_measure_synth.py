@@ -1,10 +1,13 @@
 """lisca CDM case runs: stand-in run files for benches/cdm_measure.py
 
-    python3 cdm_measure_synth.py SET
+    python3 cdm_measure_synth.py SET [PAD LEVEL COLUMN FIRST SECOND]
 
 writes cdm_padP_LEVEL.dat for pads 1 and 8 at +-125 and +-250 V in the
-current folder. Every column is 0 at 0 and 10 ns and takes the set's value
-at 5 ns.
+current folder. Every column is 0 at 0 and 4 ns (the deck's window) and
+takes the set's value at 2 ns. A tail, if given, sets one column of one run
+to FIRST at 3.2 ns and SECOND at 3.7 ns, within the last nanosecond that
+benches/cdm_measure.py checks for the discharge to have settled; the other
+columns are 0 there.
 """
 
 import sys
@@ -51,19 +54,33 @@ def key(name, pad):
     return bare
 
 
-def write(runs):
+def write(runs, tail):
     for (pad, level), values in runs.items():
         names = columns(pad)
+        zero = [0.0] * (len(names) - 1)
         mid = [values.get(key(name, pad), 0.0) for name in names[1:]]
+        rows = [(0.0, zero), (2e-9, mid)]
+        if tail and tail[0] == (pad, level):
+            _, column, first, second = tail
+            for time, value in ((3.2e-9, first), (3.7e-9, second)):
+                rows.append((time, [value if key(name, pad) == column else 0.0
+                                    for name in names[1:]]))
+        rows.append((4e-9, zero))
         with open(f"cdm_pad{pad}_{level}.dat", "w") as out:
             out.write(" " + " ".join(names) + "\n")
-            for time, row in ((0.0, [0.0] * len(mid)), (5e-9, mid), (1e-8, [0.0] * len(mid))):
+            for time, row in rows:
                 out.write(" " + " ".join(f"{value:.8e}" for value in [time] + row) + "\n")
 
 
 def main():
     sets = {"known": KNOWN, "swapped": swapped(KNOWN)}
-    write(sets[sys.argv[1]])
+    tail = None
+    if len(sys.argv) == 7:
+        pad, level, column, first, second = sys.argv[2:]
+        tail = ((int(pad), int(level)), column, float(first), float(second))
+    elif len(sys.argv) != 2:
+        sys.exit("usage: cdm_measure_synth.py SET [PAD LEVEL COLUMN FIRST SECOND]")
+    write(sets[sys.argv[1]], tail)
 
 
 if __name__ == "__main__":
