@@ -404,7 +404,7 @@ the table:
   tt, 27 C, give a least hold time of 1173 ns (mean 1204 ns, standard
   deviation 9.3 ns), and 20 at fast_hot, -20 C, 888 ns (mean 906 ns,
   8.8 ns). No sample re-fires.
-- ``runs/cdm.md`` (``make cdm``, commit 7926032): at tt, 27 C, extracted,
+- ``runs/cdm.md`` (``make cdm``, commit 97ea66d): at tt, 27 C, extracted,
   every buffer and rail figure is within 6.0 V at 125 V (4.51 V charged
   positive, 5.69 V charged negative), none at 250 V (8.09 and 10.21 V) or
   500 V (13.2 and 17.7 V, the rail 7.22 V); the peak drain current

@@ -698,3 +698,107 @@ against the supply, the detector now sees the rail and fires as well.
 Fix: not made; the fault stands in ``signoff/pending`` until the leak
 bench runs through on the faulted copy or the fault is aimed at a row that
 it fails without stopping.
+
+CDM: the window ended once the discharge has settled
+----------------------------------------------------
+
+CI took 62 minutes at the landing of commit 6327eb1, against an aim of
+about 30 on 8 cores and 150 CPU-minutes in all, and the CDM bench was one
+of its larger parts: at each of six points (three corners, -20 and 85 C)
+eight discharges, each simulated for 10 ns at a step of at most 5 ps.
+Cause: every figure is taken in the first nanosecond, and the other 9 ns
+recorded only the chip draining. In the 10 ns runs on the extracted slice
+(``signoff sim signoff/lisca.toml cdm --corner C -j 2`` at tt, slow_cold
+and fast_hot, commit 6327eb1) the tester's peak falls at 0.10 ns, the
+densest device at 0.10 to 0.11 ns, the buffer voltage at 0.11 to 0.15 ns
+and the rail at 0.16 to 0.69 ns (0.29 to 0.40 ns at -250 V, the level of
+``cdm_rail``). The tester current then decays with the head's 74 ohm on the
+chip's 5 pF, 0.37 ns. Run by hand on pad 1 at tt, 27 C (that deck on the
+extracted slice, ngspice's ``rusage`` after each analysis), +250 V took
+1271 Newton iterations and 13.4 s to 2 ns, 2471 and 29.7 s to 4 ns and 5184
+and 47.2 s to 10 ns; -250 V took 1331, 2531 and 5003 iterations (13.1,
+23.6 and 49.4 s). The time points are the same up to where a shorter run
+stops, so the tail past 4 ns was about half of each run and past 2 ns three
+quarters.
+
+Fix (commit 97ea66d): each run lasts 4 ns, and ``benches/cdm_measure.py``
+holds a run's figures only if its last nanosecond is quiet: the tester
+current within 1% of its peak, the buffer voltage, the rail and the
+density within half of theirs, and none of the four rising by more than
+1% of its peak. A run that is not quiet prints its figures and its
+level's as failed, as a short run does. In the 10 ns runs the last
+excursion beyond those bounds ended between 1.72 and 1.92 ns in every
+run, latest at slow_cold, 85 C, -125 V, where the rail drains after
+the negative charge; with the nanosecond checked after it, a 4 ns window
+leaves 1.08 ns of margin at the slowest corner. In the 4 ns runs at
+slow_cold the last nanosecond held the tester current within 0.20% of its
+peak and the rail within 26% of its, and no trace rose in it. At 500 V
+(``make cdm``, tt, 27 C, extracted) the same bounds were met from 1.71
+and 1.76 ns, no later than at 250 V, since they scale with the peak; the
+current stayed above 10 mA until 2.40 ns against 2.22 ns at -250 V.
+
+.. list-table:: CDM before and after, extracted, each ``signoff sim signoff/lisca.toml cdm --corner C``: the 10 ns window on commit 6327eb1, the 4 ns window on the deck and script of commit 97ea66d, run before it was committed, when they differed from it in comments only; CPU seconds a run are the command's user time over its two runs, on a machine shared with other runs
+   :header-rows: 1
+
+   * - Corner, temperature
+     - CPU s a run, 10 ns / 4 ns
+     - ``cdm_vbuf_125`` (V)
+     - ``cdm_vbuf`` (V)
+     - ``cdm_rail`` (V)
+     - ``cdm_jd`` (mA/um)
+     - ``cdm_ipeak`` (A)
+   * - tt, -20 C
+     - 421 / 226
+     - 5.6639 / 5.6639
+     - 10.1531 / 10.1531
+     - 4.3659 / 4.3659
+     - 2.8301 / 2.8301
+     - 2.7120 / 2.7120
+   * - tt, 85 C
+     - 421 / 226
+     - 5.7360 / 5.7360
+     - 10.3457 / 10.3457
+     - 4.5507 / 4.5507
+     - 2.8266 / 2.8266
+     - 2.7072 / 2.7072
+   * - slow_cold, -20 C
+     - 433 / 219
+     - 5.8426 / 5.8426
+     - 10.7247 / 10.7247
+     - 4.4721 / 4.4721
+     - 2.8200 / 2.8200
+     - 2.7079 / 2.7079
+   * - slow_cold, 85 C
+     - 433 / 219
+     - 5.8769 / 5.8769
+     - 10.8385 / 10.8385
+     - 4.6447 / 4.6447
+     - 2.8191 / 2.8191
+     - 2.7039 / 2.7039
+   * - fast_hot, -20 C
+     - 435 / 218
+     - 5.5352 / 5.5352
+     - 9.8454 / 9.8454
+     - 4.2780 / 4.2780
+     - 2.8417 / 2.8417
+     - 2.7161 / 2.7161
+   * - fast_hot, 85 C
+     - 435 / 218
+     - 5.6316 / 5.6316
+     - 10.0783 / 10.0783
+     - 4.4720 / 4.4720
+     - 2.8354 / 2.8354
+     - 2.7107 / 2.7107
+
+Every figure, and each run's own at every pad and level, reads the same
+to its fourth decimal. The bench's six points took 2578 CPU-seconds
+(43 CPU-minutes) before and 1325 (22) after. ``make cdm`` (tt, 27 C,
+extracted, twelve discharges) took 11.0 CPU-minutes with 10 ns and 5.5
+with 4 ns, with its 60 figures unchanged (``runs/cdm.md``). The pad 1
+waveforms at +250 and -250 V (tt, 27 C, schematic, the deck run by hand
+as ``make plot-cdm`` runs it, commit 97ea66d, plotted to a scratch file)
+are those of ``doc/cdm_pad1.png``, which shows the first 4 ns; the pad,
+the rail and the tester current fall smoothly with no ringing, so the
+plot was not regenerated. Not tried: a shorter window with a shorter
+check (3 ns with 0.5 ns would leave 0.58 ns of margin and save about a
+quarter more), or a longer step in the tail.

@@ -125,7 +125,7 @@ in `doc/design_notes.rst`. The records outside CI add these figures:
   tt, 27 C, give a least hold time of 1173 ns (mean 1204 ns, standard
   deviation 9.3 ns), and 20 at fast_hot, -20 C, 888 ns (mean 906 ns,
   8.8 ns). No sample re-fires.
-- `runs/cdm.md` (`make cdm`, commit 7926032): at tt, 27 C, extracted,
+- `runs/cdm.md` (`make cdm`, commit 97ea66d): at tt, 27 C, extracted,
   every buffer and rail figure is within 6.0 V at 125 V (4.51 V charged
   positive, 5.69 V charged negative), none at 250 V (8.09 and 10.21 V) or
   500 V (13.2 and 17.7 V, the rail 7.22 V); the peak drain current
@@ -182,7 +182,11 @@ One powered-zap deck (pads 1 and 8, 8 us each) took 4.7 to 9.4 minutes
 on one core, one CDM deck (eight discharges of 10 ns) 8.6 to 9.4 minutes,
 one hold run about 1 to 1.5 minutes and one zap deck about 3 minutes, on
 a machine shared with other runs (`signoff sim`, circuits of commit
-e2632bd).
+e2632bd). Since commit 97ea66d each CDM discharge lasts 4 ns, and one CDM
+deck took 3.6 to 3.8 CPU-minutes against 7.0 to 7.3 with 10 ns windows
+on the same machine, with the same figures (`signoff sim signoff/lisca.toml
+cdm` at each corner; design notes, "CDM: the window ended once the
+discharge has settled").
 
 ## Running it
 
@@ -298,7 +302,7 @@ clamp's terminal voltages, so the probes survive extraction.
 | `step.sp` | 300 mV, then 450 mV supply step with a 1 ns edge, each from its own operating point | `gate_max` (300 mV), `gate_margin_max` (450 mV) |
 | `zap_powered.sp` | bank powered at the corner's supply through 1 ohm and 10 nH; pads 1 and 8 zapped in turn at 1 kV from the operating point, 8 us each (`benches/zap_powered_measure.spice` holds its probes and control) | `vbuf_powered`, `isup_after_ua`, `powered_settle_mv`, and per pad `vbuf_powered_padN`, `isup_after_ua_padN`, `powered_ipeak_a_padN`, `vrail_powered_padN` |
 | `leak.sp` | settled at the corner's supply | `bank_na` |
-| `cdm.sp` | unpowered bank, field-induced CDM (`cdm_tester`: 0.5 pF to the field plate at each VSS position, a 3 nH and 74 ohm discharge head) on pads 1 and 8 at +-125 and +-250 V, 10 ns each; `benches/cdm_measure.py` reads the runs | `cdm_vbuf_125`, `cdm_vbuf`, `cdm_rail`, `cdm_jd`, `cdm_ipeak`, and each run's own |
+| `cdm.sp` | unpowered bank, field-induced CDM (`cdm_tester`: 0.5 pF to the field plate at each VSS position, a 3 nH and 74 ohm discharge head) on pads 1 and 8 at +-125 and +-250 V, 4 ns each; `benches/cdm_measure.py` reads the runs and fails a run whose discharge has not settled in its last nanosecond | `cdm_vbuf_125`, `cdm_vbuf`, `cdm_rail`, `cdm_jd`, `cdm_ipeak`, and each run's own |
 | `slice_pulse.sp` | the slice alone, unpowered, ESD_RC at VSS: 150 mA for 100 ns from 50 ohm into PAD | `vpad_peak` |
 | `model` (`model/bench.py`) | block benches and fit, then the model and the transistors on the hold test (`benches/hold_stimulus.spice`, shared with `hold.sp`), a 1 kV zap on pad 1 and the supply ramp | `hold_model_ns`, `hold_ns`, `hold_error_pct`, `vbuf_model_pad1`, `vbuf_pad1` |
 
