@@ -31,10 +31,8 @@ foreach pad 1 8
   reset
 
   * no operating point: the deck's sources start at 0 and its supply
-  * ramps up within the transient; the step is at most 10 ns, since steps
-  * of 20 to 40 ns through the lock-out's release (tt, -20 C) left
-  * Newton's method no way back and the run stopped
-  tran 0.1n $&tstop 0 10n
+  * ramps up within the transient
+  tran 0.1n $&tstop 0 100n
   let tend = 0
   let tend = time[length(time) - 1]
   if tend > 0.999 * tstop

@@ -680,11 +680,9 @@ and at ss, -20 C, 3.6 V, bcs, and read 6.30 V (ss, -20 C, 3.0 V, bcs) and
 corners before the ESD_RC pull-down was halved and the n2 pull-down left
 out, the firing is a step that Newton's method cannot always follow, and
 the step bench finds its operating point without the ramped transient
-that the powered zap uses. Fix: not made yet. The step bench can take the
-powered zap's ramped operating point; the firing needs a gentler
-pull-down or a different integration setting, to be tried against these
-crossings. Both stay listed here and in ``runs/crossings.md``; the
-sign-off corners run clean.
+that the powered zap uses. Fix: the benches no longer ask for an
+operating point, and their convergence tests suit the bank's currents;
+see "Runs that stop: the causes and the fixes" below.
 
 Slice inversion fault: the leak bench stops on the patched copy
 ---------------------------------------------------------------
@@ -823,3 +821,162 @@ the rail and the tester current fall smoothly with no ringing, so the
 plot was not regenerated. Not tried: a shorter window with a shorter
 check (3 ns with 0.5 ns would leave 0.58 ns of margin and save about a
 quarter more), or a longer step in the tail.
+
+Runs that stop: the causes and the fixes
+----------------------------------------
+
+The review of commit 6327eb1 (Z2) named four stops: the powered zap on
+pad 1 at fast_hot on the extracted slice (the operating point at -20 C,
+the firing at 85 C), the powered zap at ff, -20 C, 3.6 V, wcs and at ss,
+-20 C, 3.6 V, bcs (the firing), the step bench's operating point at ff,
+-20 C, 3.6 V, wcs, and the leak bench on the slice-inversion fault's copy
+(its own note). Each stop below was read from ngspice's last lines in the
+sign-off's run folder, then rerun by hand on a copy of that run's deck
+with the nodes around the power clamps written out (pad 1 or pad 8 alone).
+
+1. Operating points. Newton's method, gmin and source stepping all failed
+   for the powered zap at fast_hot, -20 C (the baseline run of commit
+   6327eb1 logs 'Dynamic gmin stepping failed' and 'True gmin stepping
+   failed'), and the step bench took ngspice's silent transient fallback.
+   Fix (commit 99f2fe6): neither bench asks for an operating point. Every
+   source starts at 0, the supply ramps at the specification's 3.6 V per
+   20 us inside the transient, and the bank settles for 12 us before the
+   stimulus; the powered zap's pre-check reads the last microsecond
+   before the step. With every node at 0 the first point is trivial, and
+   no log holds 'Transient op' any more.
+2. The firing at fast_hot, 85 C, pad 1: 'timestep too small' 2.88 ns
+   after the zap, trouble with node vdd9, timestep 2.5e-21 s. The VSS
+   pad's clamp gate was rising through 1.7 V, ESD_RC was at 0.18 V and
+   0.15 A flowed back into the supply. The step had shrunk by twenty
+   decades without Newton's method converging, which a stiff event alone
+   does not do: at so small a step the capacitors pin every node to its
+   last value. The convergence test is reltol times the node voltage plus
+   vntol; with amperes in the matrix, nodes that sit near VSS (the
+   buffers' n2, kg, the local VSS nodes, at millivolts) do not settle to
+   the default vntol of 1 uV. Copies with vntol 10 uV, with backward Euler
+   (maxord 1) and with rshunt 1e9 each ran through (6.53, 6.53 and
+   6.51 V); rshunt adds microamperes of leakage and backward Euler is
+   less accurate, so vntol was taken (commit b1fa899).
+3. The lock-out's release, after the ramped start: at fast_hot, -20 C
+   both pads stopped 0.73 us after the zap (node vsupl); vntol 10 uV
+   carried them through, but at tt, -20 and 85 C pad 1 then stopped
+   0.9 to 1.0 us after the zap (node vsupl), with steps of 20 to 40 ns
+   as the lock-out inverter's output fell. A 10 ns maximum step carried
+   it through (commit 109e501); 2 ns was not needed. With the direct
+   drive (below), pad 8 at fast_hot, -20 C stopped again at the release,
+   0.73 us after the zap (node vsupl), as the VSS pad's buffer flipped
+   (its n1 falling from 1.43 to 0.93 V in three steps of 10 ns while its
+   n2 left 0 V). Copies with vntol 100 uV, with abstol 1e-8 and with
+   reltol 1e-3 each ran through (6.298, 6.298 and 6.239 V); reltol 1e-3
+   moves the figure by 60 mV and abstol 1e-8 loosens the current test
+   that the supply current's figure rests on, so vntol 100 uV was taken
+   (commit 3f6c444). 100 uV is far below the resolution of every figure
+   of these benches (millivolts and up; ``hold_release`` reads
+   microvolts against 0.3 V).
+4. The hold test at tt, -20 C with the direct drive stopped at 1.13 us
+   (node vdd9, timestep 6e-21 s) as the VSS pad's detector fell through
+   its threshold with ESD_RC rising at 0.45 V/us; vntol 10 uV carried it
+   through, and the hold and step benches now take the powered zap's
+   100 uV. The leakage bench keeps the default tolerances, since it
+   measures nanoamperes.
+5. The step bench at ff, -20 C, 3.6 V, wcs runs through from its ramped
+   start: ``gate_max`` 40.0 mV and ``gate_margin_max`` 60.6 mV (commit
+   b1fa899, ``signoff sim runs/crossings.toml``).
+
+The PSP model is loaded through OSDI, and nothing here showed whether its
+Newton steps are limited as the built-in models' are; that was not
+looked into further. Each setting was judged on copies at the corner
+that stopped and then at every sign-off point, both pads, and at the two
+crossings that stopped (``signoff sim``, extracted slice); the tables
+below give the figures.
+
+Powered zap: the firing delay and the direct drive, change by change
+--------------------------------------------------------------------
+
+``firing_ns`` (printed by the powered zap since commit 3fe1778) is the
+time from the rail at the power pad nearer the zapped pad rising 0.7 V
+above ESD_RC (about the detector's threshold at tt) to ESD_RC there
+falling below half the rail. Figures are ``signoff sim signoff/lisca.toml
+zap_powered`` on the extracted slice unless said, pad 1 / pad 8, at -20
+and 85 C; the baseline is commit 6327eb1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (commit)
+     - tt, -20 C
+     - tt, 85 C
+     - fast_hot, -20 C
+     - fast_hot, 85 C
+   * - baseline (6327eb1)
+     - not run here
+     - 6.42 V (schematic, README)
+     - stopped (operating point) / 6.423 V
+     - stopped (firing) / 6.403 V
+   * - power clamp one instance per finger (99f2fe6, schematic)
+     - 6.419 / 6.292 V
+     - 6.442 / 6.277 V
+     - not run
+     - not run
+   * - and the ramped start (99f2fe6)
+     - not run
+     - not run
+     - stopped at the release
+     - 6.565 / 6.429 V
+   * - vntol 10 uV (b1fa899)
+     - stopped at the release / 6.295 V; 0.956 ns (pad 8)
+     - stopped at the release / 6.281 V; 0.981 ns
+     - 6.542 / 6.439 V; 0.783 / 0.825 ns
+     - 6.565 / 6.429 V; 0.814 / 0.846 ns
+   * - a 10 ns maximum step (109e501)
+     - 6.426 / 6.295 V; 0.899 / 0.956 ns
+     - 6.447 / 6.281 V; 0.932 / 0.981 ns
+     - 6.541 / 6.439 V; 0.782 / 0.825 ns
+     - 6.565 / 6.429 V; 0.814 / 0.846 ns
+   * - the direct drive (5c3556a, with vntol 10 uV in hold and step)
+     - 6.209 / 6.134 V; 0.909 / 0.967 ns
+     - 6.188 / 6.097 V; 0.945 / 0.995 ns
+     - 6.360 V / stopped at the release; 0.790 ns
+     - 6.342 / 6.262 V; 0.826 / 0.858 ns
+   * - vntol 100 uV (3f6c444)
+     - DD_TT20
+     - DD_TT85
+     - DD_FH20
+     - DD_FH85
+
+Against the baseline, one instance per finger and the ramped start move
+pad 8 by +6 to +26 mV, a little over the 20 mV band at fast_hot (6.403 to
+6.429 V at 85 C), before the direct drive takes 0.17 to 0.26 V off
+every figure. The per-finger clamp has about 70 times less gate
+resistance but the same gate charge, and the extracted slice is the same,
+so the small rise is taken as the per-finger drains' larger junction
+capacitance on the rail; it was not separated further. The firing delay
+did not move by more than 12 ps between consecutive changes; the direct
+drive lengthens it by 10 to 30 ps, since it drives the pad's own clamp
+gate, not ESD_RC, which the delay times. At slow_cold the direct drive
+reads 6.07 / 5.98 V at -20 C and 6.05 / 5.94 V at 85 C (against 6.32 /
+6.16 and 6.34 / 6.14 V before it), and at ss, -20 C, 3.6 V, bcs the
+powered zap read 6.88 / 6.73 V before it (commit 109e501).
+
+The direct drive (Z4) is a 20 um pull-down of each power pad's n2 from
+kg, two fingers of 10 um: kg rises with the detector's buffer through the
+coupling capacitor, and n2 low turns the 120 um last stage on, so the
+pad's clamp gate rises two stages after the detector's buffer instead of
+after ESD_RC has fallen through the first stage. It is the pull-down that
+stopped runs in attempt 8 of "Powered zap: the detector and its
+attempts"; with the convergence settings above it runs through. It lets
+go with kg, about 100 ns after a firing. On the hold test the model
+drives the pad's gate to its rail from a firing until kg falls below its
+fitted ``off``, as it did before commit de385ef, which that commit
+reverted (commit a821e20): ``model_hold`` reads 3.1, 1.2 and 3.9% at tt,
+slow_cold and fast_hot and ``model_hold_ns`` 1164, 1375 and 696 ns
+(``signoff sim signoff/lisca.toml model``, commit a8ce54f, extracted
+slice), against 3.4, 1.1 and 4.0% before.
+
+``vbuf_powered`` still misses 6.0 V at tt and fast_hot. What is left is
+the budget of "After the powered-zap and CDM landing" in the architecture:
+the rail climbs about 0.33 t^2 V on the chip capacitance until a clamp
+conducts, crosses the detector's threshold at 1.3 to 1.6 ns, and the
+output PMOS up-path adds 1.3 to 1.6 V on top of the local rail; the rail
+would have to stop by about 1.8 ns, and the detector's threshold is held
+up by ``step_margin``'s 450 mV step at ff and 85 C.
