@@ -939,10 +939,15 @@ and 85 C; the baseline is commit 6327eb1.
      - 6.360 V / stopped at the release; 0.790 ns
      - 6.342 / 6.262 V; 0.826 / 0.858 ns
    * - vntol 100 uV (3f6c444)
-     - DD_TT20
-     - DD_TT85
-     - DD_FH20
-     - DD_FH85
+     - 6.208 / 6.134 V; 0.908 / 0.967 ns
+     - 6.188 / 6.097 V; 0.945 / 0.995 ns
+     - 6.360 / 6.298 V; 0.790 / 0.834 ns
+     - 6.342 / 6.262 V; 0.826 / 0.858 ns
+   * - the maximum step back at 100 ns (COMMIT100)
+     - V100_TT20
+     - V100_TT85
+     - V100_FH20
+     - V100_FH85
 
 Against the baseline, one instance per finger and the ramped start move
 pad 8 by +6 to +26 mV, a little over the 20 mV band at fast_hot (6.403 to
