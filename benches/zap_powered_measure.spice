@@ -31,8 +31,10 @@ foreach pad 1 8
   reset
 
   * no operating point: the deck's sources start at 0 and its supply
-  * ramps up within the transient
-  tran 0.1n $&tstop 0 100n
+  * ramps up within the transient; the step is at most 10 ns, since steps
+  * of 20 to 100 ns into the lock-out's release (tt and ff, -20 C) left
+  * Newton's method no way back and the run stopped
+  tran 0.1n $&tstop 0 10n
   let tend = 0
   let tend = time[length(time) - 1]
   if tend > 0.999 * tstop
