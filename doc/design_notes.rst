@@ -862,7 +862,10 @@ with the nodes around the power clamps written out (pad 1 or pad 8 alone).
    carried them through, but at tt, -20 and 85 C pad 1 then stopped
    0.9 to 1.0 us after the zap (node vsupl), with steps of 20 to 40 ns
    as the lock-out inverter's output fell. A 10 ns maximum step carried
-   it through (commit 109e501); 2 ns was not needed. With the direct
+   it through (commit 109e501); 2 ns was not needed. With vntol 100 uV
+   (item 3's end) a 100 ns step halved the run time but pad 1 at
+   fast_hot, -20 C stopped at the release again (commit 1ae37a0), so the
+   step stays at 10 ns. With the direct
    drive (below), pad 8 at fast_hot, -20 C stopped again at the release,
    0.73 us after the zap (node vsupl), as the VSS pad's buffer flipped
    (its n1 falling from 1.43 to 0.93 V in three steps of 10 ns while its
@@ -943,11 +946,11 @@ and 85 C; the baseline is commit 6327eb1.
      - 6.188 / 6.097 V; 0.945 / 0.995 ns
      - 6.360 / 6.298 V; 0.790 / 0.834 ns
      - 6.342 / 6.262 V; 0.826 / 0.858 ns
-   * - the maximum step back at 100 ns (COMMIT100)
-     - V100_TT20
-     - V100_TT85
-     - V100_FH20
-     - V100_FH85
+   * - the maximum step back at 100 ns (1ae37a0), undone in aa4addb
+     - 6.205 / 6.134 V; 0.906 / 0.967 ns
+     - 6.187 / 6.097 V; 0.945 / 0.995 ns
+     - stopped at the release / 6.298 V; 0.834 ns
+     - 6.343 / 6.262 V; 0.827 / 0.858 ns
 
 Against the baseline, one instance per finger and the ramped start move
 pad 8 by +6 to +26 mV, a little over the 20 mV band at fast_hot (6.403 to
