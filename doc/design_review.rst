@@ -354,3 +354,104 @@ two supply domains and the drawn power clamp (Y1 to Y5).
        layout script too, with ``build = "make layout"``.
      - The drawn power clamp's work, still to come; today the power clamp
        is simulated as its schematic, so both faults still bite.
+
+Review of the powered-zap and CDM landing
+-----------------------------------------
+
+The landing of the detector, the 96-finger slice and the CDM bench (commit
+6327eb1) was read as netlists, waveforms, records and the pending list,
+run on a clean clone and against held-out cases (Z1 to Z5); a fresh
+reviewer then read the changed plan (Q1 to Q4). The fixes below are those
+of the work that followed; the figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The planted fault ``slice_inversion`` stopped the leak bench on the
+       patched copy ('timestep too small' at 10.9 us), so it was moved to
+       ``signoff/pending`` and a gate that had held was eased.
+     - serious
+     - SLICE_INVERSION_FIX
+     - SLICE_INVERSION_TEST
+   * - Z2
+     - Runs stop at corners that the specification's ranges allow: the
+       powered zap on pad 1 at fast_hot on the extracted slice, the
+       powered zap at two -20 C, 3.6 V crossings, the step bench's
+       operating point at ff, -20 C, 3.6 V, wcs; the step and powered-zap
+       operating points rested on ngspice's transient fallback.
+     - serious
+     - No powered bench asks for an operating point: the supply ramps
+       from 0 inside the transient. The powered zap, hold and step
+       benches take vntol 100 uV, with which Newton's method converges on
+       the nodes near VSS while amperes flow, and the powered zap a 10 ns
+       maximum step through the lock-out's release. The causes, the
+       copies that showed them and each setting's effect are in the design
+       notes ("Runs that stop: the causes and the fixes").
+     - CI's ``signoff run`` with every row measured at every corner;
+       ``make crossings BENCHES="hold step ramp leak zap_powered"``
+       (``runs/crossings.md``) with every figure present.
+   * - Z3
+     - CI took 62 minutes, twice its aim.
+     - serious
+     - The test cases run on the cores; the known-bad cases run one pad
+       (``powered_clamp_on``) or two (``zap_broken``) in a short window;
+       CDM discharges end at 4 ns, once settled and checked; the budget
+       per bench is a table in the design notes ("CI's budget").
+     - The times of the cases, each configuration and the whole CI in
+       the closing note of each landing.
+   * - Z4
+     - The powered zap's path from the detector's threshold to a clamp
+       gate is about eight stages; ``vbuf_powered`` reads 6.30 to 6.54 V.
+     - moderate
+     - The direct drive: a 20 um pull-down of each power pad's n2 from kg,
+       two stages after the detector's buffer; with the runs going
+       through it takes 0.17 to 0.26 V off every figure. The row still
+       misses and stands in ``signoff/pending`` with the budget.
+     - ``zap_powered`` at every corner and crossing; ``firing_ns`` and
+       the table "Powered zap: the firing delay and the direct drive,
+       change by change" in the design notes.
+   * - Z5
+     - The datasheet gives no pad capacitance or pad leakage.
+     - moderate
+     - ``benches/pad_cap.sp`` prints both (figures only, no row).
+     - The bench's known-answer cases ``tests/cases/pad_cap_*``; the
+       datasheet's pin table names its runs.
+   * - Q1
+     - The slice-inversion fault cannot be caught as planned: its layout
+       patch deletes the ``gate`` label, and the faulted bank is a
+       relaxation oscillator that the leak bench either stops on or
+       prints as failed.
+     - serious
+     - SLICE_INVERSION_FIX_Q1
+     - SLICE_INVERSION_TEST_Q1
+   * - Q2
+     - The CI budget is wrong by about two: the known-bad cases run whole
+       bank decks and the bank's benches take about 175 CPU-minutes.
+     - serious
+     - As Z3, with the CPU-minutes per bench and point stated.
+     - The design notes' table and the closing note's CPU-minutes.
+   * - Q3
+     - Numerics changes judged at 1% at tt can erase the direct drive's
+       gain unseen.
+     - serious
+     - Each change was run at the six sign-off points and at the
+       crossings that stopped, against the figures of commit 6327eb1 in
+       absolute bands, with the firing delay (``firing_ns``, printed by
+       the powered zap) recorded change by change.
+     - The table "Powered zap: the firing delay and the direct drive,
+       change by change" in the design notes.
+   * - Q4
+     - Adding gate resistance to the big clamps rests on a false premise:
+       the one-instance clamp already has 35 ohm at its gate.
+     - serious
+     - That means was not used; the power clamp is written one instance
+       per finger (ng = 1), as the slice is.
+     - ``cells/power_clamp.spice``; the powered zap at fast_hot with the
+       per-finger power clamp in the design notes' table.
