@@ -154,12 +154,14 @@ NMOS's off current.
 ![Zap on pad 1 of the powered bank](doc/zap_powered_pad1.png)
 
 *Zap on pad 1 of the bank powered at 3.3 V, tt and 27 C, schematic,
-circuits of commit e2632bd, from `make plot-powered`: PAD 1, VDD and VSS
+circuits of commit 9d92055, from `make plot-powered`: PAD 1, VDD and VSS
 at slice 1, ESD_RC at slice 1, the slice 1 and VSS-pad power clamp gates,
-with the tester and supply currents below. The detector fires 2 ns after
-the step, the rail dips to 1.3 V against the supply's 10 nH and settles
-near 1.9 V, and the lock-out releases the power pads at 3.05 us and the
-slices by 3.4 us.*
+with the tester and supply currents below. The supply ramps from 0 at
+3.6 V per 20 us and settles for 12 us before the tester steps at
+30.3 us. The pad peaks at 6.21 V 2.5 ns after the step, the rail dips to
+1.65 V against the supply's 10 nH and settles near 1.9 V, and the
+lock-out releases the VSS pad's clamp 1.05 us after the step and slice 1
+by 1.21 us.*
 
 ![CDM on pad 1](doc/cdm_pad1.png)
 
