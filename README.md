@@ -297,7 +297,7 @@ clamp's terminal voltages, so the probes survive extraction.
 | `ramp.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply | `clamp_ipeak_ma`, `supply_ipeak_ma` |
 | `step.sp` | 300 mV, then 450 mV supply step with a 1 ns edge, each from its own operating point | `gate_max` (300 mV), `gate_margin_max` (450 mV) |
 | `zap_powered.sp` | bank powered at the corner's supply through 1 ohm and 10 nH; pads 1 and 8 zapped in turn at 1 kV from the operating point, 8 us each (`benches/zap_powered_measure.spice` holds its probes and control) | `vbuf_powered`, `isup_after_ua`, `powered_settle_mv`, and per pad `vbuf_powered_padN`, `isup_after_ua_padN`, `powered_ipeak_a_padN`, `vrail_powered_padN` |
-| `leak.sp` | settled at the corner's supply | `bank_na` |
+| `leak.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply, then held until the last two 5 us windows agree within 0.5 % (paused each microsecond from 10 us after the ramp, 60 us at most); steps of at most 5 ns | `bank_na` (the last window's mean), `bank_drift_pct` (the window before it against the last) |
 | `cdm.sp` | unpowered bank, field-induced CDM (`cdm_tester`: 0.5 pF to the field plate at each VSS position, a 3 nH and 74 ohm discharge head) on pads 1 and 8 at +-125 and +-250 V, 10 ns each; `benches/cdm_measure.py` reads the runs | `cdm_vbuf_125`, `cdm_vbuf`, `cdm_rail`, `cdm_jd`, `cdm_ipeak`, and each run's own |
 | `slice_pulse.sp` | the slice alone, unpowered, ESD_RC at VSS: 150 mA for 100 ns from 50 ohm into PAD | `vpad_peak` |
 | `model` (`model/bench.py`) | block benches and fit, then the model and the transistors on the hold test (`benches/hold_stimulus.spice`, shared with `hold.sp`), a 1 kV zap on pad 1 and the supply ramp | `hold_model_ns`, `hold_ns`, `hold_error_pct`, `vbuf_model_pad1`, `vbuf_pad1` |
