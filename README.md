@@ -318,8 +318,8 @@ clamp's terminal voltages, so the probes survive extraction.
 | `zap_negative.sp` | unpowered bank, pads 1 and 8 zapped in turn at -1 kV for 2 us | `vneg_max`, `vneg_padN` |
 | `hold.sp` | unpowered, VDD pad to 5.0 V through 10 ohm with a 10 ns edge, 10 us | `hold_ns`, `gate_late_max`, `gate_refires` |
 | `ramp.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply | `clamp_ipeak_ma`, `supply_ipeak_ma` |
-| `step.sp` | 300 mV, then 450 mV supply step with a 1 ns edge, each from its own operating point | `gate_max` (300 mV), `gate_margin_max` (450 mV) |
-| `zap_powered.sp` | bank powered at the corner's supply through 1 ohm and 10 nH; pads 1 and 8 zapped in turn at 1 kV from the operating point, 8 us each (`benches/zap_powered_measure.spice` holds its probes and control) | `vbuf_powered`, `isup_after_ua`, `powered_settle_mv`, and per pad `vbuf_powered_padN`, `isup_after_ua_padN`, `powered_ipeak_a_padN`, `vrail_powered_padN` |
+| `step.sp` | 300 mV, then 450 mV supply step with a 1 ns edge, each from a supply ramp from 0 in the transient, with no operating point | `gate_max` (300 mV), `gate_margin_max` (450 mV) |
+| `zap_powered.sp` | bank powered at the corner's supply through 1 ohm and 10 nH; the supply ramped from 0 at 3.6 V per 20 us and settled for 12 us, then pads 1 and 8 zapped in turn at 1 kV, each run ending 6 us after its zap (`benches/zap_powered_measure.spice` holds its probes and control) | `vbuf_powered`, `isup_after_ua`, `powered_settle_mv`, `firing_ns`, and per pad `vbuf_powered_padN`, `isup_after_ua_padN`, `powered_ipeak_a_padN`, `vrail_powered_padN`, `firing_ns_padN` (the rail 0.7 V above ESD_RC to ESD_RC at half rail, at the nearer power pad) |
 | `leak.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply, then held until the last two 5 us windows agree within 0.5 % (paused each microsecond from 10 us after the ramp, 60 us at most); steps of at most 5 ns | `bank_na` (the last window's mean), `bank_drift_pct` (the window before it against the last) |
 | `pad_cap.sp` | bank powered by a supply ramp of 3.6 V per 20 us to the corner's supply; pad 1 held by a source at 0 V, then 3.3 V, and ramped 40 mV up and down at 1 mV/ns at each (`benches/pad_cap_measure.spice` holds its stimulus, charge probe and control); no row judges it | `pad_cap_0v_pf`, `pad_cap_3v3_pf` (small-signal capacitance), `pad_leak_3v3_na` (current into the pad at 3.3 V), `pad_leak_drift_na` |
 | `cdm.sp` | unpowered bank, field-induced CDM (`cdm_tester`: 0.5 pF to the field plate at each VSS position, a 3 nH and 74 ohm discharge head) on pads 1 and 8 at +-125 and +-250 V, 4 ns each; `benches/cdm_measure.py` reads the runs and fails a run whose discharge has not settled in its last nanosecond | `cdm_vbuf_125`, `cdm_vbuf`, `cdm_rail`, `cdm_jd`, `cdm_ipeak`, and each run's own |
