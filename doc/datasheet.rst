@@ -558,14 +558,16 @@ neither figure.
 Zaps on a powered chip
 ----------------------
 
-``benches/zap_powered.sp`` powers the bank at the corner's supply through
-1 ohm and 10 nH at the VDD pad, finds its operating point, and zaps pad 1
-and then pad 8 at 1 kV from a tester whose capacitor's far plate steps
-from 0 to 1 kV at 2 us; each run lasts 8 us. Before the step every rail
-and both ends of ESD_RC must sit within 10 mV of the supply, and the
-tester's peak must fall within 0.55 to 0.67 A, or the figures fail.
+``benches/zap_powered.sp`` ramps the bank's supply from 0 at 3.6 V per
+20 us to the corner's supply, through 1 ohm and 10 nH at the VDD pad, lets
+it settle for 12 us, and zaps pad 1 and then pad 8 at 1 kV from a tester
+whose capacitor's far plate steps from 0 to 1 kV; each run ends 6 us
+after its zap. No operating point is asked for. Over the microsecond
+before the step every rail and both ends of ESD_RC must sit within 10 mV
+of the supply (4.6 mV at worst, slow_cold), and the tester's peak must
+fall within 0.55 to 0.67 A, or the figures fail.
 
-.. list-table:: Powered zap, schematic, circuits of commit e2632bd (``signoff sim signoff/lisca.toml zap_powered --schematic``)
+.. list-table:: Powered zap, extracted slice, circuits of commit 3f6c444 (``signoff sim signoff/lisca.toml zap_powered``); the worse of -20 and 85 C
    :header-rows: 1
 
    * - Figure
@@ -575,43 +577,51 @@ tester's peak must fall within 0.55 to 0.67 A, or the figures fail.
      - fast_hot
    * - Buffer voltage, pad 1 (``vbuf_powered``)
      - at most 6.0 V
-     - 6.42 V (85 C), missed
-     - 6.32 V (85 C), missed
-     - 6.54 V (85 C), missed
+     - 6.21 V (-20 C), missed
+     - 6.07 V (-20 C), missed
+     - 6.36 V (-20 C), missed
    * - Buffer voltage, pad 8
      - at most 6.0 V
-     - 6.27 V (-20 C)
-     - 6.14 V (-20 C)
-     - 6.42 V (-20 C)
+     - 6.13 V (-20 C), missed
+     - 5.98 V (-20 C)
+     - 6.30 V (-20 C), missed
    * - Supply current, last microsecond (``isup_after_ua``)
      - at most 10 uA
-     - 0.043 uA (-20 C)
-     - 0.106 uA (-20 C)
-     - -0.57 uA (-20 C)
+     - 0.031 uA (-20 C)
+     - 0.089 uA (-20 C)
+     - -0.58 uA (-20 C)
+   * - Firing delay, rail 0.7 V above ESD_RC to ESD_RC at half rail (``firing_ns``)
+     - printed
+     - 0.97 to 1.00 ns
+     - 1.11 to 1.14 ns
+     - 0.83 to 0.86 ns
    * - Tester peak current
      - 0.55 to 0.67 A
-     - 0.609 to 0.611 A
-     - 0.608 to 0.610 A
-     - 0.609 to 0.611 A
+     - 0.609 A
+     - 0.608 to 0.609 A
+     - 0.608 to 0.609 A
 
-The buffer voltage of a powered zap misses the 6.0 V limit by 0.3 to
-0.54 V at every corner. Without the detector it read 7.36 V at tt. The
-extracted view runs in CI, where pad 1's run at fast_hot stopped in CI's
-run of commit 797f9ac (the operating point at -20 C, the firing at 85 C);
-pad 8 read 6.42 V there, and ``isup_after_ua`` stands in
-``signoff/pending`` for that corner.
+The buffer voltage of a powered zap misses the 6.0 V limit by up to
+0.36 V (fast_hot, -20 C). Without the detector it read 7.36 V at tt;
+with the detector alone 6.30 to 6.56 V. Each power pad's detector
+drives its own clamp's buffer directly (a 20 um pull-down of its second
+stage from the coupled node), two stages after the detector's buffer,
+which took 0.17 to 0.26 V off every figure (``doc/design_notes.rst``,
+"Powered zap: the firing delay and the direct drive, change by change").
+At the crossings of ``runs/crossings.md`` the figure is given for each.
 
-The detector fires about 1.5 to 2 ns after the zap starts, when the rail
-stands one threshold above ESD_RC, and every clamp then conducts; until
-then the 200 pF of chip capacitance lets the rail climb at about 0.5 V/ns,
-and the output PMOS up-path adds 1.3 to 1.6 V on top, which is why the
-buffer voltage peaks 2.5 ns after the zap and stays above 6.0 V. The
-clamps then hold the rail near 1.9 V against the supply for about 1 us
-(0.8 A from a 3.3 V supply through 1 ohm), until the lock-out releases
-them. The supply current over the last microsecond is 0.1 uA or less,
-or slightly negative as the tester's capacitor drains back through the
-pad. Your supply must tolerate this short circuit for about 1 us after
-a zap. ``doc/zap_powered_pad1.png`` shows the pad 1 run at tt, 27 C.
+The detector fires about 1 ns after the rail has risen 0.7 V above
+ESD_RC, and every clamp then conducts; until then the 200 pF of chip
+capacitance lets the rail climb at about 0.5 V/ns, and the output PMOS
+up-path adds 1.3 to 1.6 V on top, which is why the buffer voltage peaks
+2.4 to 2.5 ns after the zap and stays above 6.0 V. The clamps then hold
+the rail near 1.9 V against the supply for about 1 us (0.8 to 0.9 A from
+the supply through 1 ohm), until the lock-out releases them: the power
+pads first, the slices within about 0.2 us after. The supply current
+over the last microsecond is 0.1 uA or less, or slightly negative as the
+tester's capacitor drains back through the pad. Your supply must
+tolerate this short circuit for about 1 us after a zap.
+``doc/zap_powered_pad1.png`` shows the pad 1 run at tt, 27 C, schematic.
 
 CDM
 ---
