@@ -17,9 +17,9 @@ lisca leak: powered bank idle current
 * parameters
 * The supply ramps at 3.6 V per 20 us, as in the ramp row, so that no
 * clamp of a healthy bank fires on the way up. From 10 us after the ramp
-* the transient pauses each microsecond and ends at the first pause whose
+* the transient pauses on each whole microsecond and ends at the first pause whose
 * last two 5 us windows agree within 0.5 % (a healthy bank at tt settles
-* so 34 us after the ramp, at fast_hot 22 us), or 60 us after
+* so 34 us after the ramp, at fast_hot 24 us), or 60 us after
 * the ramp. tmax, the largest time step, keeps a step from running into
 * a firing of the detector: a bank whose clamps conduct (the slice
 * inversion fault) oscillates, firing about every 0.2 us at 3.3 V, and a
@@ -68,17 +68,18 @@ let done = 0
 let bank = 0
 let drift = 0
 
-* the transient pauses at tcheck; a pause that finds the bank settled
-* (the last two windows within 0.5 %), or the end of the run, takes the
-* figures
-let tcheck = tfirst
+* the transient pauses at tcheck, on whole microseconds from tfirst, so
+* that the stop condition, which reads tcheck to six digits, and the test
+* of tend below agree; a pause that finds the bank settled (the last two
+* windows within 0.5 %), or the end of the run, takes the figures
+let tcheck = ceil(tfirst * 1e6) * 1e-6
 stop when time gt $&tcheck
 tran 10n $&tstop 0 $&tmax
 let going = 1
 while going > 0
   let going = 0
   let tend = time[length(time) - 1]
-  if (tend ge tcheck) or (tend > 0.999 * tstop)
+  if (tend ge tcheck - 1e-12) or (tend > 0.999 * tstop)
 
     * trapezoid averages over the last two 5 us windows
     let n = length(time)

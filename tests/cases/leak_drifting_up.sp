@@ -25,17 +25,18 @@ let done = 0
 let bank = 0
 let drift = 0
 
-* the transient pauses at tcheck; a pause that finds the bank settled
-* (the last two windows within 0.5 %), or the end of the run, takes the
-* figures
-let tcheck = tfirst
+* the transient pauses at tcheck, on whole microseconds from tfirst, so
+* that the stop condition, which reads tcheck to six digits, and the test
+* of tend below agree; a pause that finds the bank settled (the last two
+* windows within 0.5 %), or the end of the run, takes the figures
+let tcheck = ceil(tfirst * 1e6) * 1e-6
 stop when time gt $&tcheck
 tran 10n $&tstop 0 $&tmax
 let going = 1
 while going > 0
   let going = 0
   let tend = time[length(time) - 1]
-  if (tend ge tcheck) or (tend > 0.999 * tstop)
+  if (tend ge tcheck - 1e-12) or (tend > 0.999 * tstop)
 
     * trapezoid averages over the last two 5 us windows
     let n = length(time)

@@ -1,7 +1,7 @@
 lisca leak case: the run ends at the first settled pause
 
 * parameters
-.param tfirst=20u
+.param tfirst=19.5u
 .param tstop=40u
 .param tmax=50n
 .csparam tfirst={tfirst}
@@ -9,7 +9,8 @@ lisca leak case: the run ends at the first settled pause
 .csparam tmax={tmax}
 
 * stand-in bank current
-* 150 nA up to 17.5 us, then 100 nA. The pauses from 20 us find the window
+* 150 nA up to 17.5 us, then 100 nA. tfirst at 19.5 us puts the first
+* pause on the next whole microsecond. The pauses from 20 us find the window
 * before the last higher until it starts after 17.5 us, at the pause at
 * 28 us, where both windows read 100 nA; the run ends there, before 40 us.
 VSUP vsup 0 3.3
@@ -25,17 +26,18 @@ let done = 0
 let bank = 0
 let drift = 0
 
-* the transient pauses at tcheck; a pause that finds the bank settled
-* (the last two windows within 0.5 %), or the end of the run, takes the
-* figures
-let tcheck = tfirst
+* the transient pauses at tcheck, on whole microseconds from tfirst, so
+* that the stop condition, which reads tcheck to six digits, and the test
+* of tend below agree; a pause that finds the bank settled (the last two
+* windows within 0.5 %), or the end of the run, takes the figures
+let tcheck = ceil(tfirst * 1e6) * 1e-6
 stop when time gt $&tcheck
 tran 10n $&tstop 0 $&tmax
 let going = 1
 while going > 0
   let going = 0
   let tend = time[length(time) - 1]
-  if (tend ge tcheck) or (tend > 0.999 * tstop)
+  if (tend ge tcheck - 1e-12) or (tend > 0.999 * tstop)
 
     * trapezoid averages over the last two 5 us windows
     let n = length(time)
