@@ -19,7 +19,7 @@ lisca leak: powered bank idle current
 * clamp of a healthy bank fires on the way up. From 10 us after the ramp
 * the transient pauses on each whole microsecond and ends at the first pause whose
 * last two 5 us windows agree within 0.5 % (a healthy bank at tt settles
-* so 34 us after the ramp, at fast_hot 24 us), or 60 us after
+* so 34 us after the ramp, at fast_hot 22 us), or 60 us after
 * the ramp. tmax, the largest time step, keeps a step from running into
 * a firing of the detector: a bank whose clamps conduct (the slice
 * inversion fault) oscillates, firing about every 0.2 us at 3.3 V, and a

@@ -693,8 +693,90 @@ In the CI run of commit 797f9ac the fault ``slice_inversion`` (every slice
 clamp's gate wired to ESD_RC) was not caught: on the patched copy the leak
 bench stopped at tt with 'timestep too small' at 10.9 us (node vdd9), so
 ``leakage`` gave no figure instead of the 0.6 A it read before the detector
-and the 96-finger slice. Cause: not found yet; with eight slice clamps on
-against the supply, the detector now sees the rail and fires as well.
-Fix: not made; the fault stands in ``signoff/pending`` until the leak
-bench runs through on the faulted copy or the fault is aimed at a row that
-it fails without stopping.
+and the 96-finger slice.
+
+Seen again on a scratch copy of commit 6327eb1 with the patch applied
+(``make layout``, then ``signoff sim signoff/lisca.toml leak --corner tt``,
+extracted slice): the same stop at 10.88 us, node vdd9, step 6.25e-20 s,
+after 190 CPU seconds. The faulted bank is a relaxation oscillator from
+6.2 us of the ramp on (rail 1.1 V): the eight moved pull-downs hold ESD_RC
+low against R1, the power pads' detector fires, the lock-out's release
+pulls ESD_RC up, the slice clamps (now gated by ESD_RC) draw 0.1 to 0.6 A,
+and the cycle repeats, every 0.4 us at a 2 V rail and every 0.2 us at
+3.3 V (a deck ramped in 2 us). Each firing and each release is a
+regenerative edge.
+
+Cause: the stop came at the onset of a firing: the VDD pad's ``det`` at
+0.52 V and rising about 20 mV/ns, entered with a 7.6 ns step that had
+grown over the quiet stretch before it. With ``set ngdebug`` ngspice
+reports every retry as 'non-convergence, node vdd9 is nan': one Newton
+iterate across the firing reached a point where a device model returned
+NaN, and each retry with a shorter step started from that iterate, down
+to 6.25e-20 s. vdd9 is only the first unknown that ngspice's convergence
+test reads (it follows the supply source in the node list); ngspice names
+no device for the kit's OSDI models, and the device was not identified
+here. ``itl4=100`` stopped at the same time point, so it is not the
+iteration limit. With a largest step of 10 ns the deck ran past it to
+14 us, as with 5 ns; with 10 ns and reltol 1e-3 it stopped at 11.36 us,
+and on a deck ramped in 2 us with the KLU solver, 10 ns stopped at
+2.55 us (a firing) where 5 ns ran on through 1.5 us of firings at 3.3 V.
+The stops move with the numerics, at firings and at releases alike.
+
+Fix, in ``benches/leak.sp`` only: a largest step of 5 ns, so that no step
+runs into a firing (abstol stays at its default, reltol at 1e-4). The
+transient still starts from the supply ramp at 3.6 V per 20 us; from
+10 us after the ramp it pauses each microsecond and ends at the first
+pause whose last two 5 us windows agree within 0.5 %, or 60 us after the
+ramp. ``bank_na`` is printed whatever the drift, and the drift
+``bank_drift_pct`` is a figure of its own, held within 1 % at tt and
+fast_hot by the project's row ``leak_settled``; a run that stops prints
+both as failed. Test cases ``tests/cases/leak_*`` cover an oscillating
+current (drift of +2 and -2 %), currents that never settle, a current
+that settles (the run ends at its first settled pause), drifts of 0.58
+and -0.49 % on either side of the 0.5 % that ends the run, a run that
+stops after its pauses, and the missing supply trace.
+
+The healthy bank (``signoff sim signoff/lisca.toml leak``, extracted
+slice, commit da1e29c): 1.1255 nA at tt (1.1235 before, +0.2 %), drift
+0.44 %, the run ending 34 us after the ramp, 226 CPU seconds; 139.11 nA
+at fast_hot (139.08 before), drift 0.28 %, ending 22 us after the ramp,
+188 CPU seconds. The bench took about 42 seconds a corner before; the
+5 ns step is the cost. The healthy waveforms at tt (hand run of the same
+deck, commit 3806ea3): the supply current 40 uA on the ramp, then falling
+with a 2.2 us time constant to 1.1 nA by 40 us, ESD_RC 0.3 V behind the
+rail on the ramp and at the rail after, the slice gate below 4 mV, the
+detector's ``det`` below 1 mV; nothing rings.
+
+A first faulted run of the pausing bench printed ``failed`` at its first
+pause: the stop condition reads its time to six digits, so the run paused
+at 28.33330 us, before the check time of 28.33333 us, and the deck took
+the pause for a stop. The pauses now fall on whole microseconds (commit
+da1e29c).
+
+The faulted bank (hand run of the signoff deck of commit da1e29c on a
+copy of it with ``tests/faults/slice_inversion.patch`` applied and
+``make layout``, tt, 27 C, extracted slice): the run goes through and
+ends at its first pause, 29.0 us, with ``bank_na`` 5.68e8 nA (0.568 A,
+against ``leakage``'s 200 nA) and a drift of 0.08 %. Its waveforms: the
+oscillation starts at 6.2 us of the ramp (rail 1.1 V) and runs every
+0.25 us at the 3.3 V supply; each cycle the detector fires, ESD_RC at
+slice 4 falls to 0.04 V and the slice's inverter output (its ``gate``
+label) rises to 3.2 V, the lock-out's release pulls ESD_RC back up to
+2.4 V and the slice clamps, gated by it, conduct; the supply current
+swings between 0.04 and 0.69 A and the VDD pad sags to 2.6 to 3.3 V
+through the supply's 1 ohm. The slice gate probe reads the inverter's
+output on the extracted copy: ``signoff sim signoff/lisca.toml zap
+--corner tt`` on the same patched copy ran and probed
+``xbank.xs1.gate`` (vbuf 5.07 V at 27 C, 5.25 V at 85 C, so of the zap
+rows only the stretch row ``vbuf_stretch`` fails on this fault).
+
+Not fixed: the faulted run took 2542 CPU seconds (42 minutes), about
+150 CPU seconds for each microsecond of the oscillation at 3.3 V, where
+the bench's limit is 30 minutes; ``signoff sim`` on the patched copy
+timed out there. The floor is the ramp (12 us of oscillation) and the two
+5 us windows after it, so no setting of the deck alone brings it under
+the limit: a coarser tolerance stopped runs again (trtol 70 stopped at a
+firing; on a short deck chgtol 1e-13 took a third fewer time points but
+as many CPU seconds). The fault therefore stays in ``signoff/pending``: it is caught by
+``leakage`` with a figure once the run may take about 45 minutes, or it
+is aimed at a cheaper row.

@@ -354,3 +354,55 @@ two supply domains and the drawn power clamp (Y1 to Y5).
        layout script too, with ``build = "make layout"``.
      - The drawn power clamp's work, still to come; today the power clamp
        is simulated as its schematic, so both faults still bite.
+
+Review of the powered-zap and CDM landing
+-----------------------------------------
+
+The landing of the powered-zap detector, the 96-finger slice and the CDM
+bench (commit 6327eb1) was read as netlists, waveforms, records and
+``signoff/pending`` and run from a clean clone; a reviewer then read the
+changed plan. The entries below are those taken up so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - ``slice_inversion`` (every slice clamp's gate on ESD_RC): in CI of
+       commit 797f9ac the leak bench stopped on the patched copy with
+       'timestep too small' at 10.9 us (node vdd9), so ``leakage`` gave an
+       error, not a figure, and the fault went into ``signoff/pending``.
+     - serious
+     - The stop was a NaN Newton iterate across a firing of the faulted
+       bank's oscillation, entered with a 7.6 ns step; the leak bench now
+       takes steps of at most 5 ns and runs the oscillating bank to its
+       end (``doc/design_notes.rst``, the slice inversion fault). The
+       faulted run takes 42 CPU minutes, over the bench's 30-minute
+       limit, so the fault stays in ``signoff/pending`` until the lead
+       sets a longer limit or a cheaper row.
+     - The fault entry ``slice_inversion`` (``fails = "spec:leakage"``);
+       a hand run of the leak deck on the patched copy (tt, extracted)
+       reads ``bank_na`` 5.68e8 nA against 200 nA. CI's faults check
+       names the row once the run fits its limit.
+   * - Q1
+     - The slice-inversion fault could not be caught by a row with a
+       figure as planned: the layout patch was said to delete the ``gate``
+       label, so benches probing a slice gate would error on the
+       extracted copy, and the leak bench stopped on the oscillating bank
+       or would print ``bank_na = failed`` from its 1 % drift check.
+     - serious
+     - The patch keeps the local inverter's output labelled ``gate`` (the
+       drawn label on its Metal1 drain; only the clamp row's label, which
+       the patch puts on ESD_RC, goes), and the extracted copy names
+       ``xbank.xsN.gate`` for every slice. The leak bench prints
+       ``bank_na`` whatever the drift and the drift ``bank_drift_pct`` as
+       a figure of its own, which the project's row ``leak_settled`` holds
+       within 1 % at tt and fast_hot.
+     - ``tests/cases/leak_*`` (oscillating, drifting, settling, threshold,
+       stopped and missing-trace cases); the row ``leak_settled``; the
+       fault entry ``slice_inversion``.
