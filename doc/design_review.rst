@@ -374,12 +374,22 @@ of the work that followed; the figures name their runs.
      - Fix
      - Covered by
    * - Z1
-     - The planted fault ``slice_inversion`` stopped the leak bench on the
-       patched copy ('timestep too small' at 10.9 us), so it was moved to
-       ``signoff/pending`` and a gate that had held was eased.
+     - ``slice_inversion`` (every slice clamp's gate on ESD_RC): in CI of
+       commit 797f9ac the leak bench stopped on the patched copy with
+       'timestep too small' at 10.9 us (node vdd9), so ``leakage`` gave an
+       error, not a figure, and the fault went into ``signoff/pending``.
      - serious
-     - SLICE_INVERSION_FIX
-     - SLICE_INVERSION_TEST
+     - The stop was a NaN Newton iterate across a firing of the faulted
+       bank's oscillation, entered with a 7.6 ns step; the leak bench now
+       takes steps of at most 5 ns and runs the oscillating bank to its
+       end (``doc/design_notes.rst``, the slice inversion fault). The
+       faulted run takes 42 CPU minutes, over the bench's 30-minute
+       limit, so the fault stays in ``signoff/pending`` until the lead
+       sets a longer limit or a cheaper row.
+     - The fault entry ``slice_inversion`` (``fails = "spec:leakage"``);
+       a hand run of the leak deck on the patched copy (tt, extracted)
+       reads ``bank_na`` 5.68e8 nA against 200 nA. CI's faults check
+       names the row once the run fits its limit.
    * - Z2
      - Runs stop at corners that the specification's ranges allow: the
        powered zap on pad 1 at fast_hot on the extracted slice, the
@@ -424,13 +434,22 @@ of the work that followed; the figures name their runs.
      - The bench's known-answer cases ``tests/cases/pad_cap_*``; the
        datasheet's pin table names its runs.
    * - Q1
-     - The slice-inversion fault cannot be caught as planned: its layout
-       patch deletes the ``gate`` label, and the faulted bank is a
-       relaxation oscillator that the leak bench either stops on or
-       prints as failed.
+     - The slice-inversion fault could not be caught by a row with a
+       figure as planned: the layout patch was said to delete the ``gate``
+       label, so benches probing a slice gate would error on the
+       extracted copy, and the leak bench stopped on the oscillating bank
+       or would print ``bank_na = failed`` from its 1 % drift check.
      - serious
-     - SLICE_INVERSION_FIX_Q1
-     - SLICE_INVERSION_TEST_Q1
+     - The patch keeps the local inverter's output labelled ``gate`` (the
+       drawn label on its Metal1 drain; only the clamp row's label, which
+       the patch puts on ESD_RC, goes), and the extracted copy names
+       ``xbank.xsN.gate`` for every slice. The leak bench prints
+       ``bank_na`` whatever the drift and the drift ``bank_drift_pct`` as
+       a figure of its own, which the project's row ``leak_settled`` holds
+       within 1 % at tt and fast_hot.
+     - ``tests/cases/leak_*`` (oscillating, drifting, settling, threshold,
+       stopped and missing-trace cases); the row ``leak_settled``; the
+       fault entry ``slice_inversion``.
    * - Q2
      - The CI budget is wrong by about two: the known-bad cases run whole
        bank decks and the bank's benches take about 175 CPU-minutes.
