@@ -775,6 +775,17 @@ timed out there. The floor is the ramp (12 us of oscillation) and the two
 5 us windows after it, so no setting of the deck alone brings it under
 the limit: a coarser tolerance stopped runs again (trtol 70 stopped at a
 firing; on a short deck chgtol 1e-13 took a third fewer time points but
-as many CPU seconds). The fault therefore stays in ``signoff/pending``: it is caught by
-``leakage`` with a figure once the run may take about 45 minutes, or it
-is aimed at a cheaper row.
+as many CPU seconds).
+
+Fix of the catch: the fault is aimed at a short row that it fails with a
+number, the slice's ``slice_pulse`` in ``signoff/io_slice.toml`` (150 mA
+for 100 ns into PAD with ESD_RC held at VSS, as the local capacitor holds
+it in a zap). With its gate on ESD_RC the slice clamp stays off, and the
+pulse drives PAD to 13.44 to 13.49 V against 6.0 V at every corner and
+temperature (``signoff run signoff/io_slice.toml --only faults``,
+commit a059a55, extracted faulted slice, 30 s of
+spec run), where the healthy slice reads at most 5.44 V. The patch is
+unchanged and still patches the schematic and the drawing alike; the
+faulted layout passes the slice's LVS. The fault left
+``signoff/pending``. The leak bench keeps its 5 ns step, so that it runs
+through the faulted bank too, as the hand run above shows.

@@ -382,14 +382,15 @@ of the work that followed; the figures name their runs.
      - The stop was a NaN Newton iterate across a firing of the faulted
        bank's oscillation, entered with a 7.6 ns step; the leak bench now
        takes steps of at most 5 ns and runs the oscillating bank to its
-       end (``doc/design_notes.rst``, the slice inversion fault). The
-       faulted run takes 42 CPU minutes, over the bench's 30-minute
-       limit, so the fault stays in ``signoff/pending`` until the lead
-       sets a longer limit or a cheaper row.
-     - The fault entry ``slice_inversion`` (``fails = "spec:leakage"``);
-       a hand run of the leak deck on the patched copy (tt, extracted)
-       reads ``bank_na`` 5.68e8 nA against 200 nA. CI's faults check
-       names the row once the run fits its limit.
+       end (``doc/design_notes.rst``, the slice inversion fault). That
+       faulted run takes 42 CPU minutes, so the fault is aimed at the
+       slice's short ``slice_pulse`` row, which it fails with a number,
+       and it left ``signoff/pending``.
+     - The fault entry ``slice_inversion`` in ``signoff/io_slice.toml``
+       (``fails = "spec:slice_pulse"``): 13.44 to 13.49 V against 6.0 V
+       on the extracted faulted slice at every corner; a hand run of the
+       leak deck on the patched copy (tt, extracted) reads ``bank_na``
+       5.68e8 nA against 200 nA.
    * - Z2
      - Runs stop at corners that the specification's ranges allow: the
        powered zap on pad 1 at fast_hot on the extracted slice, the
@@ -449,7 +450,7 @@ of the work that followed; the figures name their runs.
        within 1 % at tt and fast_hot.
      - ``tests/cases/leak_*`` (oscillating, drifting, settling, threshold,
        stopped and missing-trace cases); the row ``leak_settled``; the
-       fault entry ``slice_inversion``.
+       fault entry ``slice_inversion`` (caught by ``slice_pulse``).
    * - Q2
      - The CI budget is wrong by about two: the known-bad cases run whole
        bank decks and the bank's benches take about 175 CPU-minutes.

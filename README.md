@@ -184,9 +184,10 @@ local capacitor and the core edge.*
 The planted faults are `[[fault]]` entries: the trigger resistor R1 at a
 quarter of its length (caught by `hold_time` and by the model's
 `model_hold_ns`), the slice clamp's gate wired to ESD_RC in the schematic
-and the drawn slice alike (`leakage` reads 5.68e8 nA on it in a hand run at tt, but
-the run takes 42 CPU minutes, over the leak bench's 30-minute limit, so
-it stands in `signoff/pending`), the detector's pull-down
+and the drawn slice alike (caught by the slice's `slice_pulse`, 13.4 to
+13.5 V, since the clamp stays off with ESD_RC held low; `leakage` reads
+5.68e8 nA on it in a hand run at tt, but that run takes 42 CPU minutes),
+the detector's pull-down
 wired past its time-out capacitor (caught by `hold_release`: 1.5 to
 1.6 V at tt in a hand run of the patched copy), and the slice's clamp
 drains left off the VDD bus (caught by the slice's `lvs`).
