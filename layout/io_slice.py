@@ -1,11 +1,21 @@
 """lisca I/O slice layout"""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 os.environ.setdefault("KLAYOUT_PATH", KIT)
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes each preprocessed module to a fixed name
+# in the temporary folder and removes it, so two layout runs at once (the
+# test cases run side by side) removed each other's files; each run takes
+# a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lisca_pycell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
