@@ -14,8 +14,11 @@ lisca zap_powered: 1 kV HBM on pads 1 and 8, powered bank
 * the default 1 uV (nor 10 uV) on nodes that sit near VSS, so runs
 * stopped with 'timestep too small' at the firing (ff, 85 C) and as a
 * power pad's buffer flipped at the lock-out's release (ff and tt, -20 C);
-* 100 uV is far below every figure's resolution (doc/design_notes.rst)
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 vntol=1e-4
+* 100 uV is far below every figure's resolution (doc/design_notes.rst).
+* cshunt 0.1 fF on every node: with a slice clamp held on (the known-bad
+* case) the run still stopped at the release, after a Newton iterate went
+* to NaN; 0.1 fF is far below any node's own capacitance
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 vntol=1e-4 cshunt=1e-16
 
 * parameters
 * The supply ramps from 0 at the specification's 3.6 V per 20 us, so the
