@@ -108,7 +108,9 @@ foreach pad 1 8
     alterparam cdm_pad = $pad
     alterparam cdm_level = $level
     reset
-    tran 5p $window 0 5p uic
+    * steps of at most 10 ps: against 5 ps the buffer voltages moved by at
+    * most 12 mV (tt, -20 C) in 60 % of the time
+    tran 5p $window 0 10p uic
     wrdata cdm_pad{$pad}_{$level}.dat v(xbank.padi{$pad}) i(l.xcdm.lpogo) v(vdd0) v(xbank.vdds1) v(xbank.vdds2) v(xbank.vdds3) v(xbank.vdds4)
     + v(xbank.vdds5) v(xbank.vdds6) v(xbank.vdds7) v(xbank.vdds8) v(vdd9)
     + v(xbank.vsss1) v(xbank.vsss2) v(xbank.vsss3) v(xbank.vsss4)

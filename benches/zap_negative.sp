@@ -47,7 +47,8 @@ let slot = 0
 foreach pad 1 8
   alterparam zap_pad = $pad
   reset
-  tran 0.2n 2u 0 2n uic
+  * steps of at most 10 ns, as in the positive zap
+  tran 0.2n 2u 0 10n uic
   let tend = time[length(time) - 1]
   if $pad = 1
     wrdata zap_negative_pad1.dat v(pad1) v(vss1) v(vdd1) i(l.xhbm.lhbm)

@@ -320,11 +320,12 @@ The power clamp's other transient benches hold the detector's timers:
 detector, and XMU and MK would draw from VRC), ``crail_pc.sp`` and
 ``lag_pc.sp`` hold ``kg`` at 0 (so that the lag times the buffer alone; the
 model drives the gate through MKB separately). In DC, the transfer and law
-benches of the power clamp at slow_cold and fast_hot meet a few points
-where ngspice's source stepping fails and a transient operating point
-finds the point; ``fit.py run`` accepts that only when the log says the
-transient operating point finished, and the transfer bench's branch checks
-still apply.
+benches run with a node tolerance of 100 uV: with ngspice's 1 uV the law
+bench's first point (drain and gate at 0 V) at slow_cold missed gmin and
+source stepping and was left to a transient operating point. ``fit.py run``
+fails a deck whose log shows source stepping failed or a transient
+operating point; gmin stepping that fails before source stepping completes
+is accepted.
 
 Up-path (``upath_sl.sp``). A current of 0 to 0.8 A in 5 mA steps forced into
 one slice's PAD with every other port at 0; fit.py checks that it all

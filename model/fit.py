@@ -54,14 +54,12 @@ DECKS = (
 DONE = "fit_bench_done"
 # ngspice -b exits 0 after most of these, so the log is read for them.
 TROUBLE = re.compile(r"error|fatal|abort|failed|not available|no such|not found|singular|"
-                     r"too small|iteration limit|interrupted|couldn't", re.IGNORECASE)
+                     r"too small|iteration limit|interrupted|couldn't|transient op", re.IGNORECASE)
 # A DC sweep point that gmin stepping misses goes on to source stepping,
-# whose failure ends the sweep with errors of its own. Where source stepping
-# fails too, ngspice finds the point from a transient operating point; that
-# is harmless when the next lines say that it finished.
+# which is harmless when it completes. A point that source stepping misses
+# too is left to a transient operating point, which the run reports as a
+# failure: the deck's options must let the point converge.
 HARMLESS = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
-SOURCE_STEPPING = "Warning: source stepping failed"
-RECOVERED = ("Note: Transient op started", "Note: Transient op finished successfully")
 
 # x grids and sweep paths of the transfer benches (model/blocks/tf_*.sp):
 # the path s of each sweep, and the rows of x falling and of x rising
@@ -117,12 +115,6 @@ def substitute(template, header, netlist):
     return "\n".join(out) + "\n"
 
 
-def recovered(lines, number):
-    """A failed source stepping that a transient operating point made good."""
-    following = tuple(line.strip() for line in lines[number + 1:number + 3])
-    return lines[number].strip() == SOURCE_STEPPING and following == RECOVERED
-
-
 def run(args):
     header = Path(args.header).resolve()
     netlist = Path(args.netlist).resolve()
@@ -155,9 +147,8 @@ def run(args):
                                     stdout=log, stderr=subprocess.STDOUT)
         took = time.monotonic() - start
         lines = (folder / f"{deck}.log").read_text(errors="replace").replace("\r", "\n").splitlines()
-        trouble = [line.strip() for number, line in enumerate(lines)
-                   if TROUBLE.search(line) and not HARMLESS.match(line.strip())
-                   and not recovered(lines, number)]
+        trouble = [line.strip() for line in lines
+                   if TROUBLE.search(line) and not HARMLESS.match(line.strip())]
         if result.returncode != 0:
             raise FitError(f"{deck}: ngspice exited with {result.returncode}, see {folder / deck}.log")
         if trouble:

@@ -5,7 +5,10 @@ lisca fit bench: power clamp current law
 .include NETLIST
 
 * options
-.options abstol=1e-12
+* vntol 100 uV: with the default 1 uV the sweep's first point (drain and
+* gate at 0 V, ss, -20 C) missed both gmin and source stepping and was left
+* to a transient operating point; 100 uV is far below the 50 mV grid
+.options abstol=1e-12 vntol=1e-4
 
 * sources
 * VD is the drain (the rail) and ESD_RC sits on it, so the buffer pulls the

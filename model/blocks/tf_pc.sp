@@ -5,7 +5,9 @@ lisca fit bench: power clamp static transfer, fired and latched
 .include NETLIST
 
 * options
-.options abstol=1e-12
+* vntol 100 uV, as in the law benches, so that no sweep point is left to
+* a transient operating point; far below the sweep's grid
+.options abstol=1e-12 vntol=1e-4
 
 * parameters
 * Each rail is a separate sweep of the path s, from 0 to 4.4 in steps of

@@ -5,7 +5,9 @@ lisca fit bench: slice static transfer
 .include NETLIST
 
 * options
-.options abstol=1e-12
+* vntol 100 uV, as in the law benches, so that no sweep point is left to
+* a transient operating point; far below the sweep's grid
+.options abstol=1e-12 vntol=1e-4
 
 * parameters
 * x = V(ESD_RC)/rail is a function of the path s, swept in unit steps: from

@@ -108,7 +108,10 @@ let k = 1
 while k <= 8
   alterparam zap_pad = $&k
   reset
-  tran 0.2n 2u 0 2n uic
+  * steps of at most 10 ns: the peak comes at about 18 ns in steps that the
+  * error control keeps near 0.2 ns, and 2 ns steps over the 2 us window
+  * changed no figure by more than 3 mV while taking twice the time
+  tran 0.2n 2u 0 10n uic
   let tend = time[length(time) - 1]
   if k = 1
     wrdata zap_pad1.dat v(pad1) v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(l.xhbm.lhbm)

@@ -121,15 +121,14 @@ every corner (5.88 V at worst) with the slice's 96 output NMOS fingers;
 250 V reads 9.8 to 10.8 V and is out of reach within 200 um by the budget
 in `doc/design_notes.rst`. The records outside CI add these figures:
 
-- `runs/mismatch.md` (`make mismatch`, commit de385ef): 100 samples at
-  tt, 27 C, give a least hold time of 1173 ns (mean 1204 ns, standard
-  deviation 9.3 ns), and 20 at fast_hot, -20 C, 888 ns (mean 906 ns,
-  8.8 ns). No sample re-fires.
-- `runs/cdm.md` (`make cdm`, commit 97ea66d): at tt, 27 C, extracted,
+- `runs/mismatch.md` (`make mismatch`, commit d060ae7, extracted): 100
+  samples at tt, 27 C, give a least hold time of 1178 ns (mean 1207 ns,
+  standard deviation 11.3 ns), and 20 at fast_hot, -20 C, 892 ns (mean
+  911 ns, 9.2 ns). No sample re-fires.
+- `runs/cdm.md` (`make cdm`, commit d060ae7): at tt, 27 C, extracted,
   every buffer and rail figure is within 6.0 V at 125 V (4.51 V charged
-  positive, 5.69 V charged negative), none at 250 V (8.09 and 10.21 V) or
-  500 V (13.2 and 17.7 V, the rail 7.22 V); the peak drain current
-  density is 1.42, 2.83 and 6.37 mA/um.
+  positive, 5.68 V charged negative), none at 250 V (8.09 and 10.21 V) or
+  500 V (13.2 and 17.7 V, the rail 7.26 V).
 - `runs/extracted.md` (`make compare`, commit a1ed7b9, whose uncommitted
   changes were documents only): the tt zap of each pad on the schematic and
   on the extracted 96-finger slice agree within 1.6 mV, against 0.2 V.
@@ -137,8 +136,14 @@ in `doc/design_notes.rst`. The records outside CI add these figures:
   above, the model's pad 1 zap 5 to 9% high and its ramp supply current
   within -4 to +13%.
 - `runs/crossings.md` (`make crossings BENCHES="hold step ramp leak
-  zap_powered"`): the hold, step, ramp, leakage and powered-zap benches at
-  the six crossings of `runs/crossings.toml` (commit de385ef): `hold_release` at most 6.7 uV; `vbuf_powered` 6.30 V and 6.86 V where it ran, missed; the step bench's operating point failed at ff, -20 C, 3.6 V, wcs, and the powered zap stopped at its firing there and at ss, -20 C, 3.6 V, bcs (`doc/design_notes.rst`).
+  zap_powered"`, commit daef387, schematic): the hold, step, ramp, leakage
+  and powered-zap benches at the six crossings of `runs/crossings.toml`,
+  every row with a figure at every crossing: `hold_time` at least 724 ns,
+  `hold_release` at most 6.7 uV, `step_gate` at most 46.7 mV,
+  `step_margin` at most 71.0 mV, `ramp_current` at most 0.67 uA,
+  `leakage` at most 109 nA, `isup_after_ua` at most 0.067 uA,
+  `leak_settled` within 0.48 %, no re-fire; `vbuf_powered` 5.75 to 6.67 V,
+  missed at four crossings (6.67 V at ss, -20 C, 3.6 V, bcs).
 - `runs/upath.md`: the up-path of one slice's output PMOS drops 2.30 V at
   0.6 A from -20 to 85 C (schematic).
 
