@@ -789,3 +789,326 @@ unchanged and still patches the schematic and the drawing alike; the
 faulted layout passes the slice's LVS. The fault left
 ``signoff/pending``. The leak bench keeps its 5 ns step, so that it runs
 through the faulted bank too, as the hand run above shows.
+
+Pad capacitance bench: a charge probe that lost the leakage
+-----------------------------------------------------------
+
+The pad capacitance bench reads the charge into the pad from a 1 pF
+capacitor that a source charges with the pad source's current, with
+1e15 ohm across it for a DC path. Its first form was a current-controlled
+source, on at the operating point too. In the case whose leakage resistor
+goes to 6.6 V, the pad draws 20 nA at the operating point, so the probe
+started at -2e7 V, and at that size ngspice's relative tolerance swamped
+the picocoulombs of the sweeps: the leakage read +10.0 nA instead of
+-10 nA, while the case with the resistor to 0 V (no current at the
+operating point) read the right +10.0 nA. A source gated by ``u(time)``
+read about 0, since ngspice's ``u(0)`` is 0.5. Cause: the probe's
+starting point depended on the pad's current at the operating point.
+Fix: a behavioural source that is off at the operating point
+(``time > 0 ? i(VPAD) : 0``), so the probe starts at 0; the two cases now
+read +10.0 and -10.0 nA (``pad_cap_known``, ``pad_cap_known_out``). A
+first draft also wrote ``let ok[0] = c0 > 0``, which ngspice reads as
+output redirection to a file named 0, so every figure failed; the deck
+uses ``gt``.
+
+CDM: the window ended once the discharge has settled
+----------------------------------------------------
+
+CI took 62 minutes at the landing of commit 6327eb1, against an aim of
+about 30 on 8 cores and 150 CPU-minutes in all, and the CDM bench was one
+of its larger parts: at each of six points (three corners, -20 and 85 C)
+eight discharges, each simulated for 10 ns at a step of at most 5 ps.
+Cause: every figure is taken in the first nanosecond, and the other 9 ns
+recorded only the chip draining. In the 10 ns runs on the extracted slice
+(``signoff sim signoff/lisca.toml cdm --corner C -j 2`` at tt, slow_cold
+and fast_hot, commit 6327eb1) the tester's peak falls at 0.10 ns, the
+densest device at 0.10 to 0.11 ns, the buffer voltage at 0.11 to 0.15 ns
+and the rail at 0.16 to 0.69 ns (0.29 to 0.40 ns at -250 V, the level of
+``cdm_rail``). The tester current then decays with the head's 74 ohm on the
+chip's 5 pF, 0.37 ns. Run by hand on pad 1 at tt, 27 C (that deck on the
+extracted slice, ngspice's ``rusage`` after each analysis), +250 V took
+1271 Newton iterations and 13.4 s to 2 ns, 2471 and 29.7 s to 4 ns and 5184
+and 47.2 s to 10 ns; -250 V took 1331, 2531 and 5003 iterations (13.1,
+23.6 and 49.4 s). The time points are the same up to where a shorter run
+stops, so the tail past 4 ns was about half of each run and past 2 ns three
+quarters.
+
+Fix (commit 97ea66d): each run lasts 4 ns, and ``benches/cdm_measure.py``
+holds a run's figures only if its last nanosecond is quiet: the tester
+current within 1% of its peak, the buffer voltage, the rail and the
+density within half of theirs, and none of the four rising by more than
+1% of its peak. A run that is not quiet prints its figures and its
+level's as failed, as a short run does. In the 10 ns runs the last
+excursion beyond those bounds ended between 1.72 and 1.92 ns in every
+run, latest at slow_cold, 85 C, -125 V, where the rail drains after
+the negative charge; with the nanosecond checked after it, a 4 ns window
+leaves 1.08 ns of margin at the slowest corner. In the 4 ns runs at
+slow_cold the last nanosecond held the tester current within 0.20% of its
+peak and the rail within 26% of its, and no trace rose in it. At 500 V
+(``make cdm``, tt, 27 C, extracted) the same bounds were met from 1.71
+and 1.76 ns, no later than at 250 V, since they scale with the peak; the
+current stayed above 10 mA until 2.40 ns against 2.22 ns at -250 V.
+
+.. list-table:: CDM before and after, extracted, each ``signoff sim signoff/lisca.toml cdm --corner C``: the 10 ns window on commit 6327eb1, the 4 ns window on the deck and script of commit 97ea66d, run before it was committed, when they differed from it in comments only; CPU seconds a run are the command's user time over its two runs, on a machine shared with other runs
+   :header-rows: 1
+
+   * - Corner, temperature
+     - CPU s a run, 10 ns / 4 ns
+     - ``cdm_vbuf_125`` (V)
+     - ``cdm_vbuf`` (V)
+     - ``cdm_rail`` (V)
+     - ``cdm_jd`` (mA/um)
+     - ``cdm_ipeak`` (A)
+   * - tt, -20 C
+     - 421 / 226
+     - 5.6639 / 5.6639
+     - 10.1531 / 10.1531
+     - 4.3659 / 4.3659
+     - 2.8301 / 2.8301
+     - 2.7120 / 2.7120
+   * - tt, 85 C
+     - 421 / 226
+     - 5.7360 / 5.7360
+     - 10.3457 / 10.3457
+     - 4.5507 / 4.5507
+     - 2.8266 / 2.8266
+     - 2.7072 / 2.7072
+   * - slow_cold, -20 C
+     - 433 / 219
+     - 5.8426 / 5.8426
+     - 10.7247 / 10.7247
+     - 4.4721 / 4.4721
+     - 2.8200 / 2.8200
+     - 2.7079 / 2.7079
+   * - slow_cold, 85 C
+     - 433 / 219
+     - 5.8769 / 5.8769
+     - 10.8385 / 10.8385
+     - 4.6447 / 4.6447
+     - 2.8191 / 2.8191
+     - 2.7039 / 2.7039
+   * - fast_hot, -20 C
+     - 435 / 218
+     - 5.5352 / 5.5352
+     - 9.8454 / 9.8454
+     - 4.2780 / 4.2780
+     - 2.8417 / 2.8417
+     - 2.7161 / 2.7161
+   * - fast_hot, 85 C
+     - 435 / 218
+     - 5.6316 / 5.6316
+     - 10.0783 / 10.0783
+     - 4.4720 / 4.4720
+     - 2.8354 / 2.8354
+     - 2.7107 / 2.7107
+
+Every figure, and each run's own at every pad and level, reads the same
+to its fourth decimal. The bench's six points took 2578 CPU-seconds
+(43 CPU-minutes) before and 1325 (22) after. ``make cdm`` (tt, 27 C,
+extracted, twelve discharges) took 11.0 CPU-minutes with 10 ns and 5.5
+with 4 ns, with its 60 figures unchanged (``runs/cdm.md``). The pad 1
+waveforms at +250 and -250 V (tt, 27 C, schematic, the deck run by hand
+as ``make plot-cdm`` runs it, commit 97ea66d, plotted to a scratch file)
+are those of ``doc/cdm_pad1.png``, which shows the first 4 ns; the pad,
+the rail and the tester current fall smoothly with no ringing, so the
+plot was not regenerated. Not tried: a shorter window with a shorter
+check (3 ns with 0.5 ns would leave 0.58 ns of margin and save about a
+quarter more), or a longer step in the tail.
+
+Runs that stop: the causes and the fixes
+----------------------------------------
+
+The review of commit 6327eb1 (Z2) named four stops: the powered zap on
+pad 1 at fast_hot on the extracted slice (the operating point at -20 C,
+the firing at 85 C), the powered zap at ff, -20 C, 3.6 V, wcs and at ss,
+-20 C, 3.6 V, bcs (the firing), the step bench's operating point at ff,
+-20 C, 3.6 V, wcs, and the leak bench on the slice-inversion fault's copy
+(its own note). Each stop below was read from ngspice's last lines in the
+sign-off's run folder, then rerun by hand on a copy of that run's deck
+with the nodes around the power clamps written out (pad 1 or pad 8 alone).
+
+1. Operating points. Newton's method, gmin and source stepping all failed
+   for the powered zap at fast_hot, -20 C (the baseline run of commit
+   6327eb1 logs 'Dynamic gmin stepping failed' and 'True gmin stepping
+   failed'), and the step bench took ngspice's silent transient fallback.
+   Fix (commit 99f2fe6): neither bench asks for an operating point. Every
+   source starts at 0, the supply ramps at the specification's 3.6 V per
+   20 us inside the transient, and the bank settles for 12 us before the
+   stimulus; the powered zap's pre-check reads the last microsecond
+   before the step. With every node at 0 the first point is trivial, and
+   no log holds 'Transient op' any more.
+2. The firing at fast_hot, 85 C, pad 1: 'timestep too small' 2.88 ns
+   after the zap, trouble with node vdd9, timestep 2.5e-21 s. The VSS
+   pad's clamp gate was rising through 1.7 V, ESD_RC was at 0.18 V and
+   0.15 A flowed back into the supply. The step had shrunk by twenty
+   decades without Newton's method converging, which a stiff event alone
+   does not do: at so small a step the capacitors pin every node to its
+   last value. The convergence test is reltol times the node voltage plus
+   vntol; with amperes in the matrix, nodes that sit near VSS (the
+   buffers' n2, kg, the local VSS nodes, at millivolts) do not settle to
+   the default vntol of 1 uV. Copies with vntol 10 uV, with backward Euler
+   (maxord 1) and with rshunt 1e9 each ran through (6.53, 6.53 and
+   6.51 V); rshunt adds microamperes of leakage and backward Euler is
+   less accurate, so vntol was taken (commit b1fa899).
+3. The lock-out's release, after the ramped start: at fast_hot, -20 C
+   both pads stopped 0.73 us after the zap (node vsupl); vntol 10 uV
+   carried them through, but at tt, -20 and 85 C pad 1 then stopped
+   0.9 to 1.0 us after the zap (node vsupl), with steps of 20 to 40 ns
+   as the lock-out inverter's output fell. A 10 ns maximum step carried
+   it through (commit 109e501); 2 ns was not needed. With vntol 100 uV
+   (item 3's end) a 100 ns step halved the run time but pad 1 at
+   fast_hot, -20 C stopped at the release again (commit 1ae37a0), so the
+   step stays at 10 ns. With the direct
+   drive (below), pad 8 at fast_hot, -20 C stopped again at the release,
+   0.73 us after the zap (node vsupl), as the VSS pad's buffer flipped
+   (its n1 falling from 1.43 to 0.93 V in three steps of 10 ns while its
+   n2 left 0 V). Copies with vntol 100 uV, with abstol 1e-8 and with
+   reltol 1e-3 each ran through (6.298, 6.298 and 6.239 V); reltol 1e-3
+   moves the figure by 60 mV and abstol 1e-8 loosens the current test
+   that the supply current's figure rests on, so vntol 100 uV was taken
+   (commit 3f6c444). 100 uV is far below the resolution of every figure
+   of these benches (millivolts and up; ``hold_release`` reads
+   microvolts against 0.3 V).
+4. The hold test at tt, -20 C with the direct drive stopped at 1.13 us
+   (node vdd9, timestep 6e-21 s) as the VSS pad's detector fell through
+   its threshold with ESD_RC rising at 0.45 V/us; vntol 10 uV carried it
+   through, and the hold and step benches now take the powered zap's
+   100 uV. The leakage bench keeps the default tolerances, since it
+   measures nanoamperes.
+5. The step bench at ff, -20 C, 3.6 V, wcs runs through from its ramped
+   start: ``gate_max`` 40.0 mV and ``gate_margin_max`` 60.6 mV (commit
+   b1fa899, ``signoff sim runs/crossings.toml``).
+6. The known-bad case ``powered_clamp_on`` (a slice clamp held on, pad 1
+   only) stopped at the lock-out's release after a Newton iterate went to
+   NaN. A shunt of 0.1 fF on every node (``cshunt``) carried it through,
+   and moved no sign-off figure by more than 3 mV (commit e6916e7, last
+   row of the table below).
+7. The model bench's law bench of the power clamp at slow_cold: the DC
+   sweep's first point (drain and gate at 0 V) missed gmin and source
+   stepping and was left to ngspice's transient operating point, which
+   ``fit.py`` accepted (CI's run of commit c8bb2ff). A plain operating
+   point at the same bias converged; the sweep's first point did not with
+   itl2 of 100 or 200 nor itl1 of 300, with gmin 1e-11, reltol 1e-3 or
+   abstol 1e-10, and did with rshunt 1e12 or vntol 100 uV (hand runs of a
+   two-by-two sweep on the run's deck). With vntol 100 uV the first point
+   converged, but in the next sign-off run (commit 4dcbed1) a point at a
+   gate of 0.8 V and a drain near 1 V failed the same way. Cause, taken
+   from the cure rather than from a named node: below the thick-oxide
+   threshold the buffer's and the detector's inverters have both devices
+   off and hold their outputs by leakage alone, which Newton's method
+   does not resolve from a step away. Fix: 1e12 ohm from
+   every node to ground (``rshunt``), 1 pA per volt against the
+   milliamperes that the law reads; the whole sweep at slow_cold then
+   needs no gmin stepping at all (hand run, one sweep per gate voltage
+   and the 121 by 121 sweep). The transfer and law benches take it, and
+   ``fit.py`` fails a deck whose log shows a failed source stepping or a
+   transient operating point
+   (``tests/cases/fit_run_recovered``).
+
+The PSP model is loaded through OSDI, and nothing here showed whether its
+Newton steps are limited as the built-in models' are; that was not
+looked into further. Each setting was judged on copies at the corner
+that stopped and then at every sign-off point, both pads, and at the two
+crossings that stopped (``signoff sim``, extracted slice); the tables
+below give the figures.
+
+Powered zap: the firing delay and the direct drive, change by change
+--------------------------------------------------------------------
+
+``firing_ns`` (printed by the powered zap since commit 3fe1778) is the
+time from the rail at the power pad nearer the zapped pad rising 0.7 V
+above ESD_RC (about the detector's threshold at tt) to ESD_RC there
+falling below half the rail. Figures are ``signoff sim signoff/lisca.toml
+zap_powered`` on the extracted slice unless said, pad 1 / pad 8, at -20
+and 85 C; the baseline is commit 6327eb1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (commit)
+     - tt, -20 C
+     - tt, 85 C
+     - fast_hot, -20 C
+     - fast_hot, 85 C
+   * - baseline (6327eb1)
+     - not run here
+     - 6.42 V (schematic, README)
+     - stopped (operating point) / 6.423 V
+     - stopped (firing) / 6.403 V
+   * - power clamp one instance per finger (99f2fe6, schematic)
+     - 6.419 / 6.292 V
+     - 6.442 / 6.277 V
+     - not run
+     - not run
+   * - and the ramped start (99f2fe6)
+     - not run
+     - not run
+     - stopped at the release
+     - 6.565 / 6.429 V
+   * - vntol 10 uV (b1fa899)
+     - stopped at the release / 6.295 V; 0.956 ns (pad 8)
+     - stopped at the release / 6.281 V; 0.981 ns
+     - 6.542 / 6.439 V; 0.783 / 0.825 ns
+     - 6.565 / 6.429 V; 0.814 / 0.846 ns
+   * - a 10 ns maximum step (109e501)
+     - 6.426 / 6.295 V; 0.899 / 0.956 ns
+     - 6.447 / 6.281 V; 0.932 / 0.981 ns
+     - 6.541 / 6.439 V; 0.782 / 0.825 ns
+     - 6.565 / 6.429 V; 0.814 / 0.846 ns
+   * - the direct drive (5c3556a, with vntol 10 uV in hold and step)
+     - 6.209 / 6.134 V; 0.909 / 0.967 ns
+     - 6.188 / 6.097 V; 0.945 / 0.995 ns
+     - 6.360 V / stopped at the release; 0.790 ns
+     - 6.342 / 6.262 V; 0.826 / 0.858 ns
+   * - vntol 100 uV (3f6c444)
+     - 6.208 / 6.134 V; 0.908 / 0.967 ns
+     - 6.188 / 6.097 V; 0.945 / 0.995 ns
+     - 6.360 / 6.298 V; 0.790 / 0.834 ns
+     - 6.342 / 6.262 V; 0.826 / 0.858 ns
+   * - the maximum step back at 100 ns (1ae37a0), undone in aa4addb
+     - 6.205 / 6.134 V; 0.906 / 0.967 ns
+     - 6.187 / 6.097 V; 0.945 / 0.995 ns
+     - stopped at the release / 6.298 V; 0.834 ns
+     - 6.343 / 6.262 V; 0.827 / 0.858 ns
+   * - cshunt 0.1 fF (e6916e7)
+     - 6.204 / 6.135 V; 0.906 / 0.968 ns
+     - 6.188 / 6.097 V; 0.945 / 0.996 ns
+     - 6.361 / 6.300 V; 0.791 / 0.836 ns
+     - 6.343 / 6.265 V; 0.827 / 0.862 ns
+
+Against the baseline, one instance per finger and the ramped start move
+pad 8 by +6 to +26 mV, a little over the 20 mV band at fast_hot (6.403 to
+6.429 V at 85 C), before the direct drive takes 0.17 to 0.26 V off
+every figure. The per-finger clamp has about 70 times less gate
+resistance but the same gate charge, and the extracted slice is the same,
+so the small rise is taken as the per-finger drains' larger junction
+capacitance on the rail; it was not separated further. The firing delay
+did not move by more than 12 ps between consecutive changes; the direct
+drive lengthens it by 10 to 30 ps, since it drives the pad's own clamp
+gate, not ESD_RC, which the delay times. At slow_cold the direct drive
+reads 6.07 / 5.98 V at -20 C and 6.05 / 5.94 V at 85 C (against 6.32 /
+6.16 and 6.34 / 6.14 V before it), and at ss, -20 C, 3.6 V, bcs the
+powered zap read 6.88 / 6.73 V before it (commit 109e501).
+
+The direct drive (Z4) is a 20 um pull-down of each power pad's n2 from
+kg, two fingers of 10 um: kg rises with the detector's buffer through the
+coupling capacitor, and n2 low turns the 120 um last stage on, so the
+pad's clamp gate rises two stages after the detector's buffer instead of
+after ESD_RC has fallen through the first stage. It is the pull-down that
+stopped runs in attempt 8 of "Powered zap: the detector and its
+attempts"; with the convergence settings above it runs through. It lets
+go with kg, about 100 ns after a firing. On the hold test the model
+drives the pad's gate to its rail from a firing until kg falls below its
+fitted ``off``, as it did before commit de385ef, which that commit
+reverted (commit a821e20): ``model_hold`` reads 3.1, 1.2 and 3.9% at tt,
+slow_cold and fast_hot and ``model_hold_ns`` 1164, 1375 and 696 ns
+(``signoff sim signoff/lisca.toml model``, commit a8ce54f, extracted
+slice), against 3.4, 1.1 and 4.0% before.
+
+``vbuf_powered`` still misses 6.0 V at tt and fast_hot. What is left is
+the budget of "After the powered-zap and CDM landing" in the architecture:
+the rail climbs about 0.33 t^2 V on the chip capacitance until a clamp
+conducts, crosses the detector's threshold at 1.3 to 1.6 ns, and the
+output PMOS up-path adds 1.3 to 1.6 V on top of the local rail; the rail
+would have to stop by about 1.8 ns, and the detector's threshold is held
+up by ``step_margin``'s 450 mV step at ff and 85 C.

@@ -320,9 +320,11 @@ The power clamp's other transient benches hold the detector's timers:
 detector, and XMU and MK would draw from VRC), ``crail_pc.sp`` and
 ``lag_pc.sp`` hold ``kg`` at 0 (so that the lag times the buffer alone; the
 model drives the gate through MKB separately). In DC, the transfer and law
-benches run with a node tolerance of 100 uV: with ngspice's 1 uV the law
-bench's first point (drain and gate at 0 V) at slow_cold missed gmin and
-source stepping and was left to a transient operating point. ``fit.py run``
+benches put 1e12 ohm from every node to ground (``rshunt``): at rails
+below the thick-oxide threshold the inverters of the buffer and the
+detector hold their outputs by leakage alone, and at slow_cold points of
+the law bench missed gmin and source stepping and were left to a
+transient operating point. ``fit.py run``
 fails a deck whose log shows source stepping failed or a transient
 operating point; gmin stepping that fails before source stepping completes
 is accepted.

@@ -5,10 +5,12 @@ lisca fit bench: power clamp current law
 .include NETLIST
 
 * options
-* vntol 100 uV: with the default 1 uV the sweep's first point (drain and
-* gate at 0 V, ss, -20 C) missed both gmin and source stepping and was left
-* to a transient operating point; 100 uV is far below the 50 mV grid
-.options abstol=1e-12 vntol=1e-4
+* rshunt 1e12 ohm on every node: below the thick-oxide threshold the
+* buffer's and detector's inverters hold their outputs by leakage alone,
+* and at ss, -20 C points of the sweep missed gmin and source stepping and
+* were left to a transient operating point; 1 pA per volt is far below
+* any current that the fit reads
+.options abstol=1e-12 rshunt=1e12
 
 * sources
 * VD is the drain (the rail) and ESD_RC sits on it, so the buffer pulls the

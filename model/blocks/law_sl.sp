@@ -5,10 +5,11 @@ lisca fit bench: slice clamp current law
 .include NETLIST
 
 * options
-* vntol 100 uV: with the default 1 uV the sweep's first point (drain and
-* gate at 0 V, ss, -20 C) missed both gmin and source stepping and was left
-* to a transient operating point; 100 uV is far below the 50 mV grid
-.options abstol=1e-12 vntol=1e-4
+* rshunt 1e12 ohm on every node, as in the power clamp's law bench, where
+* below the thick-oxide threshold inverters hold their outputs by leakage
+* alone and points at ss, -20 C were left to a transient operating point;
+* 1 pA per volt is far below any current that the fit reads
+.options abstol=1e-12 rshunt=1e12
 
 * sources
 * VD is the drain (the rail) and ESD_RC sits on it, so the buffer pulls the

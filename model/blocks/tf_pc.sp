@@ -5,9 +5,9 @@ lisca fit bench: power clamp static transfer, fired and latched
 .include NETLIST
 
 * options
-* vntol 100 uV, as in the law benches, so that no sweep point is left to
-* a transient operating point; far below the sweep's grid
-.options abstol=1e-12 vntol=1e-4
+* rshunt 1e12 ohm on every node, as in the law benches, so that no sweep
+* point rests on leakage alone at rails below the threshold
+.options abstol=1e-12 rshunt=1e12
 
 * parameters
 * Each rail is a separate sweep of the path s, from 0 to 4.4 in steps of

@@ -5,9 +5,9 @@ lisca fit bench: slice static transfer
 .include NETLIST
 
 * options
-* vntol 100 uV, as in the law benches, so that no sweep point is left to
-* a transient operating point; far below the sweep's grid
-.options abstol=1e-12 vntol=1e-4
+* rshunt 1e12 ohm on every node, as in the law benches, so that no sweep
+* point rests on leakage alone at rails below the threshold
+.options abstol=1e-12 rshunt=1e12
 
 * parameters
 * x = V(ESD_RC)/rail is a function of the path s, swept in unit steps: from
