@@ -233,16 +233,15 @@ passives, ss at -20 C and 3.0 V with bcs passives, ss at 85 C and
 Results
 -------
 
-The bank's figures come from ``signoff sim signoff/lisca.toml zap hold
-zap_negative ramp step leak cdm`` on the circuits of commit e2632bd, the
-extracted view (the drawn slice, extracted for capacitance, in all eight
-positions, with the power clamps as schematics), and from ``signoff sim
-signoff/lisca.toml zap_powered --schematic`` on the same circuits, the
-schematic view. The schematic view of the other rows was not re-run on
-these circuits. Where a row runs at -20 and 85 C, a cell gives the worse
-of the two, with its temperature. Rows marked "own" are the project's own,
-beside the specification's; a missed row stands in ``signoff/pending``
-with its reason.
+The bank's figures come from ``signoff run signoff/lisca.toml`` on commit
+4dcbed1, and the model's from ``signoff sim signoff/lisca.toml model`` on
+the model's files of commit 379572c (run before it was committed), whose
+change touched the model's block benches only. Both are the extracted
+view: the drawn slice, extracted for capacitance, in all eight positions,
+with the power clamps as schematics. Where a row runs at -20 and 85 C, a
+cell gives the worse of the two, with its temperature. Rows marked "own"
+are the project's own, beside the specification's; a missed row stands in
+``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -269,9 +268,9 @@ with its reason.
    * - Spread of the eight peaks (``vbuf_spread``)
      - at most 10%
      - extracted
-     - 2.44% (85 C)
-     - 2.42% (85 C)
      - 2.46% (85 C)
+     - 2.36% (85 C)
+     - 2.49% (85 C)
    * - Clamp current density (``clamp_density``)
      - at most 1.0 mA/um
      - extracted
@@ -287,37 +286,37 @@ with its reason.
    * - Trigger hold time (``hold_time``)
      - at least 600 ns
      - extracted
-     - 1060 ns (85 C)
-     - 1382 ns (-20 C)
-     - 723 ns (85 C)
+     - 1061 ns (85 C)
+     - 1385 ns (-20 C)
+     - 723.9 ns (85 C)
    * - Hold time, 20 mismatch samples (``hold_mismatch``)
      - at least 600 ns
      - extracted
-     - 1189 ns (least of 20)
+     - 1186 ns (least of 20)
      -
      -
    * - Gate after time-out (``hold_release``)
      - at most 0.3 V
      - extracted
      - 2.0 uV (85 C)
-     - 0.40 uV (85 C)
+     - 0.41 uV (85 C)
      - 6.6 uV (85 C)
    * - Clamp current, supply ramp (``ramp_current``)
      - at most 1 mA
      - extracted
-     - 0.52 uA
-     - 0.53 uA
-     - 0.53 uA
+     - 0.64 uA
+     - 0.65 uA
+     - 0.64 uA
    * - Clamp gate, 300 mV step (``step_gate``)
      - at most 0.3 V
      - extracted
-     - 36.1 mV
-     - 36.2 mV
-     - 35.9 mV
+     - 44.3 mV
+     - 44.5 mV
+     - 43.7 mV
    * - Bank leakage at 3.3 V, 27 C (``leakage``)
      - at most 200 nA
      - extracted
-     - 1.12 nA
+     - 1.13 nA
      -
      -
    * - Bank leakage, stretch (``leakage_hot``)
@@ -341,51 +340,57 @@ with its reason.
    * - Clamp gate, 450 mV step, own row (``step_margin``)
      - at most 0.3 V
      - extracted
-     - 54.9 mV
-     - 55.1 mV
-     - 54.5 mV
+     - 67.2 mV
+     - 67.6 mV
+     - 66.3 mV
+   * - Bank leakage settled, own row (``leak_settled``)
+     - from -1 to 1%
+     - extracted
+     - 0.46%
+     -
+     - 0.29%
    * - Buffer voltage, powered zap, own row (``vbuf_powered``)
      - at most 6.0 V
-     - schematic
-     - 6.42 V (85 C), missed
-     - 6.32 V (85 C), missed
-     - 6.54 V (85 C), missed
+     - extracted
+     - 6.20 V (-20 C), missed
+     - 6.07 V (-20 C), missed
+     - 6.36 V (-20 C), missed
    * - Supply current after a powered zap, own row (``isup_after_ua``)
      - at most 10 uA
-     - schematic
-     - 0.0431 uA (-20 C)
-     - 0.106 uA (-20 C)
-     - -0.568 uA (-20 C)
+     - extracted
+     - 0.0304 uA (-20 C)
+     - 0.0879 uA (-20 C)
+     - -0.575 uA (-20 C)
    * - CDM at 125 V, own row (``cdm_vbuf_125``)
      - at most 6.0 V
      - extracted
      - 5.74 V (85 C)
      - 5.88 V (85 C)
-     - 5.63 V (85 C)
+     - 5.64 V (85 C)
    * - CDM at 250 V, own row (``cdm_vbuf``)
      - at most 6.0 V
      - extracted
-     - 10.3 V (85 C), missed
-     - 10.8 V (85 C), missed
+     - 10.4 V (85 C), missed
+     - 10.9 V (85 C), missed
      - 10.1 V (85 C), missed
    * - Local rail, CDM at 250 V, own row (``cdm_rail``)
      - at most 6.0 V
      - extracted
-     - 4.55 V (85 C)
-     - 4.64 V (85 C)
-     - 4.47 V (85 C)
+     - 4.56 V (85 C)
+     - 4.65 V (85 C)
+     - 4.48 V (85 C)
    * - Model hold time against transistors (``model_hold``)
      - within 10%
      - model
-     - -3.4% (1159 against 1199 ns)
-     - -1.1% (1367 against 1382 ns)
-     - -4.0% (694 against 723 ns)
+     - -3.1% (1164 against 1201 ns)
+     - -0.7% (1375 against 1385 ns)
+     - -3.9% (696 against 724 ns)
    * - Model hold time, own row (``model_hold_ns``)
      - at least 600 ns
      - model
-     - 1159 ns
-     - 1367 ns
-     - 694 ns
+     - 1164 ns
+     - 1375 ns
+     - 696.0 ns
 
 The slice alone (``signoff/io_slice.toml``): ``make slice`` (``signoff
 run signoff/io_slice.toml``) on commit eb9e345 ended SIGNOFF PASS, with
@@ -399,22 +404,21 @@ table marks the bank's rows "met on the schematic", because the power
 clamps stay schematics.
 
 The thinnest margins are these. The hold time at fast_hot and 85 C is
-123 ns over the limit, 21%. The CDM buffer voltage at 125 V reads 5.88 V
+124 ns over the limit, 21%. The CDM buffer voltage at 125 V reads 5.88 V
 at slow_cold and 85 C, 2% under the limit. The slice pulse at slow_cold
 and 85 C is 0.56 V under the limit (9%), with the slice alone.
 
 These records outside CI, all on the extracted slice unless named, add to
 the table:
 
-- ``runs/mismatch.md`` (``make mismatch``, commit de385ef): 100 samples at
-  tt, 27 C, give a least hold time of 1173 ns (mean 1204 ns, standard
-  deviation 9.3 ns), and 20 at fast_hot, -20 C, 888 ns (mean 906 ns,
-  8.8 ns). No sample re-fires.
-- ``runs/cdm.md`` (``make cdm``, commit 97ea66d): at tt, 27 C, extracted,
+- ``runs/mismatch.md`` (``make mismatch``, commit d060ae7): 100 samples at
+  tt, 27 C, give a least hold time of 1178 ns (mean 1207 ns, standard
+  deviation 11.3 ns), and 20 at fast_hot, -20 C, 892 ns (mean 911 ns,
+  9.2 ns). No sample re-fires.
+- ``runs/cdm.md`` (``make cdm``, commit d060ae7): at tt, 27 C, extracted,
   every buffer and rail figure is within 6.0 V at 125 V (4.51 V charged
-  positive, 5.69 V charged negative), none at 250 V (8.09 and 10.21 V) or
-  500 V (13.2 and 17.7 V, the rail 7.22 V); the peak drain current
-  density is 1.42, 2.83 and 6.37 mA/um.
+  positive, 5.68 V charged negative), none at 250 V (8.09 and 10.21 V) or
+  500 V (13.2 and 17.7 V, the rail 7.26 V).
 - ``runs/extracted.md`` (``make compare``, commit a1ed7b9, whose uncommitted
   changes were documents only): the tt zap of each pad on the schematic and
   on the extracted 96-finger slice agree within 1.6 mV, against 0.2 V.
@@ -422,8 +426,15 @@ the table:
   above, the model's pad 1 zap 5 to 9% high and its ramp supply current
   within -4 to +13%.
 - ``runs/crossings.md`` (``make crossings BENCHES="hold step ramp leak
-  zap_powered"``): the hold, step, ramp, leakage and powered-zap benches at
-  the six crossings of ``runs/crossings.toml`` (commit de385ef): ``hold_release`` at most 6.7 uV; ``vbuf_powered`` 6.30 V and 6.86 V where it ran, missed; the step bench's operating point failed at ff, -20 C, 3.6 V, wcs, and the powered zap stopped at its firing there and at ss, -20 C, 3.6 V, bcs (``doc/design_notes.rst``).
+  zap_powered"``, commit daef387, schematic): the hold, step, ramp,
+  leakage and powered-zap benches at the six crossings of
+  ``runs/crossings.toml``, every row with a figure at every crossing:
+  ``hold_time`` at least 724 ns, ``hold_release`` at most 6.7 uV,
+  ``step_gate`` at most 46.7 mV, ``step_margin`` at most 71.0 mV,
+  ``ramp_current`` at most 0.67 uA, ``leakage`` at most 109 nA,
+  ``isup_after_ua`` at most 0.067 uA, ``leak_settled`` within 0.48 %, no
+  re-fire; ``vbuf_powered`` 5.75 to 6.67 V, missed at four crossings
+  (6.67 V at ss, -20 C, 3.6 V, bcs).
 - ``runs/upath.md``: the up-path of one slice's output PMOS drops 2.30 V at
   0.6 A from -20 to 85 C (schematic).
 
@@ -638,7 +649,7 @@ are the standard's figures as recalled, not checked against a copy of its
 waveform table, which was not available here; every CDM current below
 scales with them. The fit has no undershoot.
 
-.. list-table:: CDM, extracted, circuits of commit e2632bd (``signoff sim signoff/lisca.toml cdm``)
+.. list-table:: CDM, extracted, ``signoff run signoff/lisca.toml`` on commit 4dcbed1
    :header-rows: 1
 
    * - Figure
@@ -650,17 +661,17 @@ scales with them. The fit has no undershoot.
      - at most 6.0 V
      - 5.74 V (85 C)
      - 5.88 V (85 C)
-     - 5.63 V (85 C)
+     - 5.64 V (85 C)
    * - Buffer voltage at 250 V (``cdm_vbuf``)
      - at most 6.0 V
-     - 10.3 V (85 C), missed
-     - 10.8 V (85 C), missed
+     - 10.4 V (85 C), missed
+     - 10.9 V (85 C), missed
      - 10.1 V (85 C), missed
    * - Local rail at 250 V (``cdm_rail``)
      - at most 6.0 V
-     - 4.55 V (85 C)
-     - 4.64 V (85 C)
-     - 4.47 V (85 C)
+     - 4.56 V (85 C)
+     - 4.65 V (85 C)
+     - 4.48 V (85 C)
    * - Peak drain current density (``cdm_jd``, printed)
      - none
      - 2.8 mA/um

@@ -811,6 +811,126 @@ first draft also wrote ``let ok[0] = c0 > 0``, which ngspice reads as
 output redirection to a file named 0, so every figure failed; the deck
 uses ``gt``.
 
+CI's budget
+-----------
+
+CI took 62 minutes at the landing of commit 6327eb1 and 248 CPU-minutes
+(the user time of ``.ci/run``) at its review, against an aim of about 30
+minutes on 8 cores and about 150 CPU-minutes, so that a machine of 2
+cores stays inside the 120-minute cut. Almost all of it is the bank's
+sign-off, ``signoff run signoff/lisca.toml``: its ``spec`` check runs every
+bench at each of its points and its ``faults`` check runs the benches of
+the rows that the faults fail again on each patched copy.
+
+.. list-table:: CPU per bench in ``signoff run signoff/lisca.toml``: seconds a run from each run folder's file times, eight runs side by side on the eight cores; before: the run of commit c8bb2ff, after: the run of commit 4dcbed1 and, for the model, ``signoff sim signoff/lisca.toml model`` on commit 379572c
+   :header-rows: 1
+
+   * - Bench
+     - Runs, spec
+     - Runs, faults
+     - CPU s a run, before / after
+     - CPU-min in all, before / after
+   * - ``zap``
+     - 7
+     - 0
+     - 368 / 199
+     - 42.9 / 23.2
+   * - ``zap_negative``
+     - 6
+     - 0
+     - 60 / 26
+     - 6.0 / 2.6
+   * - ``hold``
+     - 26 (6 points, 20 samples)
+     - 12
+     - 70 / 56
+     - 44.3 / 35.5
+   * - ``ramp``
+     - 3
+     - 0
+     - 96 / 90
+     - 4.8 / 4.5
+   * - ``step``
+     - 3
+     - 0
+     - 138 / 138
+     - 6.9 / 6.9
+   * - ``leak``
+     - 2
+     - 0
+     - 240 / 246
+     - 8.0 / 8.2
+   * - ``zap_powered``
+     - 6
+     - 0
+     - 256 / 257
+     - 25.6 / 25.7
+   * - ``cdm``
+     - 6
+     - 0
+     - 271 / 161
+     - 27.1 / 16.1
+   * - ``model``
+     - 3
+     - 3
+     - 432 / 370
+     - 43.2 / 37.0
+   * - all
+     - 62
+     - 15
+     -
+     - 209 / 160
+
+The bank's ``signoff run`` took 203 CPU-minutes (user time of the
+command) and 35.9 minutes on the 8 cores on commit c8bb2ff (``spec``
+22.8 minutes, ``faults`` 13.1), and 142 CPU-minutes and 23.9 minutes on
+commit 4dcbed1 (``spec`` 17.4, ``faults`` 6.5), in which the model bench
+stopped at slow_cold (its law bench, "Runs that stop" above) and so did
+about 10 CPU-minutes less than a whole run. The slice's sign-off, the
+test cases (273 CPU-seconds, 118 s on 3 cores before they ran on every
+core) and the layout add about 15 CPU-minutes; the closing note of the
+issue gives the whole ``.ci/run`` as measured.
+
+What was cut, with no corner, temperature, pad, sample or fault dropped:
+
+- Steps of at most 10 ns in the zaps (2 ns before). The peak comes at
+  about 18 ns in steps that the error control keeps near 0.2 ns, and the
+  figures moved by at most 3 mV (``vbuf_tt`` 4.3855 to 4.3864 V; 5 ns
+  and 10 ns read the same). The zap bench took half its time and the
+  negative zap 43%.
+- Steps of at most 10 ns in the hold test (5 ns before). Against 1 ns
+  steps the hold time at tt, -20 C reads 1148.8 ns, with 5 ns 1147.9,
+  with 10 ns 1139.1 and with 20 ns 1133.6 (hand runs of the sign-off's
+  deck of commit c8bb2ff); 10 ns costs 0.8% of the hold time against 23%
+  of margin at the worst corner, for 40% of the bench's time, and the
+  gates after the time-out read the same to the microvolt. 20 ns was
+  not taken.
+- Steps of at most 10 ps in CDM (5 ps before): the buffer voltages rose
+  by at most 12 mV at tt, -20 C (20 ps: 24 mV) in 60% of the time.
+- The test cases run side by side on every core (``tests/run_tests.py``),
+  the known-bad cases that run bank decks on one or two pads in short
+  windows (``powered_clamp_on``: pad 1, 2 us after the zap;
+  ``zap_broken``: pads 5 and 6, 100 ns), CDM windows of 4 ns (below) and
+  the slice-inversion fault on the slice's pulse row ("Slice inversion
+  fault" above).
+
+Tried and not taken: the model's block benches with the power clamp's
+identical fingers merged into one instance with ``m`` (XMC_1 to XMC_120
+as ``m=120``) took 122 s a corner against 267 s, but the transfer bench
+at fast_hot then fell to a transient operating point where its sweep
+crosses the buffer's latch, which ``fit.py`` now fails. A larger step
+before the powered zap's zap (100 ns) stopped a run at the release
+("Runs that stop" above).
+
+What is left: the whole CI stays above 150 CPU-minutes, by about a
+tenth. The largest parts are the powered zap (26 CPU-minutes, three
+quarters of its steps on the supply ramp and the settling before the
+zap, at the 10 ns that the release needs), the hold test with its twenty
+samples and two faults (about 36), the model bench with its fault (37),
+the zap (23) and CDM (16). The two-domain benches must come with savings
+of their own or stay within the 120-minute cut on 2 cores, which leaves
+about 35 minutes of wall time on such a machine today.
+
 CDM: the window ended once the discharge has settled
 ----------------------------------------------------
 

@@ -402,9 +402,12 @@ of the work that followed; the figures name their runs.
        from 0 inside the transient. The powered zap, hold and step
        benches take vntol 100 uV, with which Newton's method converges on
        the nodes near VSS while amperes flow, and the powered zap a 10 ns
-       maximum step through the lock-out's release. The causes, the
-       copies that showed them and each setting's effect are in the design
-       notes ("Runs that stop: the causes and the fixes").
+       maximum step through the lock-out's release. The model's DC block
+       benches take rshunt 1e12, with which no sweep point falls to the
+       transient operating point, and ``fit.py`` now fails a deck whose
+       log shows one. The causes, the copies that showed them and each
+       setting's effect are in the design notes ("Runs that stop: the
+       causes and the fixes").
      - CI's ``signoff run`` with every row measured at every corner;
        ``make crossings BENCHES="hold step ramp leak zap_powered"``
        (``runs/crossings.md``) with every figure present.
@@ -413,8 +416,12 @@ of the work that followed; the figures name their runs.
      - serious
      - The test cases run on the cores; the known-bad cases run one pad
        (``powered_clamp_on``) or two (``zap_broken``) in a short window;
-       CDM discharges end at 4 ns, once settled and checked; the budget
-       per bench is a table in the design notes ("CI's budget").
+       CDM discharges end at 4 ns, once settled and checked; the zaps and
+       the hold test step at most 10 ns and CDM 10 ps. The bank's
+       sign-off fell from 203 to about 150 CPU-minutes and from 36 to 24
+       minutes on 8 cores; the whole CI stays above 150 CPU-minutes, by
+       about a tenth. The budget per bench is a table in the design notes
+       ("CI's budget").
      - The times of the cases, each configuration and the whole CI in
        the closing note of each landing.
    * - Z4

@@ -46,48 +46,46 @@ lock-out pulls ESD_RC up to the rail. No clamp gate rises again.
 
 ## Results
 
-The bank's figures below come from `signoff sim signoff/lisca.toml zap
-hold zap_negative ramp step leak cdm` on the circuits of commit e2632bd
-(the extracted view: the drawn slice, extracted for capacitance by the
-sign-off, in all eight positions, with the power clamps as schematics) and
-`signoff sim signoff/lisca.toml zap_powered --schematic` on the same
-circuits (the schematic view). The whole `signoff run` in CI simulates the
-extracted view of every row. Zap, hold and CDM rows run unpowered at -20
-and 85 C at each process corner, and the powered zap at -20 and 85 C at
-the corner's supply; each cell gives the worst of the two with its
-temperature. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
--20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Rows
-marked own row are the project's own, beside the locked ones. Every row of
-the specification is met; two own rows are missed and stand in
-`signoff/pending` with their reasons. A third, `isup_after_ua`, is met
-wherever it runs, but in CI's run of commit 797f9ac on the extracted
-slice pad 1's powered zap at fast_hot stopped (the operating point at
--20 C, the firing at 85 C), so it stands in `signoff/pending` too.
+The bank's figures below come from `signoff run signoff/lisca.toml` on
+commit 4dcbed1, and the model's from `signoff sim signoff/lisca.toml model`
+on the model's files of commit 379572c (run before it was committed),
+whose change touched the model's block benches only:
+the extracted view (the drawn slice, extracted for capacitance by the
+sign-off, in all eight positions, with the power clamps as schematics),
+which CI's `signoff run` simulates for every row. Zap, hold and CDM rows
+run unpowered at -20 and 85 C at each process corner, and the powered zap
+at -20 and 85 C at the corner's supply; each cell gives the worst of the
+two with its temperature. The corners are tt (3.3 V, 27 C), slow_cold
+(ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
+passives). Rows marked own row are the project's own, beside the locked
+ones. Every row of the specification is met; two own rows are missed and
+stand in `signoff/pending` with their reasons.
 
 | Row | Limit | View | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
 | Buffer voltage at tt, 27 C (`vbuf_tt`) | at most 6.0 V | extracted | 4.39 V |  |  |
 | Buffer voltage, eight zaps (`vbuf`) | at most 6.0 V | extracted | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
-| Spread of the eight peaks (`vbuf_spread`) | at most 10% | extracted | 2.44% (85 C) | 2.42% (85 C) | 2.46% (85 C) |
+| Spread of the eight peaks (`vbuf_spread`) | at most 10% | extracted | 2.46% (85 C) | 2.36% (85 C) | 2.49% (85 C) |
 | Clamp current density (`clamp_density`) | at most 1.0 mA/um | extracted | 0.178 mA/um (-20 C) | 0.175 mA/um (-20 C) | 0.181 mA/um (-20 C) |
 | Buffer voltage, stretch (`vbuf_stretch`) | at most 5.0 V | extracted | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
-| Trigger hold time (`hold_time`) | at least 600 ns | extracted | 1060 ns (85 C) | 1382 ns (-20 C) | 723 ns (85 C) |
-| Hold time, 20 mismatch samples (`hold_mismatch`) | at least 600 ns | extracted | 1189 ns (least of 20) |  |  |
-| Gate after time-out (`hold_release`) | at most 0.3 V | extracted | 2.0 uV (85 C) | 0.40 uV (85 C) | 6.6 uV (85 C) |
-| Clamp current, supply ramp (`ramp_current`) | at most 1 mA | extracted | 0.52 uA | 0.53 uA | 0.53 uA |
-| Clamp gate, 300 mV step (`step_gate`) | at most 0.3 V | extracted | 36.1 mV | 36.2 mV | 35.9 mV |
-| Bank leakage at 3.3 V, 27 C (`leakage`) | at most 200 nA | extracted | 1.12 nA |  |  |
+| Trigger hold time (`hold_time`) | at least 600 ns | extracted | 1061 ns (85 C) | 1385 ns (-20 C) | 723.9 ns (85 C) |
+| Hold time, 20 mismatch samples (`hold_mismatch`) | at least 600 ns | extracted | 1186 ns (least of 20) |  |  |
+| Gate after time-out (`hold_release`) | at most 0.3 V | extracted | 2.0 uV (85 C) | 0.41 uV (85 C) | 6.6 uV (85 C) |
+| Clamp current, supply ramp (`ramp_current`) | at most 1 mA | extracted | 0.64 uA | 0.65 uA | 0.64 uA |
+| Clamp gate, 300 mV step (`step_gate`) | at most 0.3 V | extracted | 44.3 mV | 44.5 mV | 43.7 mV |
+| Bank leakage at 3.3 V, 27 C (`leakage`) | at most 200 nA | extracted | 1.13 nA |  |  |
 | Bank leakage, stretch (`leakage_hot`) | at most 2000 nA | extracted |  |  | 139 nA |
 | Gate re-fires after release, own row (`gate_refires`) | at most 0 | extracted | 0 (-20 C) | 0 (-20 C) | 0 (-20 C) |
 | Negative zap, local VSS to pad, own row (`vneg_max`) | at most 6.0 V | extracted | 2.66 V (85 C) | 2.74 V (85 C) | 2.58 V (85 C) |
-| Clamp gate, 450 mV step, own row (`step_margin`) | at most 0.3 V | extracted | 54.9 mV | 55.1 mV | 54.5 mV |
-| Buffer voltage, powered zap, own row (`vbuf_powered`) | at most 6.0 V | schematic | **6.42 V (85 C), missed** | **6.32 V (85 C), missed** | **6.54 V (85 C), missed** |
-| Supply current after a powered zap, own row (`isup_after_ua`) | at most 10 uA | schematic | 0.0431 uA (-20 C) | 0.106 uA (-20 C) | -0.568 uA (-20 C) |
-| CDM at 125 V, own row (`cdm_vbuf_125`) | at most 6.0 V | extracted | 5.74 V (85 C) | 5.88 V (85 C) | 5.63 V (85 C) |
-| CDM at 250 V, own row (`cdm_vbuf`) | at most 6.0 V | extracted | **10.3 V (85 C), missed** | **10.8 V (85 C), missed** | **10.1 V (85 C), missed** |
-| Local rail, CDM at 250 V, own row (`cdm_rail`) | at most 6.0 V | extracted | 4.55 V (85 C) | 4.64 V (85 C) | 4.47 V (85 C) |
-| Model hold time against transistors (`model_hold`) | within 10% | model | -3.4% (1159 against 1199 ns) | -1.1% (1367 against 1382 ns) | -4.0% (694 against 723 ns) |
-| Model hold time, own row (`model_hold_ns`) | at least 600 ns | model | 1159 ns | 1367 ns | 694 ns |
+| Clamp gate, 450 mV step, own row (`step_margin`) | at most 0.3 V | extracted | 67.2 mV | 67.6 mV | 66.3 mV |
+| Bank leakage settled, own row (`leak_settled`) | from -1 to 1% | extracted | 0.46% |  | 0.29% |
+| Buffer voltage, powered zap, own row (`vbuf_powered`) | at most 6.0 V | extracted | **6.20 V (-20 C), missed** | **6.07 V (-20 C), missed** | **6.36 V (-20 C), missed** |
+| Supply current after a powered zap, own row (`isup_after_ua`) | at most 10 uA | extracted | 0.0304 uA (-20 C) | 0.0879 uA (-20 C) | -0.575 uA (-20 C) |
+| CDM at 125 V, own row (`cdm_vbuf_125`) | at most 6.0 V | extracted | 5.74 V (85 C) | 5.88 V (85 C) | 5.64 V (85 C) |
+| CDM at 250 V, own row (`cdm_vbuf`) | at most 6.0 V | extracted | **10.4 V (85 C), missed** | **10.9 V (85 C), missed** | **10.1 V (85 C), missed** |
+| Local rail, CDM at 250 V, own row (`cdm_rail`) | at most 6.0 V | extracted | 4.56 V (85 C) | 4.65 V (85 C) | 4.48 V (85 C) |
+| Model hold time against transistors (`model_hold`) | within 10% | model | -3.1% (1164 against 1201 ns) | -0.7% (1375 against 1385 ns) | -3.9% (696 against 724 ns) |
+| Model hold time, own row (`model_hold_ns`) | at least 600 ns | model | 1164 ns | 1375 ns | 696.0 ns |
 
 Signoff's own table marks the lisca rows "met on the schematic", because
 the power clamps stay schematics; each run's `cells.spice` holds the
@@ -112,14 +110,16 @@ slice alone and for a row of eight slices side by side.
 
 The worst buffer voltage of an unpowered zap, 4.64 V at slow_cold and
 85 C, leaves 1.36 V to the limit and meets the 5.0 V stretch goal. The
-least hold time is 723 ns at fast_hot and 85 C, 21% over the limit; the
+least hold time is 724 ns at fast_hot and 85 C, 21% over the limit; the
 power pads' own RC releases them there before the lock-out does. On a
-powered chip the buffer voltage reaches 6.30 to 6.54 V, 2.5 ns after the
-zap, before the detector has fired every clamp (`doc/design_notes.rst`
-records the nine attempts at the detector). CDM at 125 V meets 6.0 V at
-every corner (5.88 V at worst) with the slice's 96 output NMOS fingers;
-250 V reads 9.8 to 10.8 V and is out of reach within 200 um by the budget
-in `doc/design_notes.rst`. The records outside CI add these figures:
+powered chip the buffer voltage reaches 6.05 to 6.36 V, about 2.5 ns
+after the zap, before the detector has fired every clamp, with the power
+pads' buffers driven straight from the detector (`doc/design_notes.rst`
+records the nine attempts at the detector and the direct drive, change
+by change). CDM at 125 V meets 6.0 V at every corner (5.88 V at worst)
+with the slice's 96 output NMOS fingers; 250 V reads 9.9 to 10.9 V and
+is out of reach within 200 um by the budget in `doc/design_notes.rst`.
+The records outside CI add these figures:
 
 - `runs/mismatch.md` (`make mismatch`, commit d060ae7, extracted): 100
   samples at tt, 27 C, give a least hold time of 1178 ns (mean 1207 ns,
@@ -187,28 +187,27 @@ slice clamp, the output NMOS in four rows, then the gate pull-down, the
 local capacitor and the core edge.*
 
 The planted faults are `[[fault]]` entries: the trigger resistor R1 at a
-quarter of its length (caught by `hold_time` and by the model's
-`model_hold_ns`), the slice clamp's gate wired to ESD_RC in the schematic
-and the drawn slice alike (caught by the slice's `slice_pulse`, 13.4 to
-13.5 V, since the clamp stays off with ESD_RC held low; `leakage` reads
-5.68e8 nA on it in a hand run at tt, but that run takes 42 CPU minutes),
-the detector's pull-down
-wired past its time-out capacitor (caught by `hold_release`: 1.5 to
-1.6 V at tt in a hand run of the patched copy), and the slice's clamp
-drains left off the VDD bus (caught by the slice's `lvs`).
+quarter of its length (caught by `hold_time`, 337 to 578 ns, and by the
+model's `model_hold_ns`, 350 to 500 ns), the slice clamp's gate wired to ESD_RC in the
+schematic and the drawn slice alike (caught by the slice's `slice_pulse`,
+13.4 to 13.5 V, since the clamp stays off with ESD_RC held low; `leakage`
+reads 5.68e8 nA on it in a hand run at tt, but that run takes 42 CPU
+minutes), the detector's pull-down wired past its time-out capacitor
+(caught by `hold_release`, 1.46 to 1.69 V), and the slice's clamp drains
+left off the VDD bus (caught by the slice's `lvs`). The figures of the
+first three are from CI's faults check on commit 4dcbed1 (the model's
+from `signoff sim signoff/lisca.toml model` on a patched copy of commit
+379572c) and on commit a059a55 for the slice.
 
-One powered-zap deck (pads 1 and 8, 8 us each) took 4.7 to 9.4 minutes
-on one core, one CDM deck (eight discharges of 10 ns) 8.6 to 9.4 minutes,
-one hold run about 1 to 1.5 minutes and one zap deck about 3 minutes, on
-a machine shared with other runs (`signoff sim`, circuits of commit
-e2632bd). The pad capacitance bench took 16 s of CPU a corner with
-`signoff sim` (extracted, tt, slow_cold and fast_hot, circuits of commit
-6327eb1), about 9 s of it in ngspice.
-Since commit 97ea66d each CDM discharge lasts 4 ns, and one CDM
-deck took 3.6 to 3.8 CPU-minutes against 7.0 to 7.3 with 10 ns windows
-on the same machine, with the same figures (`signoff sim signoff/lisca.toml
-cdm` at each corner; design notes, "CDM: the window ended once the
-discharge has settled").
+In the bank's `signoff run` on commit 4dcbed1, with eight runs side by
+side on the 8 cores, one zap deck (eight pads, 2 us each) took about
+3.3 minutes, one powered-zap deck (pads 1 and 8, 36 us each) 4.3, one
+CDM deck (eight discharges of 4 ns) 2.7, one hold run about 1, one leak
+run 4.1 and one model bench 6.2 (design notes, "CI's budget", which
+gives every bench and the whole run). The pad capacitance bench took
+16 s of CPU a corner with `signoff sim` (extracted, tt, slow_cold and
+fast_hot, circuits of commit 6327eb1), about 9 s of it in ngspice; no row
+uses it, so CI does not run it.
 
 ## Running it
 
@@ -222,7 +221,7 @@ make test      # the test cases, the drawn slice, then signoff run on signoff/io
 The test cases (`python3 tests/run_tests.py [-j N] [NAME ...]`) run side
 by side on every core that the process may use unless `-j` says
 otherwise, and print their lines in the cases' order. On this machine all
-194 took 435 s of CPU and 313 s with `-j 2` (commit a0a63d1).
+210 took 273 s of CPU and 118 s with `-j 3` (commit daef387).
 
 Records too long for CI are make targets whose results are committed,
 failures too:
