@@ -221,7 +221,7 @@ make test      # the test cases, the drawn slice, then signoff run on signoff/io
 The test cases (`python3 tests/run_tests.py [-j N] [NAME ...]`) run side
 by side on every core that the process may use unless `-j` says
 otherwise, and print their lines in the cases' order. On this machine all
-210 took 273 s of CPU and 118 s with `-j 3` (commit daef387).
+210 took 295 s of CPU and 105 s on the 8 cores (commit 006e76b).
 
 Records too long for CI are make targets whose results are committed,
 failures too:
