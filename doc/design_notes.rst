@@ -886,10 +886,14 @@ command) and 35.9 minutes on the 8 cores on commit c8bb2ff (``spec``
 22.8 minutes, ``faults`` 13.1), and 142 CPU-minutes and 23.9 minutes on
 commit 4dcbed1 (``spec`` 17.4, ``faults`` 6.5), in which the model bench
 stopped at slow_cold (its law bench, "Runs that stop" above) and so did
-about 10 CPU-minutes less than a whole run. The slice's sign-off, the
-test cases (273 CPU-seconds, 118 s on 3 cores before they ran on every
-core) and the layout add about 15 CPU-minutes; the closing note of the
-issue gives the whole ``.ci/run`` as measured.
+about 10 CPU-minutes less than a whole run. The whole ``.ci/run`` on a
+clean clone of commit 4f03521 (CI=true, the same circuits and benches as
+commit 4dcbed1 with the model's block benches of commit 379572c) took
+171 CPU-minutes (user time) and 36.4 minutes on the 8 cores: the test
+cases 1.8 minutes (295 CPU-seconds), the layout 0.3, the slice's
+sign-off 3.2 (DRC 123 s, LVS 100 s and extraction 74 s of it, side by
+side) and the bank's 30.9 (``spec`` 19.3, ``faults`` 11.6, in which the
+model bench on the patched copy runs at its three corners).
 
 What was cut, with no corner, temperature, pad, sample or fault dropped:
 
@@ -922,14 +926,15 @@ crosses the buffer's latch, which ``fit.py`` now fails. A larger step
 before the powered zap's zap (100 ns) stopped a run at the release
 ("Runs that stop" above).
 
-What is left: the whole CI stays above 150 CPU-minutes, by about a
-tenth. The largest parts are the powered zap (26 CPU-minutes, three
+What is left: the whole CI stays above the aim, at 171 CPU-minutes
+against about 150 and 36 minutes against about 30. The largest parts are the powered zap (26 CPU-minutes, three
 quarters of its steps on the supply ramp and the settling before the
 zap, at the 10 ns that the release needs), the hold test with its twenty
 samples and two faults (about 36), the model bench with its fault (37),
 the zap (23) and CDM (16). The two-domain benches must come with savings
 of their own or stay within the 120-minute cut on 2 cores, which leaves
-about 35 minutes of wall time on such a machine today.
+about 35 minutes of wall time on such a machine today (171 CPU-minutes
+on 2 cores is about 86 minutes).
 
 CDM: the window ended once the discharge has settled
 ----------------------------------------------------

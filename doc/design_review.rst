@@ -418,10 +418,10 @@ of the work that followed; the figures name their runs.
        (``powered_clamp_on``) or two (``zap_broken``) in a short window;
        CDM discharges end at 4 ns, once settled and checked; the zaps and
        the hold test step at most 10 ns and CDM 10 ps. The bank's
-       sign-off fell from 203 to about 150 CPU-minutes and from 36 to 24
-       minutes on 8 cores; the whole CI stays above 150 CPU-minutes, by
-       about a tenth. The budget per bench is a table in the design notes
-       ("CI's budget").
+       sign-off fell from 203 to about 150 CPU-minutes; the whole CI took
+       171 CPU-minutes and 36 minutes on 8 cores (248 and 62 before), so
+       it stays above its aim. The budget per bench is a table in the
+       design notes ("CI's budget").
      - The times of the cases, each configuration and the whole CI in
        the closing note of each landing.
    * - Z4
