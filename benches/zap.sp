@@ -10,6 +10,9 @@ lisca zap: 1 kV HBM on each I/O pad in turn, unpowered bank
 .lib cornerCAP.lib cap_typ
 
 * options
+* Each zap below steps at most 10 ns: the peak comes at about 18 ns in
+* steps that the error control keeps near 0.2 ns, and 2 ns steps over the
+* 2 us window changed no figure by more than 3 mV in twice the time.
 .options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13
 
 * parameters
@@ -65,9 +68,6 @@ let k = 1
 while k <= 8
   alterparam zap_pad = $&k
   reset
-  * steps of at most 10 ns: the peak comes at about 18 ns in steps that the
-  * error control keeps near 0.2 ns, and 2 ns steps over the 2 us window
-  * changed no figure by more than 3 mV while taking twice the time
   tran 0.2n 2u 0 10n uic
   let tend = time[length(time) - 1]
   if k = 1

@@ -410,7 +410,9 @@ of the work that followed; the figures name their runs.
        causes and the fixes").
      - CI's ``signoff run`` with every row measured at every corner;
        ``make crossings BENCHES="hold step ramp leak zap_powered"``
-       (``runs/crossings.md``) with every figure present.
+       (``runs/crossings.md``) with every figure present;
+       ``tests/cases/fit_run_recovered`` (a transient operating point
+       fails the model's block benches).
    * - Z3
      - CI took 62 minutes, twice its aim.
      - serious

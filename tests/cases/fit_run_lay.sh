@@ -3,8 +3,8 @@
 # "ngspice -b DECK": ok writes a line into each wrdata file of the deck, once
 # it has checked the deck's two includes; error prints an ngspice error;
 # silent writes nothing; crash exits 1; recovered does as ok after a source
-# stepping failure and a transient operating point, stuck after
-# one that nothing makes good. Each prints the decks' end marker.
+# stepping failure and a transient operating point, stuck after a source
+# stepping failure alone. Each prints the decks' end marker.
 mkdir -p kit/ihp-sg13g2/libs.tech/ngspice bin
 echo '* made-up .spiceinit' > kit/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 echo '* header' > header.spice

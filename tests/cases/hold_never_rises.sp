@@ -61,9 +61,6 @@ save v(gate0) v(gate1) v(gate2) v(gate3) v(gate4)
 + v(gate5) v(gate6) v(gate7) v(gate8) v(gate9)
 + v(rail0) v(rail1) v(rail2) v(rail3) v(rail4)
 + v(rail5) v(rail6) v(rail7) v(rail8) v(rail9)
-* steps of at most 10 ns: against 1 ns steps the hold time at tt, -20 C,
-* reads 9.7 ns (0.8 %) short, in 15 % of the CPU time (5 ns: 0.9 ns short,
-* 25 %), and the gates after the time-out do not change
 tran 1n 10u 0 10n
 set wr_singlescale
 set wr_vecnames

@@ -110,9 +110,6 @@ let k = 1
 while k <= 8
   alterparam zap_pad = $&k
   reset
-  * steps of at most 10 ns: the peak comes at about 18 ns in steps that the
-  * error control keeps near 0.2 ns, and 2 ns steps over the 2 us window
-  * changed no figure by more than 3 mV while taking twice the time
   tran 0.2n 2u 0 10n uic
   let tend = time[length(time) - 1]
   if k = 1
