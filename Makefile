@@ -19,7 +19,7 @@ MISMATCH_SETS ?= tt:27:$(SAMPLES_TT) fast_hot:-20:$(SAMPLES_FAST)
 MISMATCH_FIGURES ?= hold_ns gate_refires
 given = $(strip $(foreach v,$(1),$(if $(filter command line environment,$(origin $(v))),$(v)="$($(v))")))
 
-.PHONY: all zap test upath plot plot-hold plot-pulse plot-ramp plot-powered plot-cdm crossings mismatch compare model-compare cdm clean layout busres slice layout-png
+.PHONY: all zap test upath plot plot-hold plot-pulse plot-ramp plot-powered plot-cdm crossings mismatch compare model-compare cdm domains clean layout busres slice layout-png
 
 all: zap
 
@@ -143,6 +143,14 @@ cdm: layout
 	$(PYTHON) scripts/records.py cdm --config signoff/lisca.toml --corner tt --temp 27 \
 	  -j $(JOBS) $(if $(REREAD),--no-run) --runs build/records/cdm --out runs/cdm.md \
 	  --command '$(strip make cdm $(call given,JOBS REREAD))'
+
+# every cross zap on every pad of both banks at tt, 27 C, on the extracted
+# slice, and the sequence bench at each crossing of runs/crossings.toml with
+# both domains at 3.0 and 3.6 V, into runs/domains.md
+domains: layout
+	$(PYTHON) scripts/records.py domains --config signoff/lisca.toml --crossings runs/crossings.toml \
+	  --corner tt --temp 27 -j $(JOBS) $(if $(REREAD),--no-run) --runs build/records/domains \
+	  --out runs/domains.md --command '$(strip make domains $(call given,JOBS REREAD))'
 
 # CDM waveforms of pad 1 at +250 and -250 V, tt, 27 C, schematic
 plot-cdm:

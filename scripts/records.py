@@ -1,4 +1,4 @@
-"""lisca crossing, mismatch, extraction, model and CDM records"""
+"""lisca crossing, mismatch, extraction, model, CDM and two-domain records"""
 
 import argparse
 import csv
@@ -759,6 +759,183 @@ def cdm(args):
 
 
 
+# two domains
+
+DOMAIN_PADS = range(1, 9)
+DOMAIN_FIGURES = (("xing_gate", "V", 6.0), ("vss_offset", "V", 6.0), ("link_jd", "mA/um", 1.0))
+DOMAIN_SUPPLIES = (3.0, 3.6)
+SEQUENCE_FIGURES = (("seq_ua", "uA", 1.0), ("seq_clamp_ma", "mA", 1.0))
+
+
+def domain_zaps():
+    """(bench, pin, polarity, name suffix, pad or rail figure) of every cross zap;
+    cross_zap takes the zaps whose current crosses from VSS_A to VSS_B"""
+    zaps = []
+    for bench, sign in (("cross_zap", 1), ("cross_zap_back", -1)):
+        for side, label, pol in (("a", "A", sign), ("b", "B", -sign)):
+            for pad in DOMAIN_PADS:
+                polarity = "pos" if pol > 0 else "neg"
+                zaps.append((bench, f"pad {pad} of {label}", polarity, f"{side}{pad}_{polarity}",
+                             "vbuf_cross"))
+        polarity = "pos" if sign > 0 else "neg"
+        zaps.append((bench, "VDD pad of A", polarity, f"vdda_{polarity}", "rail_cross"))
+    return zaps
+
+
+def run_params(folder):
+    """the .param values that signoff wrote into a run's deck before the deck's own"""
+    path = folder / "run.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    params = {}
+    for name, value in re.findall(r"^\.param (\w+)=(\S+)\s*$", text, re.MULTILINE):
+        params.setdefault(name, value)
+    return params
+
+
+def domains(args):
+    state, origin = provenance()
+    start = time.monotonic()
+    runs = Path(args.runs)
+    problems, missed, lines = [], [], []
+
+    # every cross zap on every pad of both banks
+    command = ["signoff", "sim", args.config, "cross_zap", "cross_zap_back",
+               "--corner", args.corner, "--at", f"temp={args.temp:g}", "--at", "pads=8",
+               "--samples", "0", "-j", str(args.jobs), "--out", str(runs / "cross")]
+    status, minutes, began = run_signoff(command, runs / "cross.log", args.no_run, origin)
+    if status not in (None, 0, 1):
+        problems.append(f"cross zaps: signoff sim exited {status}, see {runs / 'cross.log'}")
+    zaps = domain_zaps()
+    found = {}
+    for bench in ("cross_zap", "cross_zap_back"):
+        names = [f"{figure}_{suffix}" for b, _, _, suffix, first in zaps if b == bench
+                 for figure in (first, *(name for name, _, _ in DOMAIN_FIGURES))]
+        try:
+            found.update(read_figures(cdm_folder(runs / "cross" / "spec" / bench, args.corner),
+                                      names))
+        except InputError as error:
+            problems.append(str(error))
+            found.update({name: [] for name in names})
+    zap_rows = []
+    for bench, pin, polarity, suffix, first in zaps:
+        cells = []
+        for figure, unit, limit in ((first, "V", 6.0), *DOMAIN_FIGURES):
+            name = f"{figure}_{suffix}"
+            texts = found.get(name, [])
+            value = finite(texts[0]) if len(texts) == 1 else None
+            if len(texts) != 1:
+                problems.append(f"{name} printed {len(texts)} times, expected once")
+            elif value is None:
+                problems.append(f"{name} = {texts[0]}")
+            if value is None:
+                cells.append("FAILED (no figure)")
+            elif value > limit:
+                missed.append(f"{name} {value:.3g} {unit}")
+                cells.append(f"{value:.3f} MISSED")
+            else:
+                cells.append(f"{value:.3f}")
+        back = "A" if "of B" in pin else "B"
+        zap_rows.append(f"| {pin} | {'+' if polarity == 'pos' else '-'}1 kV | VSS pad of {back} | "
+                        + " | ".join(cells) + " |")
+    took = "unknown" if minutes is None else f"{minutes:.1f} min"
+    runs_text = [f"- cross zaps: run {began}, {took}", f"    {quoted(command)}"]
+
+    # the sequence at each crossing, both domains at both ends of their supply range
+    config = load_config(args.crossings)
+    corners = [corner for corner in config["corner"] if corner["own"]]
+    if not corners:
+        problems.append(f"{args.crossings} defines no [[corner]] of its own")
+    supplies = ",".join(f"{supply:g}" for supply in DOMAIN_SUPPLIES)
+    seq_rows = []
+    for corner in corners:
+        name = corner["name"]
+        folder = runs / "sequence" / name
+        command = ["signoff", "sim", args.crossings, "sequence", "--corner", name,
+                   "--at", f"temp={corner['temp']:g}", "--at", f"vdda={supplies}",
+                   "--at", f"vddb={supplies}", "--samples", "0", "-j", str(args.jobs),
+                   "--out", str(folder)]
+        status, minutes, began = run_signoff(command, runs / f"sequence_{name}.log",
+                                             args.no_run, origin)
+        if status not in (None, 0, 1):
+            problems.append(f"{name}: signoff sim exited {status}, see "
+                            f"{runs / ('sequence_' + name)}.log")
+        took = "unknown" if minutes is None else f"{minutes:.1f} min"
+        runs_text += [f"- sequence at {name}: run {began}, {took}", f"    {quoted(command)}"]
+        bench = folder / "spec" / "sequence"
+        seen = {}
+        if bench.is_dir():
+            for path in sorted(bench.iterdir()):
+                if not path.is_dir() or not (path.name == name or path.name.startswith(f"{name}_")):
+                    continue
+                try:
+                    params = run_params(path)
+                    key = (finite(params.get("vdda", "")), finite(params.get("vddb", "")))
+                except InputError as error:
+                    problems.append(str(error))
+                    continue
+                seen[key] = path
+        for vdda in DOMAIN_SUPPLIES:
+            for vddb in DOMAIN_SUPPLIES:
+                path = seen.get((vdda, vddb))
+                cells = []
+                if path is None:
+                    problems.append(f"{name}: no sequence run at VDD_A {vdda:g} V, "
+                                    f"VDD_B {vddb:g} V in {bench}")
+                    figures = {}
+                else:
+                    figures = read_figures(path, [figure for figure, _, _ in SEQUENCE_FIGURES])
+                for figure, unit, limit in SEQUENCE_FIGURES:
+                    texts = figures.get(figure, [])
+                    value = finite(texts[0]) if len(texts) == 1 else None
+                    if path is not None and len(texts) != 1:
+                        problems.append(f"{name} {vdda:g}/{vddb:g} V: {figure} printed "
+                                        f"{len(texts)} times, expected once")
+                    elif path is not None and value is None:
+                        problems.append(f"{name} {vdda:g}/{vddb:g} V: {figure} = {texts[0]}")
+                    if value is None:
+                        cells.append("FAILED (no figure)")
+                    elif value > limit:
+                        missed.append(f"{figure} {value:.3g} {unit} at {name}, "
+                                      f"{vdda:g}/{vddb:g} V")
+                        cells.append(f"{value:.4g} MISSED")
+                    else:
+                        cells.append(f"{value:.4g}")
+                seq_rows.append(f"| {name} | {corner.get('process', 'tt')} | {corner['temp']:g} C | "
+                                f"{vdda:g} V | {vddb:g} V | " + " | ".join(cells) + " |")
+
+    out = head("domains", args, state, start) + [
+        f"- Cross zaps: `{args.config}`, benches cross_zap and cross_zap_back with pads = 8, "
+        f"corner {args.corner} at {args.temp:g} C, the extracted view: the drawn slice in all "
+        "sixteen positions, the power clamps, the link and the receiver as schematics",
+        f"- Sequence: `{args.crossings}`, bench sequence at each crossing, VDD_A and VDD_B each "
+        f"at {' and '.join(f'{supply:g}' for supply in DOMAIN_SUPPLIES)} V",
+        "- Limits: pad, rail, gate and offset at most 6.0 V, the link at most 1.0 mA/um; "
+        "seq_ua at most 1 uA, seq_clamp_ma at most 1 mA",
+        "", "## Summary", "",
+        f"- Missed: {'; '.join(missed) or 'none'}",
+        f"- Without a figure or unread: {'; '.join(problems) or 'none'}",
+        "", "## Cross zaps", "",
+        "Pad or rail: the zapped pad to its local VSS (local VSS to the pad when negative), or "
+        "A's VDD to VSS at its VDD pad (VSS to VDD when negative). Gate: the receiver's gate to "
+        "B's rails beside it. Offset: VSS_A to VSS_B at the pads and across the boundary. "
+        "Link: its current over one direction's junction perimeter.", "",
+        "| Zapped pin | Tester | Return | Pad or rail (V) | Gate (V) | Offset (V) | Link (mA/um) |",
+        "| --- | --- | --- | --- | --- | --- | --- |", *zap_rows, "",
+        "## Sequence", "",
+        "| Crossing | Process | Temperature | VDD_A | VDD_B | seq_ua (uA) | seq_clamp_ma (mA) |",
+        "| --- | --- | --- | --- | --- | --- | --- |", *seq_rows, "",
+        "## Runs", "", *runs_text]
+    write(args.out, out)
+    for problem in problems:
+        print(f"records: {problem}", file=sys.stderr)
+    print(f"records: wrote {args.out}: {len(missed)} missed, {len(problems)} problems")
+    return 1 if problems else 0
+
+
+
 def sample_folders(folder, corner, count):
     """(sample number, folder) of each sample run, in number order"""
     if not folder.is_dir():
@@ -790,7 +967,7 @@ def write(path, lines):
 def main():
     parser = argparse.ArgumentParser(description="lisca crossing, mismatch, extraction and model records")
     commands = parser.add_subparsers(dest="record", required=True)
-    for name in ("crossings", "mismatch", "compare", "model", "cdm"):
+    for name in ("crossings", "mismatch", "compare", "model", "cdm", "domains"):
         sub = commands.add_parser(name)
         sub.add_argument("--config", required=True)
         sub.add_argument("--out", required=True, help="the record, a .md file")
@@ -820,9 +997,13 @@ def main():
     sub = commands.choices["cdm"]
     sub.add_argument("--corner", default="tt")
     sub.add_argument("--temp", type=float, default=27.0)
+    sub = commands.choices["domains"]
+    sub.add_argument("--corner", default="tt")
+    sub.add_argument("--temp", type=float, default=27.0)
+    sub.add_argument("--crossings", required=True, help="the crossings' configuration")
     args = parser.parse_args()
     records = {"crossings": crossings, "mismatch": mismatch, "compare": compare, "model": model,
-               "cdm": cdm}
+               "cdm": cdm, "domains": domains}
     try:
         status = records[args.record](args)
     except InputError as error:
