@@ -17,6 +17,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -226,6 +227,32 @@ def main():
         if not Path(path).is_file():
             fail(f"no {path}")
 
+    # the transistors: the hold test from the shared include, and the pad-1 zap,
+    # which run beside the block benches and the model; each is one ngspice
+    # process of one thread
+    def transistors():
+        hold = folder / "hold"
+        ngspice_folder(hold)
+        transistor_deck(hold / "hold.sp", "lisca model bench: the transistors' hold test",
+                        header, netlist, f".include {HOLD_STIMULUS}")
+        t_hold = run(["ngspice", "-b", "hold.sp"], hold, "hold.log")
+        measured = subprocess.run([sys.executable, ROOT / "benches" / "hold_measure.py", hold],
+                                  capture_output=True, text=True)
+        (hold / "measure.log").write_text(measured.stdout + measured.stderr)
+        if measured.returncode != 0:
+            fail(f"hold_measure failed: {measured.stderr.strip()}")
+        hold_ns = printed(hold / "measure.log", "hold_ns")
+        zapf = folder / "zap"
+        ngspice_folder(zapf)
+        transistor_deck(zapf / "zap.sp", f"lisca model bench: the transistors' zap on pad {ZAP_PAD}",
+                        header, netlist, ZAP_BODY.format(pad=ZAP_PAD))
+        t_zap = run(["ngspice", "-b", "zap.sp"], zapf, "zap.log")
+        vbuf = printed(zapf / "zap.log", f"vbuf_pad{ZAP_PAD}")
+        return hold_ns, vbuf, t_hold, t_zap
+
+    pool = ThreadPoolExecutor(max_workers=1)
+    beside = pool.submit(transistors)
+
     # block benches on the transistors, and the fit
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
@@ -261,25 +288,8 @@ def main():
     ramp_isup = max(ramp["isup"])
     ramp_iclamp = max(sum(ramp[f"iclamp{k}"][i] for k in range(10)) for i in range(len(ramp["time"])))
 
-    # the transistors: the hold test from the shared include, and the pad-1 zap
-    hold = folder / "hold"
-    ngspice_folder(hold)
-    transistor_deck(hold / "hold.sp", "lisca model bench: the transistors' hold test",
-                    header, netlist, f".include {HOLD_STIMULUS}")
-    t_hold = run(["ngspice", "-b", "hold.sp"], hold, "hold.log")
-    measured = subprocess.run([sys.executable, ROOT / "benches" / "hold_measure.py", hold],
-                              capture_output=True, text=True)
-    (hold / "measure.log").write_text(measured.stdout + measured.stderr)
-    if measured.returncode != 0:
-        fail(f"hold_measure failed: {measured.stderr.strip()}")
-    hold_ns = printed(hold / "measure.log", "hold_ns")
-
-    zapf = folder / "zap"
-    ngspice_folder(zapf)
-    transistor_deck(zapf / "zap.sp", f"lisca model bench: the transistors' zap on pad {ZAP_PAD}",
-                    header, netlist, ZAP_BODY.format(pad=ZAP_PAD))
-    t_zap = run(["ngspice", "-b", "zap.sp"], zapf, "zap.log")
-    vbuf = printed(zapf / "zap.log", f"vbuf_pad{ZAP_PAD}")
+    hold_ns, vbuf, t_hold, t_zap = beside.result()
+    pool.shutdown()
 
     hold_model_ns = hold_model * 1e9
     print(f"hold_model_ns = {hold_model_ns:.4f}")

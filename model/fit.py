@@ -20,6 +20,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # one thread for numpy's linear algebra: the machine's cores are shared
@@ -51,6 +52,11 @@ DECKS = (
     ("kg_pc", ("kg_pc.dat",)),
     ("lk_pc", ("lk_pc.dat",)),
 )
+# decks run at once by fit.py run, and the ones that take longest (the
+# transfer and law sweeps, 30 to 100 s a corner against at most 21 s for
+# each other deck), which start first
+RUN_JOBS = 3
+LONG_DECKS = ("tf_pc", "tf_sl", "law_pc", "law_sl")
 DONE = "fit_bench_done"
 # ngspice -b exits 0 after most of these, so the log is read for them.
 TROUBLE = re.compile(r"error|fatal|abort|failed|not available|no such|not found|singular|"
@@ -141,16 +147,27 @@ def run(args):
         (folder / f"{deck}.sp").write_text(text)
         for output in outputs:
             (folder / output).unlink(missing_ok=True)
+
+    def simulate(deck):
         start = time.monotonic()
         with open(folder / f"{deck}.log", "w") as log:
             result = subprocess.run([ngspice, "-b", f"{deck}.sp"], cwd=folder, env=env,
                                     stdout=log, stderr=subprocess.STDOUT)
-        took = time.monotonic() - start
+        return result.returncode, time.monotonic() - start
+
+    # The decks are independent, so RUN_JOBS of them run at once, the longest
+    # first; each is one ngspice process of one thread. Their results are
+    # judged below in the decks' own order.
+    order = sorted((deck for deck, _ in DECKS), key=lambda deck: deck not in LONG_DECKS)
+    with ThreadPoolExecutor(max_workers=RUN_JOBS) as pool:
+        results = dict(zip(order, pool.map(simulate, order)))
+    for deck, outputs in DECKS:
+        returncode, took = results[deck]
         lines = (folder / f"{deck}.log").read_text(errors="replace").replace("\r", "\n").splitlines()
         trouble = [line.strip() for line in lines
                    if TROUBLE.search(line) and not HARMLESS.match(line.strip())]
-        if result.returncode != 0:
-            raise FitError(f"{deck}: ngspice exited with {result.returncode}, see {folder / deck}.log")
+        if returncode != 0:
+            raise FitError(f"{deck}: ngspice exited with {returncode}, see {folder / deck}.log")
         if trouble:
             raise FitError(f"{deck}: {trouble[0]} (see {folder / deck}.log)")
         if not any(line.strip() == DONE for line in lines):
