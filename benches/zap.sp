@@ -13,6 +13,11 @@ lisca zap: 1 kV HBM on each I/O pad in turn, unpowered bank
 * Each zap below steps at most 10 ns: the peak comes at about 18 ns in
 * steps that the error control keeps near 0.2 ns, and 2 ns steps over the
 * 2 us window changed no figure by more than 3 mV in twice the time.
+* Each zap runs 300 ns: the pad and the clamps peak with the tester's
+* current at 15 to 20 ns, and by 300 ns that current is down to about 15%
+* of its peak; the control section fails a zap that has not settled so.
+* Over 2 us the pad 1 zap of the sign-off run of commit e8497e3 stayed
+* under 2.3 V after 300 ns at every corner, against peaks of 4.17 to 4.66 V.
 .options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13
 
 * parameters
@@ -68,19 +73,37 @@ let k = 1
 while k <= 8
   alterparam zap_pad = $&k
   reset
-  tran 0.2n 2u 0 10n uic
+  tran 0.2n 300n 0 10n uic
   let tend = time[length(time) - 1]
   if k = 1
     wrdata zap_pad1.dat v(pad1) v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(l.xhbm.lhbm)
   end
-  if tend > 1.999e-6
+  if tend > 299.9e-9
     let lost = 0
+
+    * settled: the tester's current under a quarter of its peak at the
+    * end, and the pad's peak in the window's first half
+    let settled = 0
+    let trace = 0
+    let trace = abs(i(l.xhbm.lhbm))
+    if length(trace) < 2
+      let lost = lost + 1
+    else
+      if trace[length(trace) - 1] < 0.25 * vecmax(trace)
+        let settled = 1
+      end
+    end
 
     * buffer voltage of the zapped pad
     let vb = 0
     let vb = v(pad$&k) - v(vss$&k)
     if length(vb) < 2
       let lost = lost + 1
+    else
+      let half = (time ge 150e-9)
+      if vecmax(vb * half - 1e3 * (1 - half)) >= vecmax(vb)
+        let settled = 0
+      end
     end
 
     * densest clamp; a trace that a let cannot read stays a scalar
@@ -99,8 +122,10 @@ while k <= 8
     end
 
     if lost = 0
-      let peak[k - 1] = vecmax(vb)
-      let density[k - 1] = jp * 1e3
+      if settled = 1
+        let peak[k - 1] = vecmax(vb)
+        let density[k - 1] = jp * 1e3
+      end
     end
   end
   let shown = peak[k - 1]

@@ -1237,3 +1237,81 @@ conducts, crosses the detector's threshold at 1.3 to 1.6 ns, and the
 output PMOS up-path adds 1.3 to 1.6 V on top of the local rail; the rail
 would have to stop by about 1.8 ns, and the detector's threshold is held
 up by ``step_margin``'s 450 mV step at ff and 85 C.
+
+Two domains: the ground link, diodes against diode-connected NMOS
+-----------------------------------------------------------------
+
+The issue left ``vss_link`` to its figures: anti-parallel diode-connected
+thick NMOS, one instance a finger, or the kit's ``diodevss_4kv``. One
+finger of ``sg13_hv_nmos`` 10u/0.6u, diode-connected, carries only 1.3
+to 2.2 mA at 2 V and 3.0 to 5.0 mA at 3 V (DC, ss -20 C to ff -20 C), so
+the zap's 0.6 A needs hundreds of fingers for a drop near 2 V; one
+``diodevss_4kv`` carries 157 to 182 mA at 1.5 V, limited by its 2.9 ohm.
+Both were put in the first two-bank deck (hand runs, tt, 27 C,
+schematic, 2 us zaps, pad 1 of A at +1 kV to the VSS pad of B and the VDD
+pad of A at +1 kV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Link
+     - Across the boundary
+     - VSS pads apart
+     - Receiver's gate to VSS_B
+   * - 200 NMOS fingers a direction (2000 um)
+     - 1.80 V
+     - 1.95 V
+     - 3.51 V (3.86 V in the VDD-pad zap)
+   * - 8 ``diodevss_4kv`` a direction
+     - 0.75 V
+     - 0.91 V
+     - 2.86 V (3.01 V)
+
+The diodes halve the ground offset for about the same area (eight diodes
+of 14.3 x 37.1 um against 200 fingers at the slice's 1.28 um pitch and
+11 um height, each plus its ring) and leave the crossing receiver about
+0.9 V more to its 6.0 V, so the link is diodes. Its density is taken
+over the junction perimeter, 116.2 um a device, since a diode has no
+channel width: 0.66 mA/um at 0.61 A (six diodes a direction would read
+0.96 mA/um against the row's 1.0).
+
+Cause of the choice, in short: a thick NMOS in MOSFET conduction at the
+zap's current sits at two to three volts, while a forward junction with
+a few ohms sits near one.
+
+Two domains: the substrate between the grounds
+----------------------------------------------
+
+The kit's NMOS share one p-substrate, so the two grounds are joined
+through it whatever the link. The benches put 1 kohm between VSS_A at the
+boundary and VSS_B. The estimate: the substrate conductivity of 2 S/m
+(50 ohm cm) in the openEMS layer stack that IHP publishes for SG13G2,
+which is not installed on this machine and was read in a public copy;
+two tapped regions, each far wider than the 5 um gap between them,
+along the 166.8 um height of the bank, as coplanar strips on a
+half-space: R = 2 rho K(k) / (L K(k')) with k the gap over the gap and
+both widths, about 1.4 kohm for 500 um wide regions and 3 kohm for 10 um
+ones. The lower the value, the more of a zap the substrate carries and
+the easier the link's task, so 1 kohm errs to the link's side only
+slightly; at 0.9 V it carries under 1 mA of the zap's 0.6 A.
+
+Two domains: the link fault that vbuf_cross cannot see
+------------------------------------------------------
+
+The issue asked for a fault, the link's two groups wired in series
+instead of in anti-parallel, caught by ``vbuf_cross``. Run by hand on
+the first deck (tt, 27 C, schematic, the series wiring conducting from
+VSS_A to VSS_B and open the other way), the zaps that drive current from
+VSS_B to VSS_A read ``vss_offset`` 21.7 V and ``xing_gate`` 10.2 V, and
+``vbuf_cross`` 4.31 to 4.38 V and 2.53 to 2.56 V, as without the fault
+(4.31 to 4.39 V and 2.56 V): the zapped bank's pad is read against its
+own local VSS, and the bank clamps its own pad as before while its whole
+ground floats up on the substrate and the diodes' breakdown (bv 11.3 V
+each) until the current finds a way. Cause: the figure is local by its
+definition. Fix: none to the design; the fault stays in the
+configuration aimed at ``vbuf_cross`` and in ``signoff/pending`` as a
+miss, and a second entry with the same patch is aimed at ``vss_offset``,
+which catches it. The benches were split by the direction of their
+current across the boundary (``cross_zap``, from VSS_A to VSS_B, and
+``cross_zap_back``), and the patch opens the direction of ``cross_zap``,
+so that each fault runs five zaps and not ten.

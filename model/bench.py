@@ -154,9 +154,9 @@ Xenv vdd0 vdd1 vdd2 vdd3 vdd4 vdd5 vdd6 vdd7 vdd8 vdd9
 .control
 set num_threads=1
 save v(pad{pad}) v(vss{pad}) v(vdd{pad}) v(xbank.xs{pad}.gate) i(l.xhbm.lhbm)
-tran 0.2n 2u 0 10n uic
+tran 0.2n 300n 0 10n uic
 let tend = time[length(time) - 1]
-if tend > 1.999e-6
+if tend > 299.9e-9
   let vb = v(pad{pad}) - v(vss{pad})
   let peak = vecmax(vb)
   echo "vbuf_pad{pad} = $&peak"

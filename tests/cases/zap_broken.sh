@@ -10,24 +10,22 @@ cp -r "$root/cells" "$root/benches" "$work/"
 patch -s -d "$work" -p1 < "$root/tests/cases/zap_short_pad5.patch"
 
 # cut the copy down to what the check needs: the broken pad 5 and its good
-# neighbour, pad 6, in windows of 100 ns (the peak comes at about 18 ns),
-# with pad 5 stopping at 50 ns, half its window, as the patch stops it at
-# half of 2 us; the count of missing figures covers the two pads run
+# neighbour, pad 6, in the deck's own 300 ns windows (shorter ones would
+# leave the tester's current above the quarter of its peak at which the
+# deck counts a zap as settled), pad 5 stopping at 150 ns; the count of
+# missing figures covers the two pads run
 deck="$work/benches/zap.sp"
-sed -i -E 's/^( +)tran 0\.2n 2u 0 10n uic$/\1tran 0.2n 100n 0 10n uic/;
-           s/^( +)tran 0\.2n 1u 0 10n uic$/\1tran 0.2n 50n 0 10n uic/;
-           s/^( +)if tend > 1\.999e-6$/\1if tend > 99.9e-9/;
-           s/^let k = 1$/let k = 5/; s/^while k <= 8$/while k <= 6/;
+sed -i -E 's/^let k = 1$/let k = 5/; s/^while k <= 8$/while k <= 6/;
            s/^let k = 0$/let k = 4/; s/^while k < 8$/while k < 6/' "$deck"
-for line in 'tran 0.2n 100n 0 10n uic' 'tran 0.2n 50n 0 10n uic' 'if tend > 99.9e-9' \
+for line in 'tran 0.2n 300n 0 10n uic' 'tran 0.2n 150n 0 10n uic' 'if tend > 299.9e-9' \
             'let k = 5' 'while k <= 6' 'let k = 4' 'while k < 6'; do
   test "$(grep -cxF -e "$line" <(sed -E 's/^ +//' "$deck"))" = 1 \
     || { echo "zap_broken: the copy has no single line '$line'"; exit 1; }
 done
-if grep -qE '(2u|1u) 0 10n uic$|1\.999e-6|k <= 8|k < 8' "$deck"; then
-  echo "zap_broken: the copy still runs eight pads or 2 us"; exit 1
+if grep -qE 'k <= 8|k < 8' "$deck"; then
+  echo "zap_broken: the copy still runs eight pads"; exit 1
 fi
-echo "zap_broken: pads 5 and 6, 100 ns each, pad 5 stopping at 50 ns"
+echo "zap_broken: pads 5 and 6, 300 ns each, pad 5 stopping at 150 ns"
 
 # run both zaps at tt, 27 C
 mkdir "$work/run"

@@ -4,12 +4,13 @@ lisca zap case: peaks fall over pads
 .param zap_pad=1
 
 * stand-in HBM tester
-* Only its inductor current is saved.
+* Only its inductor current is saved: 0.6 A at 15 ns, 0.06 A at 300 ns.
 .subckt hbm_tester OUT RET
-LHBM OUT RET 1u
+LHBM OUT RET 1n
 .ends hbm_tester
 Xhbm hbm 0 hbm_tester
 RHBM hbm 0 1
+ITEST 0 hbm PWL(0 0 15n 0.6 300n 0.06)
 
 * probed nodes
 VDD1 vdd1 0 0
@@ -31,22 +32,22 @@ VRC1 xbank.rc1 0 0
 * stand-in pads
 * Every pad dips to -8 V first, and peaks while VSS k bounces by
 * 0.5 + 0.1 * k V.
-VSS1 vss1 0 PWL(0 0 300n 0 310n 0.6 400n 0.6 410n 0)
-VPAD1 pad1 vss1 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp1} 400n {vp1} 410n 0)
-VSS2 vss2 0 PWL(0 0 300n 0 310n 0.7 400n 0.7 410n 0)
-VPAD2 pad2 vss2 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp2} 400n {vp2} 410n 0)
-VSS3 vss3 0 PWL(0 0 300n 0 310n 0.8 400n 0.8 410n 0)
-VPAD3 pad3 vss3 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp3} 400n {vp3} 410n 0)
-VSS4 vss4 0 PWL(0 0 300n 0 310n 0.9 400n 0.9 410n 0)
-VPAD4 pad4 vss4 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp4} 400n {vp4} 410n 0)
-VSS5 vss5 0 PWL(0 0 300n 0 310n 1 400n 1 410n 0)
-VPAD5 pad5 vss5 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp5} 400n {vp5} 410n 0)
-VSS6 vss6 0 PWL(0 0 300n 0 310n 1.1 400n 1.1 410n 0)
-VPAD6 pad6 vss6 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp6} 400n {vp6} 410n 0)
-VSS7 vss7 0 PWL(0 0 300n 0 310n 1.2 400n 1.2 410n 0)
-VPAD7 pad7 vss7 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp7} 400n {vp7} 410n 0)
-VSS8 vss8 0 PWL(0 0 300n 0 310n 1.3 400n 1.3 410n 0)
-VPAD8 pad8 vss8 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp8} 400n {vp8} 410n 0)
+VSS1 vss1 0 PWL(0 0 75n 0 77.5n 0.6 100n 0.6 102.5n 0)
+VPAD1 pad1 vss1 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp1} 100n {vp1} 102.5n 0)
+VSS2 vss2 0 PWL(0 0 75n 0 77.5n 0.7 100n 0.7 102.5n 0)
+VPAD2 pad2 vss2 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp2} 100n {vp2} 102.5n 0)
+VSS3 vss3 0 PWL(0 0 75n 0 77.5n 0.8 100n 0.8 102.5n 0)
+VPAD3 pad3 vss3 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp3} 100n {vp3} 102.5n 0)
+VSS4 vss4 0 PWL(0 0 75n 0 77.5n 0.9 100n 0.9 102.5n 0)
+VPAD4 pad4 vss4 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp4} 100n {vp4} 102.5n 0)
+VSS5 vss5 0 PWL(0 0 75n 0 77.5n 1 100n 1 102.5n 0)
+VPAD5 pad5 vss5 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp5} 100n {vp5} 102.5n 0)
+VSS6 vss6 0 PWL(0 0 75n 0 77.5n 1.1 100n 1.1 102.5n 0)
+VPAD6 pad6 vss6 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp6} 100n {vp6} 102.5n 0)
+VSS7 vss7 0 PWL(0 0 75n 0 77.5n 1.2 100n 1.2 102.5n 0)
+VPAD7 pad7 vss7 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp7} 100n {vp7} 102.5n 0)
+VSS8 vss8 0 PWL(0 0 75n 0 77.5n 1.3 100n 1.3 102.5n 0)
+VPAD8 pad8 vss8 PWL(0 0 25n 0 27.5n -8 37.5n -8 40n 0 75n 0 77.5n {vp8} 100n {vp8} 102.5n 0)
 
 * replica current peaks, in A
 * The worst clamp carries 1.05 - 0.05 * k mA/um on pad k: power
@@ -66,25 +67,25 @@ VPAD8 pad8 vss8 PWL(0 0 100n 0 110n -8 150n -8 160n 0 300n 0 310n {vp8} 400n {vp
 
 * stand-in replica currents
 * Every slice clamp first dips to -0.5 A, power clamp 0 to -3 A.
-IRI0 0 ri0 PWL(0 0 200n 0 210n -3 250n -3 260n 0 500n 0 510n {ip0} 600n {ip0} 610n 0)
+IRI0 0 ri0 PWL(0 0 50n 0 52.5n -3 62.5n -3 65n 0 125n 0 127.5n {ip0} 150n {ip0} 152.5n 0)
 VRI0 ri0 0 0
-IRI1 0 ri1 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip1} 600n {ip1} 610n 0)
+IRI1 0 ri1 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip1} 150n {ip1} 152.5n 0)
 VRI1 ri1 0 0
-IRI2 0 ri2 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip2} 600n {ip2} 610n 0)
+IRI2 0 ri2 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip2} 150n {ip2} 152.5n 0)
 VRI2 ri2 0 0
-IRI3 0 ri3 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip3} 600n {ip3} 610n 0)
+IRI3 0 ri3 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip3} 150n {ip3} 152.5n 0)
 VRI3 ri3 0 0
-IRI4 0 ri4 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip4} 600n {ip4} 610n 0)
+IRI4 0 ri4 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip4} 150n {ip4} 152.5n 0)
 VRI4 ri4 0 0
-IRI5 0 ri5 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip5} 600n {ip5} 610n 0)
+IRI5 0 ri5 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip5} 150n {ip5} 152.5n 0)
 VRI5 ri5 0 0
-IRI6 0 ri6 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip6} 600n {ip6} 610n 0)
+IRI6 0 ri6 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip6} 150n {ip6} 152.5n 0)
 VRI6 ri6 0 0
-IRI7 0 ri7 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip7} 600n {ip7} 610n 0)
+IRI7 0 ri7 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip7} 150n {ip7} 152.5n 0)
 VRI7 ri7 0 0
-IRI8 0 ri8 PWL(0 0 200n 0 210n -0.5 250n -0.5 260n 0 500n 0 510n {ip8} 600n {ip8} 610n 0)
+IRI8 0 ri8 PWL(0 0 50n 0 52.5n -0.5 62.5n -0.5 65n 0 125n 0 127.5n {ip8} 150n {ip8} 152.5n 0)
 VRI8 ri8 0 0
-IRI9 0 ri9 PWL(0 0 500n 0 510n {ip9} 600n {ip9} 610n 0)
+IRI9 0 ri9 PWL(0 0 125n 0 127.5n {ip9} 150n {ip9} 152.5n 0)
 VRI9 ri9 0 0
 
 * control
@@ -110,19 +111,37 @@ let k = 1
 while k <= 8
   alterparam zap_pad = $&k
   reset
-  tran 0.2n 2u 0 10n uic
+  tran 0.2n 300n 0 10n uic
   let tend = time[length(time) - 1]
   if k = 1
     wrdata zap_pad1.dat v(pad1) v(vdd1) v(xbank.xs1.gate) v(xbank.rc1) i(l.xhbm.lhbm)
   end
-  if tend > 1.999e-6
+  if tend > 299.9e-9
     let lost = 0
+
+    * settled: the tester's current under a quarter of its peak at the
+    * end, and the pad's peak in the window's first half
+    let settled = 0
+    let trace = 0
+    let trace = abs(i(l.xhbm.lhbm))
+    if length(trace) < 2
+      let lost = lost + 1
+    else
+      if trace[length(trace) - 1] < 0.25 * vecmax(trace)
+        let settled = 1
+      end
+    end
 
     * buffer voltage of the zapped pad
     let vb = 0
     let vb = v(pad$&k) - v(vss$&k)
     if length(vb) < 2
       let lost = lost + 1
+    else
+      let half = (time ge 150e-9)
+      if vecmax(vb * half - 1e3 * (1 - half)) >= vecmax(vb)
+        let settled = 0
+      end
     end
 
     * densest clamp; a trace that a let cannot read stays a scalar
@@ -141,8 +160,10 @@ while k <= 8
     end
 
     if lost = 0
-      let peak[k - 1] = vecmax(vb)
-      let density[k - 1] = jp * 1e3
+      if settled = 1
+        let peak[k - 1] = vecmax(vb)
+        let density[k - 1] = jp * 1e3
+      end
     end
   end
   let shown = peak[k - 1]
