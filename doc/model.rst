@@ -9,6 +9,13 @@ synthesis. Its parameters are read at run time from a file that
 ``model/fit.py`` writes from block benches run on the transistors at the
 same corner; none is typed into the model.
 
+The model covers one bank in one supply domain: one VDD and one VSS along
+the row. Two banks across two supply domains, the ground link
+``vss_link`` and the crossing receiver ``xing_rx`` are simulated only on
+the transistors (``benches/cross_zap.sp``, ``benches/cross_zap_back.sp``,
+``benches/sequence.sp``, ``benches/xing.sp``); no figure of two domains
+comes from the model.
+
 Equations
 ---------
 
