@@ -32,8 +32,12 @@ lisca sequence: two banks powered in turn, from a transient
 * (about 1.5 us) after a ramp that leaves ESD_RC some 0.3 V behind the
 * rail: 8 us left 16 mV on ESD_RC 6 us after A's ramp at tt.
 .param vdd=3.3
+* A's and B's supplies: the corner's, or each end of the range for the
+* record of the crossings (make domains)
+.param vdda={vdd}
+.param vddb={vdd}
 .param state=0
-.param tramp={vdd/3.6*20u}
+.param tramp={vdda/3.6*20u}
 .param trampb=20u
 .param tsettle=12u
 .param tc=0.5u
@@ -53,7 +57,8 @@ lisca sequence: two banks powered in turn, from a transient
 * (tt, 85 C), 87 s (tt, -20 C), 121 s (fast_hot, 85 C) and 119 s
 * (slow_cold, -20 C).
 .param tmax=400n
-.csparam vsupply={vdd}
+.csparam supply_a={vdda}
+.csparam supply_b={vddb}
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam t3={t3}
@@ -73,11 +78,11 @@ lisca sequence: two banks powered in turn, from a transient
 * begins at 30 uV. i(vsupa) and i(vsupb) are the supplies' currents into
 * the banks.
 .func sp(x) {x > 40*tc ? x : tc*ln(1+exp(x/tc))}
-BSETA vsupa 0 V = {vdd/tramp}*(sp(time-ta0) - sp(time-ta0-tramp) - sp(time-tad) + sp(time-tad-tramp))
+BSETA vsupa 0 V = {vdda/tramp}*(sp(time-ta0) - sp(time-ta0-tramp) - sp(time-tad) + sp(time-tad-tramp))
 VSUPA vsupa vsupai 0
 RSUPA vsupai vsupal 1
 LSUPA vsupal vdda9 10n
-BSETB vsupb 0 V = {vdd/trampb}*(sp(time-tb0) - sp(time-tb0-trampb))
+BSETB vsupb 0 V = {vddb/trampb}*(sp(time-tb0) - sp(time-tb0-trampb))
 VSUPB vsupb vsupbi 0
 RSUPB vsupbi vsupbl 1
 LSUPB vsupbl vddb9 10n

@@ -1,7 +1,8 @@
 * lisca sequence probes and control
 * Shared by benches/sequence.sp and its test cases, which give the nodes
 * and sources below, the parameter state (A's predriver: 0 high, 1 low)
-* and the vectors vsupply, t1, t2, t3, tstop and tmax (.csparam). One
+* and the vectors supply_a and supply_b (A's and B's supplies), t1, t2, t3,
+* tstop and tmax (.csparam). One
 * transient for each state, from no operating point: A on and B at 0 V
 * to t1, B ramping and both settling to t2, then A off and B on to t3.
 *
@@ -96,18 +97,18 @@ foreach state 0 1
     foreach k 0 1 2
       if $k = 0
         let we = t1
-        let tga = vsupply
+        let tga = supply_a
         let tgb = 0
       end
       if $k = 1
         let we = t2
-        let tga = vsupply
-        let tgb = vsupply
+        let tga = supply_a
+        let tgb = supply_b
       end
       if $k = 2
         let we = t3
         let tga = 0
-        let tgb = vsupply
+        let tgb = supply_b
       end
       let win = (time ge (we - 1u - 1p)) * (time le (we + 1p))
       let d = 0

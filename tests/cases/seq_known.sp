@@ -17,7 +17,8 @@ lisca sequence case: stand-in banks with known figures
 .param t2=8u
 .param t3=12u
 .param tmax=10n
-.csparam vsupply={vdd}
+.csparam supply_a={vdd}
+.csparam supply_b={vdd}
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam t3={t3}
