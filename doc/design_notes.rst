@@ -1315,3 +1315,61 @@ which catches it. The benches were split by the direction of their
 current across the boundary (``cross_zap``, from VSS_A to VSS_B, and
 ``cross_zap_back``), and the patch opens the direction of ``cross_zap``,
 so that each fault runs five zaps and not ten.
+
+Two domains: no up clamp on the receiver's gate below 6 V
+---------------------------------------------------------
+
+``xing_rx`` needs a clamp from its gate to VSS_B that does not conduct at
+3.6 V (ff, 85 C) and none to VDD_B, which an unpowered domain holds at
+0 V. Tried by hand on the kit (DC sweeps of each candidate at the three
+corners, -20 and 85 C): stacks of diode-connected NMOS hold about 1.5
+times the voltage at ss, -20 C that they hold at ff, 85 C for the same
+current, and at 85 C a stack of six adds 0.8 to 0.9 V a decade; six of
+1u/0.6u pass 10 nA at about 3.85 V (ff, 85 C) and at about 5.9 V (ss,
+-20 C). Thick PMOS diodes, each in its own n-well, leak more (seven of
+1u/0.4u: 443 nA at 3.6 V, ff, 85 C). A gain stage behind a six-diode
+detector gives a sharp knee, but with 5 nA at 3.6 V it reaches 1 uA only
+at 6.35 V (ff, 85 C) to 7.96 V (ss, -20 C). Cause: a clamp of thick
+MOSFETs that holds 3.6 V with nanoamperes at the fast, hot corner cannot
+turn on below 6 V at the slow, cold one. Fix: the up clamp stays as a
+backstop for overstress (100 uA at 7.1 to 8.7 V), and the gate's margin
+comes from the link instead: in the cross zaps the gate stays within
+3.1 V of B's rails at every corner (60 hand zaps on pads 1 and 8 of both
+banks and A's VDD pad, both polarities, -20 and 85 C), and the clamp does
+not conduct there.
+
+Two domains: the receiver's clamp fired on a rising input
+--------------------------------------------------------
+
+The first gain stage of ``xing_rx``'s up clamp loaded its node with a
+PMOS whose gate sat on the detector's node t. After a long low on IN,
+each rise of IN coupled through that PMOS's channel into t and fired the
+clamp: the gate sagged by 1.4 to 1.9 V for about 100 ns. The first
+``xing`` bench missed it, since it started with IN high. Fix: the load's
+gate on VSS_B (0.5u/4u), and a 10u/5u PMOS capacitor from the gate to the
+clamp's node; t now stays under 0.1 V on any edge and the gate sags by at
+most 1.4 mV on rises of 0.1 to 100 ns to 3.0 and 3.6 V, with B powered or
+not. The bench's first edge on IN is now a rise from an empty stack.
+
+Two domains: the sequence bench's supply corners
+-----------------------------------------------
+
+With piecewise-linear supply sources, each corner of a ramp rang in the
+supply's 10 nH against the chip capacitance at about 110 MHz and took 60
+to 100 steps of under a nanosecond, three quarters of a run's steps;
+behind a 100 ns RC each corner still took 25 to 30 steps as ngspice
+restarted at the breakpoint. Fix: each ramp is a difference of two
+softplus functions with corners rounded over 0.5 us, which sets no
+breakpoint; with steps of at most 400 ns the figures agree with 10 ns
+steps within 1 pA and 1% (hand runs, tt, 27 C, schematic: 24 CPU-minutes
+at 10 ns, 81 s at 400 ns for both predriver states). The settling before
+each window is 12 us: 8 us left ESD_RC 16 mV short of the rail after A's
+ramp at tt.
+
+Found in the sequence bench, with no row: while A ramps down with its
+predriver high, IN passes B's threshold slowly, and B's receiver draws up
+to about 230 uA from B's supply for about 7 us (a run with 10 ns steps,
+tt, 27 C); with A off, IN floats near 0 V (0.02 to 0.1 V with the
+predriver high, about -0.15 V with it low), so B reads low by the
+predriver's leakage alone. A Schmitt input or an isolation enable in B
+would remove both; the datasheet states them as limits of use.

@@ -233,6 +233,7 @@ failures too:
 | `make compare` | the tt zap of each pad on the schematic and on the extracted slice, in `runs/extracted.md` |
 | `make upath` | the output PMOS up-path, 0 to 0.7 A at -20, 27 and 85 C, in `runs/upath.md` |
 | `make cdm` | CDM at 125, 250 and 500 V in both polarities on pads 1 and 8, tt, 27 C, extracted, in `runs/cdm.md` |
+| `make domains` | every cross zap on every pad of both banks at tt, 27 C, extracted, and the sequence bench at each crossing of `runs/crossings.toml` with both domains at 3.0 and 3.6 V, in `runs/domains.md` |
 | `make model-compare` | the model beside the transistors at each corner (hold time, pad 1 zap, supply ramp) with run times, in `runs/model.md` |
 
 `make layout` draws the slice into `build/gds/io_slice.gds` and checks its
@@ -262,6 +263,30 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | `io_slice` | `cells/io_slice.spice` | PAD VDD VSS ESD_RC PGATE NGATE |
 | `power_clamp` | `cells/power_clamp.spice` | VDD VSS ESD_RC |
 | `lisca_bank` | `cells/lisca_bank.spice` | VDD0..VDD9 VSS0..VSS9 PAD1..PAD8 PGATE1..PGATE8 NGATE1..NGATE8 |
+| `vss_link` | `cells/vss_link.spice` | VSSA VSSB |
+| `xing_rx` | `cells/xing_rx.spice` | IN OUT VDDB VSSB |
+
+`vss_link` and `xing_rx` are the boundary blocks of two banks in two supply
+domains (the datasheet's "Two supply domains"). `vss_link` joins the two
+grounds where the banks abut: sixteen of the kit's `diodevss_4kv`, eight a
+direction in anti-parallel, which held the VSS pads within 0.91 V in a 1 kV
+zap across the boundary (tt, 27 C, schematic) where diode-connected thick
+NMOS of about the same area held 1.95 V (design notes). `xing_rx` is a receiver inverter in domain
+B for a signal from domain A: a 4.9 kohm rppd, a gate-grounded NMOS down
+clamp and an up clamp to VSSB only (an NMOS-diode detector, a gain stage and
+a 20 um PMOS), so nothing on its gate reaches an unpowered VDDB. Its up
+clamp leaks 5.3 nA at 3.6 V (ff, 85 C) and conducts 100 uA only at 7.1 to
+8.7 V: a backstop for overstress, since no thick-MOS clamp that holds
+3.6 V with nanoamperes conducts below 6 V at ss and -20 C; in the cross
+zaps the gate stays near 3 V and the clamp does not conduct.
+
+| Pin | Block | Direction | Domain | Meaning |
+| --- | --- | --- | --- | --- |
+| VSSA | `vss_link` | supply | VSS of A | A's VSS bus at its last position (its VDD pad's end) |
+| VSSB | `vss_link` | supply | VSS of B | B's VSS pad at the boundary |
+| IN | `xing_rx` | input | A's predriver | the signal from domain A, 0 to A's supply |
+| OUT | `xing_rx` | output | B | the inverted signal to B's core logic |
+| VDDB, VSSB | `xing_rx` | supply | B | B's rails beside the boundary |
 
 The real-number model, `model/lisca_model.sv` (SystemVerilog, not for
 synthesis, run in Icarus Verilog at a fixed step), gives each clamp's state
@@ -321,7 +346,7 @@ clamp's terminal voltages, so the probes survive extraction.
 
 | Bench | Stimulus | Figures |
 | --- | --- | --- |
-| `zap.sp` | unpowered bank, each pad zapped in turn for 2 us | `vbuf_max`, `vbuf_spread_pct`, `clamp_jd_max`, `vbuf_padN`, `jd_padN` |
+| `zap.sp` | unpowered bank, each pad zapped in turn for 300 ns, each zap failed unless the tester's current has fallen under a quarter of its peak and the pad peaked in the first half | `vbuf_max`, `vbuf_spread_pct`, `clamp_jd_max`, `vbuf_padN`, `jd_padN` |
 | `zap_negative.sp` | unpowered bank, pads 1 and 8 zapped in turn at -1 kV for 2 us | `vneg_max`, `vneg_padN` |
 | `hold.sp` | unpowered, VDD pad to 5.0 V through 10 ohm with a 10 ns edge, 10 us | `hold_ns`, `gate_late_max`, `gate_refires` |
 | `ramp.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply | `clamp_ipeak_ma`, `supply_ipeak_ma` |
@@ -330,6 +355,9 @@ clamp's terminal voltages, so the probes survive extraction.
 | `leak.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply, then held until the last two 5 us windows agree within 0.5 % (paused each microsecond from 10 us after the ramp, 60 us at most); steps of at most 5 ns | `bank_na` (the last window's mean), `bank_drift_pct` (the window before it against the last) |
 | `pad_cap.sp` | bank powered by a supply ramp of 3.6 V per 20 us to the corner's supply; pad 1 held by a source at 0 V, then 3.3 V, and ramped 40 mV up and down at 1 mV/ns at each (`benches/pad_cap_measure.spice` holds its stimulus, charge probe and control); no row judges it | `pad_cap_0v_pf`, `pad_cap_3v3_pf` (small-signal capacitance), `pad_leak_3v3_na` (current into the pad at 3.3 V), `pad_leak_drift_na` |
 | `cdm.sp` | unpowered bank, field-induced CDM (`cdm_tester`: 0.5 pF to the field plate at each VSS position, a 3 nH and 74 ohm discharge head) on pads 1 and 8 at +-125 and +-250 V, 4 ns each; `benches/cdm_measure.py` reads the runs and fails a run whose discharge has not settled in its last nanosecond | `cdm_vbuf_125`, `cdm_vbuf`, `cdm_rail`, `cdm_jd`, `cdm_ipeak`, and each run's own |
+| `cross_zap.sp`, `cross_zap_back.sp` | two unpowered banks at one boundary (`cross_zap_netlist.spice`: `vss_link`, 1 kohm of substrate, a bench predriver in A driving `xing_rx` in B); 1 kV HBM, 300 ns a zap, on pads 1 and 8 of A to B's VSS pad, pads 1 and 8 of B to A's VSS pad and A's VDD pad to B's VSS pad, split by the direction of the current across the boundary (`cross_zap`: A's pins positive, B's negative; `cross_zap_back` the others); `cross_zap_measure.spice` holds the probes and control | `vbuf_cross`, `xing_gate`, `vss_offset`, `link_jd`, `rail_cross`, and each zap's own (`vbuf_cross_a1_pos` and so on) |
+| `sequence.sp` | two banks from no operating point, one transient for each state of A's predriver: A ramps at 3.6 V per 20 us with B at 0 V, B ramps in 20 us with A on, A ramps down; steps of at most 400 ns (`sequence_measure.spice`) | `seq_ua` (the current across the boundary, each way, over the microsecond before each settled state), `seq_clamp_ma` (the twenty clamps' current while B ramps), `link_ua_300mv`, and each state's own |
+| `xing.sp` | the crossing receiver with the bench predriver, both domains at 3.0 V and then 3.6 V, one edge each way (`xing_measure.spice`); no row judges it | `xing_delay_ns` and each edge's own |
 | `slice_pulse.sp` | the slice alone, unpowered, ESD_RC at VSS: 150 mA for 100 ns from 50 ohm into PAD | `vpad_peak` |
 | `model` (`model/bench.py`) | block benches and fit, then the model and the transistors on the hold test (`benches/hold_stimulus.spice`, shared with `hold.sp`), a 1 kV zap on pad 1 and the supply ramp | `hold_model_ns`, `hold_ns`, `hold_error_pct`, `vbuf_model_pad1`, `vbuf_pad1` |
 
@@ -354,5 +382,6 @@ the last microsecond, the worse of both pads.
 - `doc/slice_layout.rst`: the layout rules and the drawn slice.
 - `doc/model.rst`: the real-number model's equations, its files and its fits.
 - `runs/upath.md`, `runs/crossings.md`, `runs/mismatch.md`,
-  `runs/extracted.md`, `runs/model.md`, `runs/cdm.md`: the records above.
+  `runs/extracted.md`, `runs/model.md`, `runs/cdm.md`, `runs/domains.md`:
+  the records above.
 - `signoff/pending`: every row, cell and fault not yet met or built.
