@@ -698,21 +698,109 @@ that conduct and the rail are the circuit's. By the budget in
 233 um slice) charged positive and a rail held under about 2 V at 2.7 A
 charged negative; neither fits within 200 um.
 
+Two supply domains
+------------------
+
+Two lisca banks, A and B, each with its own VDD and VSS pads, power
+clamps and ESD_RC, both 3.0 to 3.6 V, may share a ring at one boundary:
+A's VDD pad end abuts B's VSS pad end. Add two blocks there:
+
+- ``vss_link`` (``cells/vss_link.spice``), between A's VSS bus at its
+  last position (VSSA) and B's VSS pad (VSSB): sixteen of the kit's
+  ``diodevss_4kv``, eight a direction in anti-parallel, each with its
+  guard ring on its cathode's ground. It carries a zap from a pad of one
+  domain to the VSS pad of the other; the grounds are joined through the
+  p-substrate anyway, so it adds no path that the silicon lacks.
+- ``xing_rx`` (``cells/xing_rx.spice``), for each signal from A to B: a
+  receiver inverter in B behind a 4.9 kohm rppd, a gate-grounded NMOS
+  down clamp and an up clamp to VSSB only. Nothing on its gate reaches
+  VDDB, so a signal from a powered A into a gated-off B finds no forward
+  junction; its clamps leak 5.3 nA at 3.6 V (ff, 85 C). Drive IN from a
+  predriver at A's rails beside the boundary.
+
+Never join the two VDDs: either domain may be gated off while the other
+runs. The link has no layout here, and no two-bank layout is drawn: two
+VSS nets that both tap the substrate are one net to extraction and LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Domain
+     - Meaning
+   * - VSSA
+     - ``vss_link``
+     - supply
+     - VSS of A
+     - A's VSS bus at its last position
+   * - VSSB
+     - ``vss_link``
+     - supply
+     - VSS of B
+     - B's VSS pad at the boundary
+   * - IN
+     - ``xing_rx``
+     - input
+     - A's predriver
+     - the signal from A, 0 V to A's supply
+   * - OUT
+     - ``xing_rx``
+     - output
+     - B
+     - the inverted signal to B's core logic
+   * - VDDB, VSSB
+     - ``xing_rx``
+     - supply
+     - B
+     - B's rails beside the boundary
+
+The benches place the two banks as above with 1 kohm of substrate between
+the grounds (an estimate from the kit's substrate of 50 ohm cm; the
+design notes give it) and the receiver's OUT loaded with 20 fF. Zaps at
+1 kV, unpowered, in both polarities: pads 1 and 8 of A to B's VSS pad,
+pads 1 and 8 of B to A's VSS pad, A's VDD pad to B's VSS pad. The two
+benches split them by the direction of their current across the boundary
+(``cross_zap``: A's pins positive and B's negative; ``cross_zap_back``
+the others). The sequence bench powers A with B at 0 V, ramps B in 20 us
+with A on, then turns A off, with A's predriver high and then low.
+
+TWO_DOMAIN_RESULTS
+
+**More than two domains.** Put a ``vss_link`` at every boundary between
+two banks' grounds, and an ``xing_rx`` in the receiving domain for every
+signal that crosses a boundary, in either direction (a signal from B to
+A needs one in A). A zap between two domains that do not abut crosses
+every link between them, and each adds its drop (about 1 V at 0.6 A) to
+the ground offset; only one boundary has been simulated. Join no VDDs.
+
+**Limits of the boundary blocks.** While A's supply falls with its
+predriver high, IN passes B's threshold slowly and B's receiver draws up
+to about 230 uA from B's supply for some microseconds; with A off, IN
+floats near 0 V and B reads low only by the predriver's leakage. Add a
+Schmitt input or an isolation enable in B where either matters. The up
+clamp of ``xing_rx`` conducts only above 6 V (100 uA at 7.1 to 8.7 V), a
+backstop for overstress; the gate's margin in a zap comes from the link.
+
 Limits of use
 -------------
 
 The following are not covered by any bench or row, and no figure in this
 datasheet holds for them.
 
-- Banks that span two supply domains. The bank assumes one VDD and one
-  VSS along the whole row, with no clamp between domains.
+- More than two supply domains, and two domains other than as in "Two
+  supply domains": one boundary, A's VDD pad end against B's VSS pad
+  end, with ``vss_link`` and ``xing_rx`` there. The real-number model
+  covers one domain.
 - CDM above the level in the CDM section, and CDM on pads other than 1
   and 8. The tester's calibration rests on the standard's figures as
   recalled (see CDM).
 - Zaps other than those benched: positive zaps from each I/O pad to the
   VSS pad on the unpowered chip, zaps on pads 1 and 8 of the powered
-  chip, and negative zaps on pads 1 and 8. Pad-to-pad zaps and zaps to
-  the VDD pad are not simulated. A second zap within about 2 us of a
+  chip, negative zaps on pads 1 and 8, and the cross zaps of "Two supply
+  domains". Pad-to-pad zaps, and zaps between the VDD and VSS pads of
+  one bank, are not simulated. A second zap within about 2 us of a
   first on a powered chip finds the detector locked out.
 - Snapback, second breakdown and latch-up. The kit's models have no
   parasitic bipolar, so no simulation here can show them. The per-finger

@@ -341,10 +341,17 @@ two supply domains and the drawn power clamp (Y1 to Y5).
        carries, and a sequencing row that reads zero with the predriver
        low.
      - serious
-     - Not built yet: the two-domain benches model the substrate as a
-       stated resistance and run both predriver states.
-     - The two-domain work (``benches/cross_zap.sp``,
-       ``benches/sequence.sp``), still to come.
+     - No link-leakage row: the benches model the substrate as a stated
+       1 kohm (50 ohm cm, two tapped regions 5 um apart along the bank's
+       height) and print the link's current at 0.3 V for the record;
+       ``vss_offset`` and ``link_jd`` bound the link in a zap; the
+       sequence bench runs both predriver states; ``xing_rx`` clamps to
+       VSSB only, so nothing on its gate reaches an unpowered VDDB.
+     - ``benches/cross_zap.sp`` and ``benches/cross_zap_back.sp`` (rows
+       ``vbuf_cross``, ``xing_gate``, ``vss_offset``, ``link_jd``,
+       ``rail_cross`` and their ``_back`` twins), ``benches/sequence.sp``
+       (``seq_ua``, ``seq_clamp_ma``, both predriver states, both
+       directions), ``make domains`` (``runs/domains.md``).
    * - Y5
      - Once the power clamp is drawn, the trigger resistor faults patch
        only the schematic while the benches simulate the drawing, so
@@ -484,3 +491,68 @@ of the work that followed; the figures name their runs.
        per finger (ng = 1), as the slice is.
      - ``cells/power_clamp.spice``; the powered zap at fast_hot with the
        per-finger power clamp in the design notes' table.
+
+Review of the two-domain work
+-----------------------------
+
+Found while building two banks across two supply domains (the ground link
+``vss_link``, the receiver ``xing_rx`` and their benches), each with the
+test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - D1
+     - The planted fault asked for, the link's diodes in series, leaves
+       ``vbuf_cross`` as it was (4.31 to 4.38 V against 4.31 to 4.39 V,
+       hand run, tt, 27 C, schematic), since the row reads each pad
+       against its own local VSS; it shows as 21.7 V of ground offset and
+       10.2 V on the receiver's gate.
+     - serious
+     - The fault stays aimed at ``vbuf_cross`` and stands in
+       ``signoff/pending``; a second entry with the same patch is aimed at
+       ``vss_offset``. The cross zaps are split by the direction of their
+       current, so each fault runs five zaps and not ten.
+     - Faults ``link_series`` (listed miss) and ``link_series_offset``
+       in ``signoff/lisca.toml``.
+   * - D2
+     - No thick-MOS up clamp on the receiver's gate holds 3.6 V with
+       nanoamperes at ff, 85 C and conducts below 6 V at ss, -20 C.
+     - moderate
+     - The up clamp is a backstop above 6 V (100 uA at 7.1 to 8.7 V);
+       the gate's margin comes from the diode link, which keeps the
+       ground offset near 1 V, so the gate stays within about 3.1 V of B's
+       rails in every cross zap.
+     - Rows ``xing_gate`` and ``xing_gate_back`` at every corner, -20
+       and 85 C; ``runs/domains.md`` on every pad.
+   * - D3
+     - The receiver's first up clamp fired on a rise of IN after a long
+       low, the gate sagging by 1.4 to 1.9 V for 100 ns.
+     - serious
+     - The gain stage's load gate on VSSB and a PMOS capacitor from the
+       gate to the clamp's node; the bench's first edge is a rise from an
+       empty stack.
+     - ``benches/xing.sp`` at every corner (``xing_delay_ns``) and the
+       cases ``tests/cases/xing_*``.
+   * - D4
+     - With A's predriver high, A powering down takes IN slowly through
+       B's threshold (about 230 uA from B's supply for some
+       microseconds), and with A off IN floats near 0 V.
+     - moderate
+     - No row; the datasheet states both and advises a Schmitt input or
+       an isolation enable in B.
+     - Seen in the sequence bench's waveforms (a run with 10 ns steps,
+       tt, 27 C); not covered by a row.
+   * - D5
+     - Five faults in the bank's configuration leave each one job, so the
+       model bench's fault runs its three corners one after another
+       (about 400 s each).
+     - moderate
+     - The model bench runs its block decks three at a time, the longest
+       first, and the transistors' hold and zap decks beside them (tt:
+       153 s against 397 s, the figures the same); the zaps run 300 ns
+       with a settled check.
+     - The CI times in the closing note; ``tests/cases/zap_late`` and
+       ``zap_tail`` for the settled check.
+
