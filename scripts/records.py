@@ -146,6 +146,17 @@ def read_figures(folder, names):
     return found
 
 
+def one_value(found, name, problems, where=""):
+    """the finite value printed once under name in found, or None with a problem"""
+    texts = found.get(name, [])
+    value = finite(texts[0]) if len(texts) == 1 else None
+    if len(texts) != 1:
+        problems.append(f"{where}{name} printed {len(texts)} times, expected once")
+    elif value is None:
+        problems.append(f"{where}{name} = {texts[0]}")
+    return value
+
+
 def read_run_header(path):
     """seed and temperature that signoff wrote into a run's deck"""
     try:
@@ -700,15 +711,7 @@ def cdm(args):
         found = read_figures(run, names)
     except InputError as error:
         problems.append(str(error))
-    values = {}
-    for name in names:
-        texts = found.get(name, [])
-        value = finite(texts[0]) if len(texts) == 1 else None
-        if len(texts) != 1:
-            problems.append(f"{name} printed {len(texts)} times, expected once")
-        elif value is None:
-            problems.append(f"{name} = {texts[0]}")
-        values[name] = value
+    values = {name: one_value(found, name, problems) for name in names}
     rows, missed, highest = [], [], {}
     for figure, about, unit, limit in CDM_FIGURES:
         for pad in CDM_PADS:
@@ -824,12 +827,7 @@ def domains(args):
         cells = []
         for figure, unit, limit in ((first, "V", 6.0), *DOMAIN_FIGURES):
             name = f"{figure}_{suffix}"
-            texts = found.get(name, [])
-            value = finite(texts[0]) if len(texts) == 1 else None
-            if len(texts) != 1:
-                problems.append(f"{name} printed {len(texts)} times, expected once")
-            elif value is None:
-                problems.append(f"{name} = {texts[0]}")
+            value = one_value(found, name, problems)
             if value is None:
                 cells.append("FAILED (no figure)")
             elif value > limit:
@@ -888,13 +886,10 @@ def domains(args):
                 else:
                     figures = read_figures(path, [figure for figure, _, _ in SEQUENCE_FIGURES])
                 for figure, unit, limit in SEQUENCE_FIGURES:
-                    texts = figures.get(figure, [])
-                    value = finite(texts[0]) if len(texts) == 1 else None
-                    if path is not None and len(texts) != 1:
-                        problems.append(f"{name} {vdda:g}/{vddb:g} V: {figure} printed "
-                                        f"{len(texts)} times, expected once")
-                    elif path is not None and value is None:
-                        problems.append(f"{name} {vdda:g}/{vddb:g} V: {figure} = {texts[0]}")
+                    value = None
+                    if path is not None:
+                        value = one_value(figures, figure, problems,
+                                          f"{name} {vdda:g}/{vddb:g} V: ")
                     if value is None:
                         cells.append("FAILED (no figure)")
                     elif value > limit:
