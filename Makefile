@@ -19,7 +19,7 @@ MISMATCH_SETS ?= tt:27:$(SAMPLES_TT) fast_hot:-20:$(SAMPLES_FAST)
 MISMATCH_FIGURES ?= hold_ns gate_refires
 given = $(strip $(foreach v,$(1),$(if $(filter command line environment,$(origin $(v))),$(v)="$($(v))")))
 
-.PHONY: all zap test upath plot plot-hold plot-pulse plot-ramp plot-powered plot-cdm crossings mismatch compare model-compare cdm domains clean layout busres slice layout-png
+.PHONY: all zap test upath plot plot-hold plot-pulse plot-ramp plot-powered plot-cdm plot-cross crossings mismatch compare model-compare cdm domains clean layout busres slice layout-png
 
 all: zap
 
@@ -151,6 +151,14 @@ domains: layout
 	$(PYTHON) scripts/records.py domains --config signoff/lisca.toml --crossings runs/crossings.toml \
 	  --corner tt --temp 27 -j $(JOBS) $(if $(REREAD),--no-run) --runs build/records/domains \
 	  --out runs/domains.md --command '$(strip make domains $(call given,JOBS REREAD))'
+
+# cross zaps of pad 1 of A and of pad 1 of B, tt, 27 C, schematic
+plot-cross:
+	$(call deck,cross_zap,build/cross_zap-tt)
+	$(call deck,cross_zap_back,build/cross_zap_back-tt)
+	@grep -E "^(vbuf_cross|xing_gate|vss_offset|link_jd|rail_cross) = " build/cross_zap-tt/cross_zap.log build/cross_zap_back-tt/cross_zap_back.log
+	$(PYTHON) scripts/plot_cross.py build/cross_zap-tt/cross_zap_a1_pos.dat build/cross_zap_back-tt/cross_zap_b1_pos.dat \
+	  -o doc/cross_zap_pad1.png --run "tt, 27 C, schematic" --command "make plot-cross"
 
 # CDM waveforms of pad 1 at +250 and -250 V, tt, 27 C, schematic
 plot-cdm:
