@@ -233,11 +233,11 @@ passives, ss at -20 C and 3.0 V with bcs passives, ss at 85 C and
 Results
 -------
 
-The bank's figures come from ``signoff run signoff/lisca.toml`` on commit
-4dcbed1, and the model's from ``signoff sim signoff/lisca.toml model`` on
-the model's files of commit 379572c (run before it was committed), whose
-change touched the model's block benches only. Both are the extracted
-view: the drawn slice, extracted for capacitance, in all eight positions,
+The bank's figures come from ``signoff run signoff/lisca.toml`` in the CI
+run of commit f32e7c7 (``.ci/run`` on a clean clone), the model's rows
+included; every row that existed before reads there as it did in the
+sign-off run of commit 4dcbed1 to the digits shown. It is the
+extracted view: the drawn slice, extracted for capacitance, in all eight positions,
 with the power clamps as schematics. Where a row runs at -20 and 85 C, a
 cell gives the worse of the two, with its temperature. Rows marked "own"
 are the project's own, beside the specification's; a missed row stands in
@@ -766,7 +766,95 @@ benches split them by the direction of their current across the boundary
 the others). The sequence bench powers A with B at 0 V, ramps B in 20 us
 with A on, then turns A off, with A's predriver high and then low.
 
-TWO_DOMAIN_RESULTS
+**Figures.** From the CI run of commit f32e7c7 (``.ci/run`` on a clean
+clone, ``signoff run signoff/lisca.toml``), the extracted view: the drawn
+slice in all sixteen positions, the power clamps, the link and the
+receiver as schematics. Every row is the project's own, at each corner at
+-20 and 85 C; a cell gives the worse of the two, with its temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Pad to local VSS, current from VSS_A to VSS_B (``vbuf_cross``)
+     - at most 6.0 V
+     - 4.49 V (85 C)
+     - 4.64 V (85 C)
+     - 4.35 V (85 C)
+   * - The same, current from VSS_B to VSS_A (``vbuf_cross_back``)
+     - at most 6.0 V
+     - 4.49 V (85 C)
+     - 4.64 V (85 C)
+     - 4.35 V (85 C)
+   * - Receiver's gate to B's rails (``xing_gate``)
+     - at most 6.0 V
+     - 2.93 V (85 C)
+     - 3.07 V (85 C)
+     - 2.82 V (-20 C)
+   * - The same, other direction (``xing_gate_back``)
+     - at most 6.0 V
+     - 2.57 V (85 C)
+     - 2.67 V (85 C)
+     - 2.48 V (85 C)
+   * - VSS_A to VSS_B (``vss_offset``)
+     - at most 6.0 V
+     - 1.10 V (-20 C)
+     - 1.10 V (-20 C)
+     - 1.10 V (-20 C)
+   * - The same, other direction (``vss_offset_back``)
+     - at most 6.0 V
+     - 1.10 V (-20 C)
+     - 1.10 V (-20 C)
+     - 1.10 V (-20 C)
+   * - Link current density (``link_jd``)
+     - at most 1.0 mA/um
+     - 0.657 mA/um (-20 C)
+     - 0.658 mA/um (-20 C)
+     - 0.657 mA/um (85 C)
+   * - The same, other direction (``link_jd_back``)
+     - at most 1.0 mA/um
+     - 0.658 mA/um (85 C)
+     - 0.658 mA/um (-20 C)
+     - 0.657 mA/um (-20 C)
+   * - A's rail, +1 kV on A's VDD pad (``rail_cross``)
+     - at most 6.0 V
+     - 2.38 V (85 C)
+     - 2.52 V (85 C)
+     - 2.25 V (85 C)
+   * - A's rail, -1 kV on A's VDD pad (``rail_cross_back``)
+     - at most 6.0 V
+     - 1.72 V (-20 C)
+     - 1.75 V (-20 C)
+     - 1.69 V (-20 C)
+   * - Current across the boundary, one domain off (``seq_ua``)
+     - at most 1 uA
+     - 0.54 nA (85 C)
+     - 0.10 nA (85 C)
+     - 5.26 nA (85 C)
+   * - Clamp current, B ramped with A on (``seq_clamp_ma``)
+     - at most 1 mA
+     - 0.57 uA (85 C)
+     - 0.53 uA (85 C)
+     - 0.62 uA (85 C)
+
+Every pad of both banks in every combination (``make domains``,
+``runs/domains.md``, tt, 27 C, extracted, commit d05234e) reads at most
+4.39 V at a pad, 2.93 V on the receiver's gate, 1.03 V between the VSS
+pads and 0.658 mA/um in the link. The sequence bench at the six
+crossings of ``runs/crossings.toml``, with each domain at 3.0 and 3.6 V,
+reads at most 5.3 nA across the boundary and 0.63 uA of clamp current.
+The link carries 15 uA at 0.3 V of ground offset (85 C; 0.13 nA at
+-20 C), against 300 uA in the 1 kohm of substrate (``link_ua_300mv``,
+printed by the sequence bench, no row). The receiver's delay with the
+bench predriver (``xing_delay_ns``, the worst of one edge each way at
+3.0 and 3.6 V, no row; ``signoff sim signoff/lisca.toml xing`` on commit
+5503f47, schematic) is 0.35 ns at tt, 0.38 ns at slow_cold and 0.33 ns at
+fast_hot; the series resistor adds about 0.2 ns of it.
 
 **More than two domains.** Put a ``vss_link`` at every boundary between
 two banks' grounds, and an ``xing_rx`` in the receiving domain for every

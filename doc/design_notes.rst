@@ -1373,3 +1373,42 @@ tt, 27 C); with A off, IN floats near 0 V (0.02 to 0.1 V with the
 predriver high, about -0.15 V with it low), so B reads low by the
 predriver's leakage alone. A Schmitt input or an isolation enable in B
 would remove both; the datasheet states them as limits of use.
+
+CI's budget with two domains
+----------------------------
+
+The two-domain work adds two cross-zap benches (six runs of five zaps
+each), the sequence bench (six runs) and two faults of five zaps at six
+points, and the bank's configuration then holds five faults, which
+signoff runs side by side with one job each (``-j 1`` in each fault's
+command, CI run of commit f32e7c7). Savings taken with it:
+
+- The zaps run 300 ns with a settled check (the tester's current under a
+  quarter of its peak at the end, the pad's peak in the first half; the
+  cases ``zap_late`` and ``zap_tail``). In the sign-off run of commit
+  e8497e3 the pad 1 zap stayed under 2.3 V after 300 ns at every corner,
+  against peaks of 4.17 to 4.66 V, and ``vbuf`` reads as before to the
+  millivolt (4.638 V at slow_cold, 85 C, ``signoff sim``, 84 s against
+  150 to 250 s a run).
+- The model bench runs its fourteen block decks three at a time, the
+  longest first, and the transistors' hold and zap decks beside them;
+  each is one ngspice process of one thread. At tt (``signoff sim``)
+  it took 153 s against 397 s with the same figures. With one job, the
+  model fault's three corners then take about 420 s in all.
+
+CI run of commit f32e7c7 (``.ci/run``, CI=true, a clean clone, an
+empty HOME, 8 cores): exit 0, 34.3 minutes wall and 200 CPU-minutes
+(12017 s user, 99 s system); 245 test cases passed; SIGNOFF PASS
+io_slice; SIGNOFF OPEN lisca with spec 1139 s and faults 600 s. Mean
+seconds a run, from the run folders' times, with eight runs and more
+side by side: cross_zap 90 and cross_zap_back 77 (6 runs each), sequence
+68 (6), zap 77 (7), zap_negative 50 (6), hold 50 (26), ramp 116 (3),
+step 255 (3), leak 406 (2), zap_powered 257 (6), CDM 153 (6), model about
+285 (3); the link faults' cross zaps 181 to 184 (the faulted bank's
+ground floating tens of volts takes longer steps to follow), the hold
+faults 54 and 64. The step, leak and ramp runs took longer than in the run
+of commit e8497e3 (138, 246 and 90 s) while the model bench ran four
+processes beside them. On 2 cores, 200 CPU-minutes would take about 100
+minutes, inside the 120-minute cut with about 20 to spare; the two link
+faults simulate the same patched runs twice (18 CPU-minutes each), the
+price of keeping the fault aimed at ``vbuf_cross`` as a listed miss.

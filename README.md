@@ -46,10 +46,10 @@ lock-out pulls ESD_RC up to the rail. No clamp gate rises again.
 
 ## Results
 
-The bank's figures below come from `signoff run signoff/lisca.toml` on
-commit 4dcbed1, and the model's from `signoff sim signoff/lisca.toml model`
-on the model's files of commit 379572c (run before it was committed),
-whose change touched the model's block benches only:
+The bank's figures below come from `signoff run signoff/lisca.toml` in the
+CI run of commit f32e7c7 (`.ci/run` on a clean clone), model rows
+included; every row that existed before reads there as it did in the
+sign-off run of commit 4dcbed1 to the digits shown:
 the extracted view (the drawn slice, extracted for capacitance by the
 sign-off, in all eight positions, with the power clamps as schematics),
 which CI's `signoff run` simulates for every row. Zap, hold and CDM rows
@@ -58,8 +58,11 @@ at -20 and 85 C at the corner's supply; each cell gives the worst of the
 two with its temperature. The corners are tt (3.3 V, 27 C), slow_cold
 (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
 passives). Rows marked own row are the project's own, beside the locked
-ones. Every row of the specification is met; two own rows are missed and
-stand in `signoff/pending` with their reasons.
+ones. Every row of the specification is met; two own rows are missed,
+and one planted fault (`link_series`) is not caught by the row that it
+was aimed at, `vbuf_cross`, which reads each pad against its own local
+VSS (the same patch is caught by `vss_offset`); all three stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | View | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -84,6 +87,18 @@ stand in `signoff/pending` with their reasons.
 | CDM at 125 V, own row (`cdm_vbuf_125`) | at most 6.0 V | extracted | 5.74 V (85 C) | 5.88 V (85 C) | 5.64 V (85 C) |
 | CDM at 250 V, own row (`cdm_vbuf`) | at most 6.0 V | extracted | **10.4 V (85 C), missed** | **10.9 V (85 C), missed** | **10.1 V (85 C), missed** |
 | Local rail, CDM at 250 V, own row (`cdm_rail`) | at most 6.0 V | extracted | 4.56 V (85 C) | 4.65 V (85 C) | 4.48 V (85 C) |
+| Pad to local VSS, cross zaps from VSS_A to VSS_B, own row (`vbuf_cross`) | at most 6.0 V | extracted | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
+| The same, from VSS_B to VSS_A, own row (`vbuf_cross_back`) | at most 6.0 V | extracted | 4.49 V (85 C) | 4.64 V (85 C) | 4.35 V (85 C) |
+| Receiver's gate to B's rails, own row (`xing_gate`) | at most 6.0 V | extracted | 2.93 V (85 C) | 3.07 V (85 C) | 2.82 V (-20 C) |
+| The same, other direction, own row (`xing_gate_back`) | at most 6.0 V | extracted | 2.57 V (85 C) | 2.67 V (85 C) | 2.48 V (85 C) |
+| VSS_A to VSS_B, own row (`vss_offset`) | at most 6.0 V | extracted | 1.10 V (-20 C) | 1.10 V (-20 C) | 1.10 V (-20 C) |
+| The same, other direction, own row (`vss_offset_back`) | at most 6.0 V | extracted | 1.10 V (-20 C) | 1.10 V (-20 C) | 1.10 V (-20 C) |
+| Link current density, own row (`link_jd`) | at most 1.0 mA/um | extracted | 0.657 mA/um (-20 C) | 0.658 mA/um (-20 C) | 0.657 mA/um (85 C) |
+| The same, other direction, own row (`link_jd_back`) | at most 1.0 mA/um | extracted | 0.658 mA/um (85 C) | 0.658 mA/um (-20 C) | 0.657 mA/um (-20 C) |
+| A's rail, +1 kV on A's VDD pad, own row (`rail_cross`) | at most 6.0 V | extracted | 2.38 V (85 C) | 2.52 V (85 C) | 2.25 V (85 C) |
+| A's rail, -1 kV on A's VDD pad, own row (`rail_cross_back`) | at most 6.0 V | extracted | 1.72 V (-20 C) | 1.75 V (-20 C) | 1.69 V (-20 C) |
+| Current across the boundary, one domain off, own row (`seq_ua`) | at most 1 uA | extracted | 0.54 nA (85 C) | 0.10 nA (85 C) | 5.26 nA (85 C) |
+| Clamp current, B ramped with A on, own row (`seq_clamp_ma`) | at most 1 mA | extracted | 0.57 uA (85 C) | 0.53 uA (85 C) | 0.62 uA (85 C) |
 | Model hold time against transistors (`model_hold`) | within 10% | model | -3.1% (1164 against 1201 ns) | -0.7% (1375 against 1385 ns) | -3.9% (696 against 724 ns) |
 | Model hold time, own row (`model_hold_ns`) | at least 600 ns | model | 1164 ns | 1375 ns | 696.0 ns |
 
