@@ -545,14 +545,17 @@ test that covers it.
      - Seen in the sequence bench's waveforms (a run with 10 ns steps,
        tt, 27 C); not covered by a row.
    * - D5
-     - Five faults in the bank's configuration leave each one job, so the
-       model bench's fault runs its three corners one after another
-       (about 400 s each).
+     - Five faults in the bank's configuration leave each one job (``-j
+       1`` in each fault's command), so the model bench's fault would run
+       its three corners one after another, about 400 s each as the bench
+       stood.
      - moderate
      - The model bench runs its block decks three at a time, the longest
        first, and the transistors' hold and zap decks beside them (tt:
        153 s against 397 s, the figures the same); the zaps run 300 ns
        with a settled check.
-     - The CI times in the closing note; ``tests/cases/zap_late`` and
-       ``zap_tail`` for the settled check.
+     - CI run of commit f32e7c7: the model fault 423 s, the faults 600 s
+       (the link faults the longest), the whole CI 34.3 minutes and 200
+       CPU-minutes (design notes, "CI's budget with two domains");
+       ``tests/cases/zap_late`` and ``zap_tail`` for the settled check.
 
