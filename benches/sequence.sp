@@ -13,8 +13,8 @@ lisca sequence: two banks powered in turn, from a transient
 .include sg13g2_esd.lib
 
 * options
-* As the powered zap (benches/zap_powered.sp, doc/design_notes.rst, "Runs
-* that stop"): vntol 100 uV, abstol 1e-10, chgtol 1e-13 and cshunt
+* As the powered zap (benches/zap_powered.sp; the design notes, "Runs
+* that stop: the causes and the fixes"): vntol 100 uV, abstol 1e-10, chgtol 1e-13 and cshunt
 * 0.1 fF. abstol 1e-10 is far below the microampere of seq_ua's limit.
 .options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 vntol=1e-4 cshunt=1e-16
 

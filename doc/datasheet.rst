@@ -856,6 +856,16 @@ bench predriver (``xing_delay_ns``, the worst of one edge each way at
 5503f47, schematic) is 0.35 ns at tt, 0.38 ns at slow_cold and 0.33 ns at
 fast_hot; the series resistor adds about 0.2 ns of it.
 
+.. figure:: cross_zap_pad1.png
+   :width: 100%
+
+   Cross zaps of pad 1 of A (left, current from VSS_A to VSS_B) and of
+   pad 1 of B (right, the other way), each at +1 kV to the other bank's
+   VSS pad: the zapped pad against its local VSS, the two VSS pads apart,
+   the receiver's gate against B's rails, the tester's and the link's
+   currents. ``make plot-cross``: tt, 27 C, schematic, the circuits of
+   the commit named in the plot's caption.
+
 **More than two domains.** Put a ``vss_link`` at every boundary between
 two banks' grounds, and an ``xing_rx`` in the receiving domain for every
 signal that crosses a boundary, in either direction (a signal from B to

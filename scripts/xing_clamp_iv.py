@@ -4,7 +4,7 @@ and VSSB at 0 V, gmin 1e-15 so that its floor does not hide the leakage, and the
 node's own voltage v(xrx.g), so the series resistor's drop is left out.
 Prints, for the up clamp, the current at g = 3.6 V and g at 1 uA, 10 uA,
 100 uA and 1 mA, and for the down clamp g at -100 uA and -1 mA. Usage,
-from the project's root: python3 tests/cases/xing_clamp_iv.py [FOLDER [CELL]]
+from the project's root: python3 scripts/xing_clamp_iv.py [FOLDER [CELL]]
 (default build/xing_clamp_iv and cells/xing_rx.spice)."""
 
 import os
@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parent.parent.parent
+REPO = Path(__file__).resolve().parent.parent
 PAIRS = [("tt", "typ", 27), ("tt", "typ", -20), ("tt", "typ", 85),
          ("ss", "wcs", -20), ("ss", "wcs", 85), ("ff", "bcs", -20), ("ff", "bcs", 85)]
 DECK = """xing_rx clamp I-V

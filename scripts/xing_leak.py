@@ -1,7 +1,7 @@
-"""Runs tests/cases/xing_leak.sp by hand at each corner at -20 and 85 C
+"""Runs benches/xing_leak.sp by hand at each corner at -20 and 85 C
 (and tt at 27 C) and prints the current into IN in nA. Not a case: it
 needs the kit (PDK_ROOT, PDK) and ngspice. Usage, from the project's
-root: python3 tests/cases/xing_leak.py [FOLDER] (default build/xing_leak)."""
+root: python3 scripts/xing_leak.py [FOLDER] (default build/xing_leak)."""
 
 import os
 import re
@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parent.parent.parent
+REPO = Path(__file__).resolve().parent.parent
 PAIRS = [("tt", "typ", 27), ("tt", "typ", -20), ("tt", "typ", 85),
          ("ss", "wcs", -20), ("ss", "wcs", 85), ("ff", "bcs", -20), ("ff", "bcs", 85)]
 
@@ -22,8 +22,8 @@ def main():
     environment.setdefault("PDK_ROOT", "/opt/pdk")
     environment["PDK"] = "ihp-sg13g2"
     shutil.copy(Path(environment["PDK_ROOT"]) / environment["PDK"] / "libs.tech/ngspice/.spiceinit", folder)
-    deck = (REPO / "tests/cases/xing_leak.sp").read_text()
-    deck = deck.replace("../../cells/xing_rx.spice", str(REPO / "cells/xing_rx.spice"))
+    deck = (REPO / "benches/xing_leak.sp").read_text()
+    deck = deck.replace("../cells/xing_rx.spice", str(REPO / "cells/xing_rx.spice"))
     print("corner  temp  VDDB  IN=3.6 V (nA)  IN=0 V (nA)")
     status = 0
     for process, passive, temp in PAIRS:

@@ -1,6 +1,6 @@
 lisca xing_rx leakage: current into IN at 0 and 3.6 V, VDDB at 0 and 3.6 V
 
-* A hand deck, not a case: tests/cases/xing_leak.py runs it at each
+* A hand deck, not a case: scripts/xing_leak.py runs it at each
 * corner and temperature (it rewrites the .lib and .temp lines below).
 * IN is held by an ideal source, VDDB by another, VSSB is ground; OUT
 * carries 20 fF. Each state is an operating point, then held for 2 us in
@@ -8,7 +8,7 @@ lisca xing_rx leakage: current into IN at 0 and 3.6 V, VDDB at 0 and 3.6 V
 * note: take idle current from a transient).
 
 * includes
-.include ../../cells/xing_rx.spice
+.include ../cells/xing_rx.spice
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .temp 85
