@@ -78,10 +78,7 @@ def main():
     axes[1][1].legend(loc="upper right", fontsize=7)
 
     what = "cross zaps of two unpowered banks, pad 1 of each positive to the other's VSS pad"
-    text = waveforms.caption(what, args.run, commit, command)
-    fig.suptitle("\n".join(textwrap.wrap(text, 120)), fontsize=9)
-    fig.tight_layout()
-    waveforms.save_png(TOOL, fig, args.out)
+    waveforms.finish(TOOL, fig, what, args.run, commit, command, args.out)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 """lisca powered zap plot, pad 1"""
 
-import textwrap
-
 import waveforms
 
 TOOL = "plot_powered"
@@ -100,10 +98,7 @@ def main():
     axes[1][1].legend(loc="upper right", fontsize=7)
 
     what = "zap on pad 1, 1 kV HBM, bank powered at the corner's supply through 1 ohm and 10 nH"
-    text = waveforms.caption(what, args.run, commit, command)
-    fig.suptitle("\n".join(textwrap.wrap(text, 120)), fontsize=9)
-    fig.tight_layout()
-    waveforms.save_png(TOOL, fig, args.out)
+    waveforms.finish(TOOL, fig, what, args.run, commit, command, args.out)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import math
 import shlex
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 TIME = "time"
@@ -74,6 +75,14 @@ def source_commit(tool):
 def caption(what, run, commit, command):
     """the caption line: what, the run, the circuits' commit and the command"""
     return f"{what}, {run}, circuits of commit {commit}, from {command}"
+
+
+def finish(tool, fig, what, run, commit, command, out):
+    """the caption as the figure's title, wrapped, then the PNG"""
+    text = caption(what, run, commit, command)
+    fig.suptitle("\n".join(textwrap.wrap(text, 120)), fontsize=9)
+    fig.tight_layout()
+    save_png(tool, fig, out)
 
 
 def save_png(tool, fig, out):
