@@ -188,6 +188,14 @@ by 1.21 us.*
 *CDM discharge of pad 1 at +250 and -250 V, tt and 27 C, schematic,
 circuits of commit e2632bd, from `make plot-cdm`.*
 
+![Cross zaps of pad 1 of each bank](doc/cross_zap_pad1.png)
+
+*Cross zaps of two unpowered banks, pad 1 of A and pad 1 of B each at
++1 kV to the other bank's VSS pad, tt and 27 C, schematic, circuits of
+commit da27c9f, from `make plot-cross`: the pads peak at 4.31 and 4.38 V,
+the VSS pads stay within 0.91 and 1.03 V of each other, the receiver's
+gate within 2.9 V of B's rails, and the link carries the tester's 0.61 A.*
+
 ![Hold test](doc/hold.png)
 
 *Hold test at tt and 27 C, schematic, circuits of commit e2632bd, from
@@ -255,10 +263,11 @@ failures too:
 taps, `make busres` prints its drawn bus and strap resistances, `make
 slice` runs its sign-off alone, `make layout-png` draws
 `doc/io_slice_layout.png`, and `make plot` draws `doc/zap_pad1.png` from
-the main job's run. `make plot-powered`, `make plot-cdm` and `make
-plot-hold` run the powered zap, the CDM bench and the hold bench at tt,
-27 C, on the schematic and draw `doc/zap_powered_pad1.png`,
-`doc/cdm_pad1.png` and `doc/hold.png`. `JOBS` sets the cores of the
+the main job's run. `make plot-powered`, `make plot-cdm`, `make
+plot-hold` and `make plot-cross` run the powered zap, the CDM bench, the
+hold bench and the two cross-zap benches at tt, 27 C, on the schematic and
+draw `doc/zap_powered_pad1.png`, `doc/cdm_pad1.png`, `doc/hold.png` and
+`doc/cross_zap_pad1.png`. `JOBS` sets the cores of the
 records (default 2).
 
 Tools: GNU make, Python 3 with NumPy (the model's fits), Matplotlib (the
