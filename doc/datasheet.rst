@@ -719,7 +719,9 @@ A's VDD pad end abuts B's VSS pad end. Add two blocks there:
   predriver at A's rails beside the boundary.
 
 Never join the two VDDs: either domain may be gated off while the other
-runs. The link has no layout here, and no two-bank layout is drawn: two
+runs. The link's sixteen diodes are each 14.3 by 37.1 um in the kit's
+PCell, about 8,500 um2 before their wiring (not drawn here); the
+receiver's devices are small beside its 800 um detector resistor. The link has no layout here, and no two-bank layout is drawn: two
 VSS nets that both tap the substrate are one net to extraction and LVS.
 
 .. list-table::
