@@ -116,7 +116,7 @@ VGNDB vssb0 0 0
 * The kit's NMOS share one p-substrate, so the grounds are joined through
 * it whatever the link. 1 kohm is the bench's stated value: the kit's
 * SG13G2 substrate at 50 ohm cm between two tapped regions a few um apart
-* along the 166.8 um bank height (as benches/cross_zap.sp).
+* along the 166.8 um bank height (as benches/cross_zap_netlist.spice).
 VLINK vssa9 linka 0
 Xlink linka vssb0 vss_link
 VSUBS vssa9 suba 0

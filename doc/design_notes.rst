@@ -1308,13 +1308,18 @@ VSS_B to VSS_A read ``vss_offset`` 21.7 V and ``xing_gate`` 10.2 V, and
 own local VSS, and the bank clamps its own pad as before while its whole
 ground floats up on the substrate and the diodes' breakdown (bv 11.3 V
 each) until the current finds a way. Cause: the figure is local by its
-definition. Fix: none to the design; the fault stays in the
-configuration aimed at ``vbuf_cross`` and in ``signoff/pending`` as a
-miss, and a second entry with the same patch is aimed at ``vss_offset``,
-which catches it. The benches were split by the direction of their
-current across the boundary (``cross_zap``, from VSS_A to VSS_B, and
+definition. In CI (run of commit f32e7c7, extracted, every corner at -20
+and 85 C, the patch opening the direction from VSS_A to VSS_B) the fault
+read ``vbuf_cross`` 4.10 to 4.58 V against 4.15 to 4.64 V clean, 0.05 to
+0.06 V lower, and ``vss_offset`` 21.5 to 21.9 V. Fix: none to the design;
+the fault is aimed at ``vss_offset``, the row that sees a link that fails
+to hold the grounds together, and a fault left uncaught is not kept as a
+pending row. That run had a second entry still aimed at ``vbuf_cross``,
+which simulated the same patched runs again for 18 CPU-minutes; it is
+gone. The benches were split by the direction of their current across
+the boundary (``cross_zap``, from VSS_A to VSS_B, and
 ``cross_zap_back``), and the patch opens the direction of ``cross_zap``,
-so that each fault runs five zaps and not ten.
+so that the fault runs five zaps and not ten.
 
 Two domains: no up clamp on the receiver's gate below 6 V
 ---------------------------------------------------------
@@ -1409,6 +1414,6 @@ ground floating tens of volts takes longer steps to follow), the hold
 faults 54 and 64. The step, leak and ramp runs took longer than in the run
 of commit e8497e3 (138, 246 and 90 s) while the model bench ran four
 processes beside them. On 2 cores, 200 CPU-minutes would take about 100
-minutes, inside the 120-minute cut with about 20 to spare; the two link
-faults simulate the same patched runs twice (18 CPU-minutes each), the
-price of keeping the fault aimed at ``vbuf_cross`` as a listed miss.
+minutes, inside the 120-minute cut with about 20 to spare. That run held
+two link faults that simulated the same patched runs (18 CPU-minutes
+each); one is left, aimed at ``vss_offset`` (above).

@@ -505,17 +505,16 @@ test that covers it.
 
    * - D1
      - The planted fault asked for, the link's diodes in series, leaves
-       ``vbuf_cross`` as it was (4.31 to 4.38 V against 4.31 to 4.39 V,
-       hand run, tt, 27 C, schematic), since the row reads each pad
-       against its own local VSS; it shows as 21.7 V of ground offset and
-       10.2 V on the receiver's gate.
+       ``vbuf_cross`` nearly as it was (4.10 to 4.58 V against 4.15 to
+       4.64 V clean, CI run of commit f32e7c7, extracted), since the row
+       reads each pad against its own local VSS; it shows as 21.5 to
+       21.9 V of ground offset and 10.6 to 11.5 V on the receiver's gate.
      - serious
-     - The fault stays aimed at ``vbuf_cross`` and stands in
-       ``signoff/pending``; a second entry with the same patch is aimed at
-       ``vss_offset``. The cross zaps are split by the direction of their
-       current, so each fault runs five zaps and not ten.
-     - Faults ``link_series`` (listed miss) and ``link_series_offset``
-       in ``signoff/lisca.toml``.
+     - The fault is aimed at ``vss_offset``, which catches it at every
+       point. The cross zaps are split by the direction of their current,
+       so the fault runs five zaps and not ten.
+     - Fault ``link_series`` in ``signoff/lisca.toml``, caught by
+       ``spec:vss_offset``.
    * - D2
      - No thick-MOS up clamp on the receiver's gate holds 3.6 V with
        nanoamperes at ff, 85 C and conducts below 6 V at ss, -20 C.
