@@ -57,9 +57,11 @@ clamps. While the detector stays tripped, a lock-out timer (375 kohm into
 4 pF) charges, and about 1 us after the firing it pulls ESD_RC up to the
 rail through a 20 um PMOS, which releases every clamp. The detector
 re-arms only after its lock-out has emptied, about 1 us after the rail has
-come back. A 450 mV supply step with a 1 ns edge stays below the
-detector's threshold at every corner (row ``step_margin``). The detector
-also fires at an unpowered power-up, as in the hold test, where it keeps
+come back. A 450 mV supply step with a 1 ns edge from a 1 ohm source at
+the VDD pad stays below the detector's threshold at every corner (row
+``step_margin``). Through 10 nH of package inductance a 450 mV step fires
+every clamp at fast_hot; the specification's 300 mV step does not. The
+detector also fires at an unpowered power-up, as in the hold test, where it keeps
 ESD_RC low for its first 100 ns and then releases the slices. Each clamp gate also has an
 rhigh pull-down to its local VSS (about 200 kohm in a slice and 50 kohm in
 a power pad) that holds it low during a slow power-up, while the
@@ -337,7 +339,7 @@ are the project's own, beside the specification's; a missed row stands in
      - 2.66 V (85 C)
      - 2.74 V (85 C)
      - 2.58 V (85 C)
-   * - Clamp gate, 450 mV step, own row (``step_margin``)
+   * - Clamp gate, 450 mV step from 1 ohm, own row (``step_margin``)
      - at most 0.3 V
      - extracted
      - 67.2 mV
@@ -488,11 +490,13 @@ inverter's weak NMOS is sized for this order of release.
 
 .. figure:: slice_pulse.png
 
-   The slice alone, unpowered, ESD_RC held at VSS, 150 mA for 100 ns from
-   a 50 ohm source into PAD, tt, 27 C, schematic, circuits of commit
-   29cd394, from ``make plot-pulse`` (``benches/slice_pulse.sp``). PAD,
-   VDD and the clamp gate against VSS, with the 6.0 V limit, and the
-   current into PAD below.
+   The slice alone, unpowered, ESD_RC held at VSS, 150 mA for 100 ns with
+   10 ns edges from a 50 ohm source into PAD, tt, 27 C, schematic,
+   circuits of commit 29cd394, from ``make plot-pulse``
+   (``benches/slice_pulse.sp``). PAD, VDD and the clamp gate against VSS,
+   with the 6.0 V limit, and the current into PAD below. A 1 ns edge lifts
+   the pad above 6.0 V for about a nanosecond, while the clamp gate
+   catches up with VDD.
 
 The pad peaks at 4.97 V and VDD at 3.70 V, at 20 ns, and both stay flat
 for the 100 ns. The clamp gate follows VDD (3.66 V), because ESD_RC is

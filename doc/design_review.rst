@@ -558,3 +558,21 @@ test that covers it.
        CPU-minutes (design notes, "CI's budget with two domains");
        ``tests/cases/zap_late`` and ``zap_tail`` for the settled check.
 
+Findings in the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The 450 mV step margin holds only from 1 ohm, not through 10 nH;
+       the 150 mA pulse only with 10 ns edges.
+     - moderate
+     - Both named, with their failing cases, in the datasheet and README.
+     - No row.

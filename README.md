@@ -77,7 +77,7 @@ stand in `signoff/pending` with their reasons.
 | Bank leakage, stretch (`leakage_hot`) | at most 2000 nA | extracted |  |  | 139 nA |
 | Gate re-fires after release, own row (`gate_refires`) | at most 0 | extracted | 0 (-20 C) | 0 (-20 C) | 0 (-20 C) |
 | Negative zap, local VSS to pad, own row (`vneg_max`) | at most 6.0 V | extracted | 2.66 V (85 C) | 2.74 V (85 C) | 2.58 V (85 C) |
-| Clamp gate, 450 mV step, own row (`step_margin`) | at most 0.3 V | extracted | 67.2 mV | 67.6 mV | 66.3 mV |
+| Clamp gate, 450 mV step from 1 ohm, own row (`step_margin`) | at most 0.3 V | extracted | 67.2 mV | 67.6 mV | 66.3 mV |
 | Bank leakage settled, own row (`leak_settled`) | from -1 to 1% | extracted | 0.46% |  | 0.29% |
 | Buffer voltage, powered zap, own row (`vbuf_powered`) | at most 6.0 V | extracted | **6.20 V (-20 C), missed** | **6.07 V (-20 C), missed** | **6.36 V (-20 C), missed** |
 | Supply current after a powered zap, own row (`isup_after_ua`) | at most 10 uA | extracted | 0.0304 uA (-20 C) | 0.0879 uA (-20 C) | -0.575 uA (-20 C) |
@@ -108,14 +108,16 @@ which ended SIGNOFF PASS, extracted view):
 
 | Row | Limit | View | worst |
 | --- | --- | --- | --- |
-| 150 mA pulse, PAD to VSS (`slice_pulse`) | at most 6.0 V | extracted | 5.44 V (slow_cold, 85 C) |
+| 150 mA for 100 ns with 10 ns edges from a 50 ohm source, PAD to VSS (`slice_pulse`) | at most 6.0 V | extracted | 5.44 V (slow_cold, 85 C) |
 | VDD bus, one pitch (`vdd_bus`) | at most 0.2 ohm | drawn | 0.040 ohm |
 | VSS bus, one pitch (`vss_bus`) | at most 0.05 ohm | drawn | 0.020 ohm |
 | Pad strap (`pad_strap`) | at most 0.05 ohm | drawn | 0.021 ohm |
 | VDD strap (`vdd_strap`) | at most 0.05 ohm | drawn | 0.013 ohm |
 | VSS strap (`vss_strap`) | at most 0.02 ohm | drawn | 0.0015 ohm |
 
-The bus and strap figures are measured once on the drawn widths at the
+The pulse's figure holds with its 10 ns edges: a 1 ns edge lifts the pad
+above 6.0 V for about a nanosecond, while the clamp gate catches up with
+VDD. The bus and strap figures are measured once on the drawn widths at the
 kit's highest sheet resistance at 85 C, which bounds every corner. The
 slice's sign-off also requires zero DRC errors and an LVS match, for the
 slice alone and for a row of eight slices side by side.
@@ -371,7 +373,7 @@ clamp's terminal voltages, so the probes survive extraction.
 | `zap_negative.sp` | unpowered bank, pads 1 and 8 zapped in turn at -1 kV for 2 us | `vneg_max`, `vneg_padN` |
 | `hold.sp` | unpowered, VDD pad to 5.0 V through 10 ohm with a 10 ns edge, 10 us | `hold_ns`, `gate_late_max`, `gate_refires` |
 | `ramp.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply | `clamp_ipeak_ma`, `supply_ipeak_ma` |
-| `step.sp` | 300 mV, then 450 mV supply step with a 1 ns edge, each from a supply ramp from 0 in the transient, with no operating point | `gate_max` (300 mV), `gate_margin_max` (450 mV) |
+| `step.sp` | 300 mV, then 450 mV supply step with a 1 ns edge from 1 ohm into the VDD pad, each from a supply ramp from 0 in the transient, with no operating point | `gate_max` (300 mV), `gate_margin_max` (450 mV) |
 | `zap_powered.sp` | bank powered at the corner's supply through 1 ohm and 10 nH; the supply ramped from 0 at 3.6 V per 20 us and settled for 12 us, then pads 1 and 8 zapped in turn at 1 kV, each run ending 6 us after its zap (`benches/zap_powered_measure.spice` holds its probes and control) | `vbuf_powered`, `isup_after_ua`, `powered_settle_mv`, `firing_ns`, and per pad `vbuf_powered_padN`, `isup_after_ua_padN`, `powered_ipeak_a_padN`, `vrail_powered_padN`, `firing_ns_padN` (the rail 0.7 V above ESD_RC to ESD_RC at half rail, at the nearer power pad) |
 | `leak.sp` | VDD pad from 0 at 3.6 V per 20 us to the corner's supply, then held until the last two 5 us windows agree within 0.5 % (paused each microsecond from 10 us after the ramp, 60 us at most); steps of at most 5 ns | `bank_na` (the last window's mean), `bank_drift_pct` (the window before it against the last) |
 | `pad_cap.sp` | bank powered by a supply ramp of 3.6 V per 20 us to the corner's supply; pad 1 held by a source at 0 V, then 3.3 V, and ramped 40 mV up and down at 1 mV/ns at each (`benches/pad_cap_measure.spice` holds its stimulus, charge probe and control); no row judges it | `pad_cap_0v_pf`, `pad_cap_3v3_pf` (small-signal capacitance), `pad_leak_3v3_na` (current into the pad at 3.3 V), `pad_leak_drift_na` |
@@ -379,7 +381,7 @@ clamp's terminal voltages, so the probes survive extraction.
 | `cross_zap.sp`, `cross_zap_back.sp` | two unpowered banks at one boundary (`cross_zap_netlist.spice`: `vss_link`, 1 kohm of substrate, a bench predriver in A driving `xing_rx` in B); 1 kV HBM, 300 ns a zap, on pads 1 and 8 of A to B's VSS pad, pads 1 and 8 of B to A's VSS pad and A's VDD pad to B's VSS pad, split by the direction of the current across the boundary (`cross_zap`: A's pins positive, B's negative; `cross_zap_back` the others); `cross_zap_measure.spice` holds the probes and control | `vbuf_cross`, `xing_gate`, `vss_offset`, `link_jd`, `rail_cross`, and each zap's own (`vbuf_cross_a1_pos` and so on) |
 | `sequence.sp` | two banks from no operating point, one transient for each state of A's predriver: A ramps at 3.6 V per 20 us with B at 0 V, B ramps in 20 us with A on, A ramps down; steps of at most 400 ns (`sequence_measure.spice`) | `seq_ua` (the current across the boundary, each way, over the microsecond before each settled state), `seq_clamp_ma` (the twenty clamps' current while B ramps), `link_ua_300mv`, and each state's own |
 | `xing.sp` | the crossing receiver with the bench predriver, both domains at 3.0 V and then 3.6 V, one edge each way (`xing_measure.spice`); no row judges it | `xing_delay_ns` and each edge's own |
-| `slice_pulse.sp` | the slice alone, unpowered, ESD_RC at VSS: 150 mA for 100 ns from 50 ohm into PAD | `vpad_peak` |
+| `slice_pulse.sp` | the slice alone, unpowered, ESD_RC at VSS: 150 mA for 100 ns with 10 ns edges from 50 ohm into PAD | `vpad_peak` |
 | `model` (`model/bench.py`) | block benches and fit, then the model and the transistors on the hold test (`benches/hold_stimulus.spice`, shared with `hold.sp`), a 1 kV zap on pad 1 and the supply ramp | `hold_model_ns`, `hold_ns`, `hold_error_pct`, `vbuf_model_pad1`, `vbuf_pad1` |
 
 The buffer voltage is V(PAD) minus the VSS bus node of the same slice. A
