@@ -575,4 +575,4 @@ Findings in the documents
        the 150 mA pulse only with 10 ns edges.
      - moderate
      - Both named, with their failing cases, in the datasheet and README.
-     - No row.
+     - No row or run.
